@@ -1,0 +1,26 @@
+* ragscale full-scale current against output voltage
+.include core_fixture.spice
+
+* outp held by a swept source, outn terminated
+vout outp 0 0.5
+xterm_n outn 0 ragscale_term
+xload_n outn 0 front_end_load
+
+.control
+set num_threads=1
+
+* sweep outp over the front end's input range
+dc vout 0.2 0.8 0.05
+let ifs = i(vmeas_p)
+let lsb = mean(ifs) / 1023
+let shift = (vecmax(ifs) - vecmin(ifs)) / lsb
+echo "fs_shift_lsb = $&shift"
+let rout = 0.6 / (vecmax(ifs) - vecmin(ifs)) / 1e9
+echo "rout_gohm = $&rout"
+let first = ifs[0] * 1e6
+let last = ifs[12] * 1e6
+echo "ifs_at_0v2_ua = $&first"
+echo "ifs_at_0v8_ua = $&last"
+quit
+.endc
+.end

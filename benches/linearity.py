@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Linearity bench."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import linearity  # noqa: E402
+import waveform  # noqa: E402
+
+CORE = ROOT / "build" / "spice" / "ragscale_core.spice"
+FRONT_END = ROOT / "benches" / "front_end.spice"
+
+# Sweep steps of each mode: 0 is code 0, 1 to N turn on the first N unary
+# cells in sequence order, and the next four turn on one binary weight alone.
+MODES = {10: 63, 8: 15}
+
+
+def labels(unary_count):
+    return (["zero"] + [f"u{n}" for n in range(1, unary_count + 1)]
+            + [f"b{bit}" for bit in range(4)])
+
+
+def stimulus():
+    """Driver inputs as a function of the step voltage and the unary limit."""
+    lines = []
+    for cell in range(63):
+        lines.append(f"bstep_{cell} drive_{cell} 0 V = {{vdd}} * u(v(step) - {cell} - 0.5)"
+                     f" * u(v(limit) + 0.5 - v(step))")
+        lines.append(f"rdrive_{cell} drive_{cell} unary_on_{cell} 1k")
+    for bit in range(4):
+        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * u(v(step) - v(limit) - {bit} - 0.5)"
+                     f" * u(v(limit) + {bit} + 1.5 - v(step))")
+        lines.append(f"rdrive_b{bit} drive_b{bit} binary_on_{bit} 1k")
+    return lines
+
+
+def deck(header, netlist, directory):
+    ports = " ".join(["iref", "ext_on"] + [f"unary_on_{k}" for k in range(63)]
+                     + [f"binary_on_{j}" for j in range(4)] + ["outp_core", "outn_core", "vdd", "0"])
+    lines = [
+        "* ragscale linearity, cell currents at every unary step and binary weight",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {CORE}",
+        f".include {FRONT_END}",
+        "",
+        "* supply and reference",
+        "vdd vdd 0 {vdd}",
+        "iref_source vdd iref 250n",
+        "rref_source vdd iref 10G",
+        "",
+        "* core",
+        "xcore " + ports + " ragscale_core",
+        "",
+        "* terminations and front-end loads",
+        "vmeas_p outp_core outp 0",
+        "vmeas_n outn_core outn 0",
+        "xterm_p outp 0 ragscale_term",
+        "xterm_n outn 0 ragscale_term",
+        "xload_p outp 0 front_end_load",
+        "xload_n outn 0 front_end_load",
+        "",
+        "* mode, step and limit",
+        "vmode mode_source 0 {vdd}",
+        "rmode mode_source ext_on 1k",
+        "vstep step 0 0",
+        "vlimit limit 0 63",
+    ]
+    lines += stimulus()
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option klu",
+        "dc vstep 0 67 1",
+        f"wrdata {directory}/steps10.txt i(vmeas_p)",
+        "alter vmode dc=0",
+        "alter vlimit dc=15",
+        "dc vstep 0 19 1",
+        f"wrdata {directory}/steps8.txt i(vmeas_p)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def records(directory):
+    """Turn the two sweeps into labelled outp currents."""
+    out = []
+    for mode, unary_count in MODES.items():
+        path = Path(directory) / f"steps{mode}.txt"
+        columns = waveform.read_wrdata(path, 1)
+        step, current = columns[0], columns[1]
+        names = labels(unary_count)
+        if len(step) != len(names):
+            raise RuntimeError(f"{path}: {len(step)} points, expected {len(names)}")
+        for index, (value, name) in enumerate(zip(step, names)):
+            if abs(value - index) > 1e-6:
+                raise RuntimeError(f"{path}: point {index} is at step {value}")
+            out.append(f"{mode} {name} {current[index]:.9e}")
+    return out
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"linearity: environment lacks {missing}", file=sys.stderr)
+        return 2
+    for path in (CORE, FRONT_END):
+        if not path.is_file():
+            print(f"linearity: {path} not found (run make first)", file=sys.stderr)
+            return 2
+
+    # write and run the deck
+    deck_path = Path(directory) / "linearity.sp"
+    deck_path.write_text(deck(header, netlist, directory))
+    print("linearity: running ngspice on", deck_path, flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
+                            capture_output=True, text=True)
+    (Path(directory) / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print(f"linearity: ngspice failed with exit {result.returncode}, see ngspice.log", file=sys.stderr)
+        return 1
+
+    # combine cell currents
+    record_path = Path(directory) / "cells.txt"
+    record_path.write_text("# mode label outp current (A)\n" + "\n".join(records(directory)) + "\n")
+    currents = linearity.read_points(record_path)
+    for line in linearity.report(currents):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+* ragscale zero-code output current
+.include core_fixture.spice
+
+* terminations and front-end loads
+xterm_p outp 0 ragscale_term
+xterm_n outn 0 ragscale_term
+xload_p outp 0 front_end_load
+xload_n outn 0 front_end_load
+
+.control
+set num_threads=1
+
+* LSB from the 10-bit full scale
+op
+let lsb = i(vmeas_p) / 1023
+
+* code 0 in 10-bit mode
+alter vnunary dc=0
+alter vbincode dc=0
+op
+let zero10 = abs(i(vmeas_p)) / lsb
+
+* code 0 in 8-bit mode
+alter vext dc=0
+op
+let zero8 = abs(i(vmeas_p)) / lsb
+
+let worst = zero10
+if zero8 > zero10
+  let worst = zero8
+end
+let zero10_pa = zero10 * lsb * 1e12
+let zero8_pa = zero8 * lsb * 1e12
+echo "izero10_pa = $&zero10_pa"
+echo "izero8_pa = $&zero8_pa"
+echo "izero_lsb = $&worst"
+quit
+.endc
+.end
