@@ -15,8 +15,8 @@ let ifs = i(vmeas_p)
 let lsb = mean(ifs) / 1023
 let shift = (vecmax(ifs) - vecmin(ifs)) / lsb
 echo "fs_shift_lsb = $&shift"
-let rout = 0.6 / (vecmax(ifs) - vecmin(ifs)) / 1e9
-echo "rout_gohm = $&rout"
+let rout = 0.6 / (vecmax(ifs) - vecmin(ifs)) / 1e6
+echo "rout_mohm = $&rout"
 let first = ifs[0] * 1e6
 let last = ifs[12] * 1e6
 echo "ifs_at_0v2_ua = $&first"

@@ -77,7 +77,7 @@ def deck(header, netlist, directory):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "option klu",
+        "set wr_vecnames",
         "dc vstep 0 67 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",
@@ -96,8 +96,8 @@ def records(directory):
     out = []
     for mode, unary_count in MODES.items():
         path = Path(directory) / f"steps{mode}.txt"
-        columns = waveform.read_wrdata(path, 1)
-        step, current = columns[0], columns[1]
+        step, vectors = waveform.read_wrdata(path, ["i(vmeas_p)"], single_scale=True)
+        current = vectors["i(vmeas_p)"]
         names = labels(unary_count)
         if len(step) != len(names):
             raise RuntimeError(f"{path}: {len(step)} points, expected {len(names)}")
@@ -135,10 +135,7 @@ def main():
     # combine cell currents
     record_path = Path(directory) / "cells.txt"
     record_path.write_text("# mode label outp current (A)\n" + "\n".join(records(directory)) + "\n")
-    currents = linearity.read_points(record_path)
-    for line in linearity.report(currents):
-        print(line)
-    return 0
+    return linearity.main([str(record_path), "--curve", str(Path(directory) / "curve.csv")])
 
 
 if __name__ == "__main__":

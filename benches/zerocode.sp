@@ -11,26 +11,31 @@ xload_n outn 0 front_end_load
 set num_threads=1
 
 * LSB from the 10-bit full scale
+* Each op opens a new plot, so values are carried in variables.
 op
 let lsb = i(vmeas_p) / 1023
+set lsb_a = $&lsb
 
 * code 0 in 10-bit mode
 alter vnunary dc=0
 alter vbincode dc=0
 op
-let zero10 = abs(i(vmeas_p)) / lsb
+let zero10 = abs(i(vmeas_p)) / $lsb_a
+set zero10_lsb = $&zero10
 
 * code 0 in 8-bit mode
 alter vext dc=0
 op
-let zero8 = abs(i(vmeas_p)) / lsb
+let zero8 = abs(i(vmeas_p)) / $lsb_a
+let zero10 = $zero10_lsb
 
+* worst of the two modes
 let worst = zero10
 if zero8 > zero10
   let worst = zero8
 end
-let zero10_pa = zero10 * lsb * 1e12
-let zero8_pa = zero8 * lsb * 1e12
+let zero10_pa = zero10 * $lsb_a * 1e12
+let zero8_pa = zero8 * $lsb_a * 1e12
 echo "izero10_pa = $&zero10_pa"
 echo "izero8_pa = $&zero8_pa"
 echo "izero_lsb = $&worst"

@@ -18,8 +18,8 @@ xu12 tail vbp vdd ragscale_unit
 xu13 tail vbp vdd ragscale_unit
 xu14 tail vbp vdd ragscale_unit
 xu15 tail vbp vdd ragscale_unit
-* lvt cascode, W/L 4/1: 4 uA at Vsd - Vdsat of 0.2 V or more, gain over 40
-xcas out cg tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* lvt cascode, W/L 4/1.2: 4 uA at Vsd - Vdsat of 0.2 V or more, gain over 40
+xcas out cg tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends ragscale_slot
 
 * binary slot, 8, 4, 2 and 1 units each under its own cascode, one dummy
@@ -41,10 +41,10 @@ xu2_1 tail2 vbp vdd ragscale_unit
 xu1_0 tail1 vbp vdd ragscale_unit
 xdummy vdd vdd vdd ragscale_unit
 * cascodes sized as in a unary slot, so each weight sees the same drain bias
-xcas8 out8 cg tail8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xcas4 out4 cg tail4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xcas2 out2 cg tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xcas1 out1 cg tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xcas8 out8 cg tail8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xcas4 out4 cg tail4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xcas2 out2 cg tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xcas1 out1 cg tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends ragscale_binary_slot
 
 * one row of the dummy ring, 66 units with every terminal on vdd

@@ -181,3 +181,13 @@ def excursion(t, y, t0, t1, reference):
     t, y = _check_trace(t, y)
     inside = _window(t, t0, t1)
     return float(np.max(np.abs(y[inside] - reference)))
+
+
+def crossing(t, y, level, after, rising=True):
+    """First time after `after` where y crosses level in the given direction, interpolated."""
+    t, y = _check_trace(t, y)
+    above = y >= level if rising else y <= level
+    for index in np.nonzero((t > after)[1:] & above[1:] & ~above[:-1])[0] + 1:
+        t0, t1, y0, y1 = t[index - 1], t[index], y[index - 1], y[index]
+        return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+    raise WaveformError(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} after {after:.6g} s")

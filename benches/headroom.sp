@@ -1,0 +1,194 @@
+* ragscale headroom, Vsd - Vdsat of every stage at outp of 0.2 and 0.8 V
+.include core_fixture.spice
+
+* outp held by a source, outn terminated
+vout outp 0 0.2
+xterm_n outn 0 ragscale_term
+xload_n outn 0 front_end_load
+
+* The bias copies are vector instances, whose bracketed names cannot be probed,
+* so their Vds is read from their drain node and their Vdsat from an identical
+* device at the same gate voltage.
+.control
+set num_threads=1
+let worst = 1
+
+* outp at 0.2 V
+alter vout dc=0.2
+op
+let margin = (abs(@m.xcore.xmatrix.xs_1_5.xu0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_1_5.xu0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_core_0v2_mv = $&margin"
+set unit_core_0v2 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_6.xu0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_1_6.xu0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_ext_0v2_mv = $&margin"
+set unit_ext_0v2 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_4_4.xu1_0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_4_4.xu1_0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_binary_0v2_mv = $&margin"
+set unit_binary_0v2 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_core_0v2_mv = $&margin"
+set cascode_core_0v2 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_6.xcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_1_6.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_ext_0v2_mv = $&margin"
+set cascode_ext_0v2 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_4_4.xcas8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_4_4.xcas8.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_binary_0v2_mv = $&margin"
+set cascode_binary_0v2 = $&margin
+let margin = (abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_core_0v2_mv = $&margin"
+set switch_core_0v2 = $&margin
+let margin = (abs(@m.xcore.xswitch_62.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_62.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_ext_0v2_mv = $&margin"
+set switch_ext_0v2 = $&margin
+let margin = (abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_binary_0v2_mv = $&margin"
+set switch_binary_0v2 = $&margin
+let margin = (abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_reference_0v2_mv = $&margin"
+set sink_reference_0v2 = $&margin
+let margin = (v(xcore.vbp) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbp_0v2_mv = $&margin"
+set sink_vbp_0v2 = $&margin
+let margin = (v(xcore.vbc_core) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbc_core_0v2_mv = $&margin"
+set sink_vbc_core_0v2 = $&margin
+let margin = (v(xcore.vbc_ext) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbc_ext_0v2_mv = $&margin"
+set sink_vbc_ext_0v2 = $&margin
+let margin = (v(xcore.xbias.tail) - v(xcore.vbp) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "bias_cascode_0v2_mv = $&margin"
+set bias_cascode_0v2 = $&margin
+
+* outp at 0.8 V
+alter vout dc=0.8
+op
+let margin = (abs(@m.xcore.xmatrix.xs_1_5.xu0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_1_5.xu0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_core_0v8_mv = $&margin"
+set unit_core_0v8 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_6.xu0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_1_6.xu0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_ext_0v8_mv = $&margin"
+set unit_ext_0v8 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_4_4.xu1_0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmatrix.xs_4_4.xu1_0.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "unit_binary_0v8_mv = $&margin"
+set unit_binary_0v8 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_core_0v8_mv = $&margin"
+set cascode_core_0v8 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_1_6.xcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_1_6.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_ext_0v8_mv = $&margin"
+set cascode_ext_0v8 = $&margin
+let margin = (abs(@m.xcore.xmatrix.xs_4_4.xcas8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmatrix.xs_4_4.xcas8.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "cascode_binary_0v8_mv = $&margin"
+set cascode_binary_0v8 = $&margin
+let margin = (abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_core_0v8_mv = $&margin"
+set switch_core_0v8 = $&margin
+let margin = (abs(@m.xcore.xswitch_62.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_62.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_ext_0v8_mv = $&margin"
+set switch_ext_0v8 = $&margin
+let margin = (abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "switch_binary_0v8_mv = $&margin"
+set switch_binary_0v8 = $&margin
+let margin = (abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_reference_0v8_mv = $&margin"
+set sink_reference_0v8 = $&margin
+let margin = (v(xcore.vbp) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbp_0v8_mv = $&margin"
+set sink_vbp_0v8 = $&margin
+let margin = (v(xcore.vbc_core) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbc_core_0v8_mv = $&margin"
+set sink_vbc_core_0v8 = $&margin
+let margin = (v(xcore.vbc_ext) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_vbc_ext_0v8_mv = $&margin"
+set sink_vbc_ext_0v8 = $&margin
+let margin = (v(xcore.xbias.tail) - v(xcore.vbp) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+echo "bias_cascode_0v8_mv = $&margin"
+set bias_cascode_0v8 = $&margin
+
+* worst margin
+let worst = $unit_core_0v2
+if $unit_ext_0v2 < worst
+  let worst = $unit_ext_0v2
+end
+if $unit_binary_0v2 < worst
+  let worst = $unit_binary_0v2
+end
+if $cascode_core_0v2 < worst
+  let worst = $cascode_core_0v2
+end
+if $cascode_ext_0v2 < worst
+  let worst = $cascode_ext_0v2
+end
+if $cascode_binary_0v2 < worst
+  let worst = $cascode_binary_0v2
+end
+if $switch_core_0v2 < worst
+  let worst = $switch_core_0v2
+end
+if $switch_ext_0v2 < worst
+  let worst = $switch_ext_0v2
+end
+if $switch_binary_0v2 < worst
+  let worst = $switch_binary_0v2
+end
+if $sink_reference_0v2 < worst
+  let worst = $sink_reference_0v2
+end
+if $sink_vbp_0v2 < worst
+  let worst = $sink_vbp_0v2
+end
+if $sink_vbc_core_0v2 < worst
+  let worst = $sink_vbc_core_0v2
+end
+if $sink_vbc_ext_0v2 < worst
+  let worst = $sink_vbc_ext_0v2
+end
+if $bias_cascode_0v2 < worst
+  let worst = $bias_cascode_0v2
+end
+if $unit_core_0v8 < worst
+  let worst = $unit_core_0v8
+end
+if $unit_ext_0v8 < worst
+  let worst = $unit_ext_0v8
+end
+if $unit_binary_0v8 < worst
+  let worst = $unit_binary_0v8
+end
+if $cascode_core_0v8 < worst
+  let worst = $cascode_core_0v8
+end
+if $cascode_ext_0v8 < worst
+  let worst = $cascode_ext_0v8
+end
+if $cascode_binary_0v8 < worst
+  let worst = $cascode_binary_0v8
+end
+if $switch_core_0v8 < worst
+  let worst = $switch_core_0v8
+end
+if $switch_ext_0v8 < worst
+  let worst = $switch_ext_0v8
+end
+if $switch_binary_0v8 < worst
+  let worst = $switch_binary_0v8
+end
+if $sink_reference_0v8 < worst
+  let worst = $sink_reference_0v8
+end
+if $sink_vbp_0v8 < worst
+  let worst = $sink_vbp_0v8
+end
+if $sink_vbc_core_0v8 < worst
+  let worst = $sink_vbc_core_0v8
+end
+if $sink_vbc_ext_0v8 < worst
+  let worst = $sink_vbc_ext_0v8
+end
+if $bias_cascode_0v8 < worst
+  let worst = $bias_cascode_0v8
+end
+echo "margin_mv = $&worst"
+quit
+.endc
+.end

@@ -1,0 +1,80 @@
+* ragscale whole circuit, one transient a mode from its own operating point
+.include ../spice/ragscale.spice
+.include ../build/spice/ragscale_core.spice
+.include front_end.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref_source vdd iref 250n
+rref_source vdd iref 10G
+
+* whole circuit and front-end loads
+xdut vdd 0 iref clk rst_n mode code_0 code_1 code_2 code_3
++ code_4 code_5 code_6 code_7 code_8 code_9 outp outn ragscale
+xload_p outp 0 front_end_load
+xload_n outn 0 front_end_load
+
+* 5 MHz clock, rising at 100 ns and every 200 ns after, through 1 kOhm
+vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+rclk clk_source clk 1k
+
+* reset held low for the operating point, released before the first edge
+vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
+rrst rst_source rst_n 1k
+
+* mode, 1 for 10-bit, set by alter between the runs
+vmode mode_source 0 {vdd}
+rmode mode_source mode 1k
+
+* code sequences, each code held for one clock from its falling edge
+vseq10 seq10 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 298 600n 298 600.01n 447 800n 447 800.01n 579 1000n 579 1000.01n 732 1200n 732 1200.01n 870 1400n 870 1400.01n 1023)
+vseq8 seq8 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 42 600n 42 600.01n 179 800n 179 800.01n 76 1000n 76 1000.01n 214 1200n 214 1200.01n 105 1400n 105 1400.01n 255)
+bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
+bcode_0 code_source_0 0 V = {vdd} * (floor(v(code_value) / 1 + 0.01) - 2 * floor(v(code_value) / 2 + 0.01))
+rcode_0 code_source_0 code_0 1k
+ccode_0 code_0 0 20f
+bcode_1 code_source_1 0 V = {vdd} * (floor(v(code_value) / 2 + 0.01) - 2 * floor(v(code_value) / 4 + 0.01))
+rcode_1 code_source_1 code_1 1k
+ccode_1 code_1 0 20f
+bcode_2 code_source_2 0 V = {vdd} * (floor(v(code_value) / 4 + 0.01) - 2 * floor(v(code_value) / 8 + 0.01))
+rcode_2 code_source_2 code_2 1k
+ccode_2 code_2 0 20f
+bcode_3 code_source_3 0 V = {vdd} * (floor(v(code_value) / 8 + 0.01) - 2 * floor(v(code_value) / 16 + 0.01))
+rcode_3 code_source_3 code_3 1k
+ccode_3 code_3 0 20f
+bcode_4 code_source_4 0 V = {vdd} * (floor(v(code_value) / 16 + 0.01) - 2 * floor(v(code_value) / 32 + 0.01))
+rcode_4 code_source_4 code_4 1k
+ccode_4 code_4 0 20f
+bcode_5 code_source_5 0 V = {vdd} * (floor(v(code_value) / 32 + 0.01) - 2 * floor(v(code_value) / 64 + 0.01))
+rcode_5 code_source_5 code_5 1k
+ccode_5 code_5 0 20f
+bcode_6 code_source_6 0 V = {vdd} * (floor(v(code_value) / 64 + 0.01) - 2 * floor(v(code_value) / 128 + 0.01))
+rcode_6 code_source_6 code_6 1k
+ccode_6 code_6 0 20f
+bcode_7 code_source_7 0 V = {vdd} * (floor(v(code_value) / 128 + 0.01) - 2 * floor(v(code_value) / 256 + 0.01))
+rcode_7 code_source_7 code_7 1k
+ccode_7 code_7 0 20f
+bcode_8 code_source_8 0 V = {vdd} * (floor(v(code_value) / 256 + 0.01) - 2 * floor(v(code_value) / 512 + 0.01))
+rcode_8 code_source_8 code_8 1k
+ccode_8 code_8 0 20f
+bcode_9 code_source_9 0 V = {vdd} * (floor(v(code_value) / 512 + 0.01) - 2 * floor(v(code_value) / 1024 + 0.01))
+rcode_9 code_source_9 code_9 1k
+ccode_9 code_9 0 20f
+
+.control
+set num_threads=1
+option klu method=gear
+set wr_singlescale
+set wr_vecnames
+
+* 10-bit mode
+tran 0.2n 1.7u
+wrdata system10.txt v(outp) v(outn) i(vdd) v(clk)
+
+* 8-bit mode, from its own operating point
+alter vmode dc=0
+tran 0.2n 1.7u
+wrdata system8.txt v(outp) v(outn) i(vdd) v(clk)
+quit
+.endc
+.end
