@@ -7,7 +7,7 @@ export PDK_ROOT
 CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical clean
+.PHONY: all cells netlists test signoff check typical plots clean
 
 all: cells
 
@@ -49,7 +49,13 @@ check: test signoff
 # Run the whole circuit at the typical corner, with its plots
 typical: cells
 	signoff sim signoff/ragscale.toml system --corner tt
-	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system doc/plots
+	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots
+
+# Draw the INL plot too, from two mismatch samples at the typical corner
+plots: typical
+	signoff sim signoff/ragscale.toml linearity --corner tt --samples 2
+	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots \
+	    --linearity build/signoff/ragscale.sim.linearity/spec/linearity/tt_sample_*/curve.csv
 
 clean:
 	rm -rf build spec

@@ -78,6 +78,7 @@ def deck(header, netlist, directory):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "option klu",
         "dc vstep 0 67 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",

@@ -70,12 +70,12 @@ set wr_singlescale
 set wr_vecnames
 
 * 8-bit to 10-bit
-tran 1n 6.3u
+tran 10n 6.3u
 wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
 
 * 10-bit to 8-bit, from its own operating point
 alter vdirection dc=0
-tran 1n 6.3u
+tran 10n 6.3u
 wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
 quit
 .endc

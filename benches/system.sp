@@ -68,12 +68,12 @@ set wr_singlescale
 set wr_vecnames
 
 * 10-bit mode
-tran 0.2n 1.7u
+tran 5n 1.7u
 wrdata system10.txt v(outp) v(outn) i(vdd) v(clk)
 
 * 8-bit mode, from its own operating point
 alter vmode dc=0
-tran 0.2n 1.7u
+tran 5n 1.7u
 wrdata system8.txt v(outp) v(outn) i(vdd) v(clk)
 quit
 .endc

@@ -234,3 +234,33 @@ def test_settled_value_empty_window_raises():
     t = np.linspace(0.0, 10.0, 11)
     with pytest.raises(waveform.WaveformError, match="no samples"):
         waveform.settled_value(t, t, 3.2, 3.8)
+
+
+# Edge crossings
+
+def test_crossing_of_a_ramp_is_interpolated():
+    t = np.linspace(0.0, 10e-9, 11)
+    y = np.linspace(0.0, 1.8, 11)
+    assert waveform.crossing(t, y, 0.9, 0.0) == pytest.approx(5e-9, rel=1e-9)
+    assert waveform.crossing(t, y, 0.45, 0.0) == pytest.approx(2.5e-9, rel=1e-9)
+
+
+def test_crossing_takes_the_direction_asked():
+    t = np.linspace(0.0, 40e-9, 401)
+    y = 0.9 + 0.9 * np.sin(2 * np.pi * t / 20e-9)
+    rising = waveform.crossing(t, y, 0.9, 1e-9, rising=True)
+    falling = waveform.crossing(t, y, 0.9, 1e-9, rising=False)
+    assert rising == pytest.approx(20e-9, abs=1e-11)
+    assert falling == pytest.approx(10e-9, abs=1e-11)
+
+
+def test_crossing_after_a_time():
+    t = np.linspace(0.0, 50e-9, 501)
+    y = 0.9 + 0.9 * np.sin(2 * np.pi * t / 20e-9)
+    assert waveform.crossing(t, y, 0.9, 21e-9, rising=True) == pytest.approx(40e-9, abs=1e-11)
+
+
+def test_no_crossing_fails():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(waveform.WaveformError, match="no rising crossing"):
+        waveform.crossing(t, np.zeros(11), 0.9, 0.0)

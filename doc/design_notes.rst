@@ -1,0 +1,40 @@
+Design notes
+============
+
+Each note records a failure met while the circuit was built, with its cause and its fix. Figures name the run that made them, and all of them come from the schematic with estimated wire loads.
+
+Matrix supply lost in a long subcircuit call
+--------------------------------------------
+
+The first matrix had one output and one cascode-gate port for each of its 63 unary slots, 133 ports in all. At the typical corner the full-scale current read 0.3 nA instead of 256 uA. The expanded netlist showed every unit's source on a node called ``xcore.{vdd}``. ngspice treats a node of a subcircuit call with more than about 98 ports as a parameter when its name matches one, and every sign-off deck defines the parameter vdd. A probe deck found the limit between 98 and 100 ports.
+
+The cascode-gate wiring follows the slot map anyway, so the matrix top level is now written from the slot map table by ``tools/netlists.py``. It has one output for each logical cell, four binary outputs and the two cascode-gate nets, 71 ports. The slot, binary slot and dummy subcircuits stay hand-written in ``spice/ragscale_matrix_parts.spice``. A test holds every generated subcircuit to 98 ports.
+
+Slow DC convergence of the drivers and the extension gate
+---------------------------------------------------------
+
+Every point of the linearity sweep took about 250 Newton iterations, 3.5 s, even where no input changed. Plain Newton from the previous point never met its test, and each point fell back to dynamic gmin stepping. The extension gate alone, 30 devices, showed the same. Replacing it by a resistor, or the drivers by plain inverter pairs, brought the operating point down to 15 iterations. A nodeset of the gate's logic nodes brought the gate alone to 11 iterations a point, but the same nodesets on the whole core did not help and made the netlist far slower to read. Tighter or looser tolerances, pivoting, a shunt conductance, a larger gmin and the SPARSE solver in place of KLU did not change the count on the whole core.
+
+No fix was found. The cost is accepted and measured: one linearity run takes about 6 minutes on one thread. The cells themselves behave correctly in every transient run.
+
+Transient runs capped at the print step
+---------------------------------------
+
+The first system run did not finish in 30 minutes. With ``tran 0.2n 1.7u`` and no maximum step, ngspice caps the step at the print step, so each run had at least 8500 points. The benches now give a print step of 1 to 10 ns and a maximum step of 2 ns for settling, 5 ns for the system run and 10 ns for the mode change. The step still shrinks at every edge under truncation-error control.
+
+On switch in triode at the top of the output range
+--------------------------------------------------
+
+The headroom bench at ss_1v70_0C put the on switch at -177 mV of Vsd - Vdsat with outp at 0.8 V. Its source sits at 0.885 V and its threshold with body effect is 0.62 V. The plan took the threshold to be 0.8 to 0.9 V there. With its gate at vss, a PMOS saturates only while its drain is below about its threshold, so no size of the switch can meet the row.
+
+Attempt 1, pfet_01v8_lvt of W 1.4 um and L 0.35 um, gate at vss: -177 mV at ss_1v70_0C. The cascode keeps 286 mV of margin in the same run, and output_compliance reads 0.054 LSB, so the cell's output resistance is not at risk. The planned fix is a driver whose on level sits about 0.3 V above vss, from a replica of the switch's threshold, which puts the switch source near 1.0 V in saturation and stays under the 1.2 V that the cascode allows. The row stays open.
+
+Extension gate settling against a high source impedance
+-------------------------------------------------------
+
+The gate cell's own testbench holds vbc_ext through 100 kOhm and loads vbc_gate with 3.1 pF. The time constant is then at least 310 ns, and vbc_gate needs about 1.5 us to come within 10 mV, against a target of 1 us. From a stiff source the cell settles in 50 to 82 ns. The bias drives vbc_ext from a diode at 4 uA, about 50 kOhm. The case stays in the testbench as a listed miss, and the whole-circuit recovery is held by the mode-change row.
+
+LSB under mismatch
+------------------
+
+Two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, 3.4 to 3.6 % under nominal, while the nominal full-scale bench gives 255.97 uA, an LSB of 250.2 nA. The reference mirror has one input device for 64 output devices, so its own mismatch moves every current together. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal. It is not yet understood why both samples fall on the same side.

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files. Each finding below changed the plan as stated, and no requirement was eased. The last two rows were found while the first circuit was built, and are kept here because they change the plan too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - 8-bit to 10-bit mode, or the first clock after reset when reset cleared ext_on. The 768 extension units leave triode, their channel charge steps vbp by 50 to 75 mV, and a 16-unit diode at 4 uA recovers in 11 to 17 us. The system run fails function_typical, function and its 8-bit power.
+     - serious
+     - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA. A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
+     - modechange bench, own row modechange_recovery (at most 5 us) at every corner. system bench, one transient a mode.
+   * - R2
+     - ss, 1.7 V, 0 C, outp at 0.8 V with a regular-threshold switch and cascode. The on switch cannot conduct at a source of 0.85 V, vbc would have to sit near 0.05 V, and the units fall out of saturation.
+     - serious
+     - Cascodes and switches are pfet_01v8_lvt, units stay pfet_01v8 for matching.
+     - headroom bench, own row headroom (at least 50 mV) at every corner. fullscale and compliance at every corner.
+   * - R3
+     - 8-bit code 255 to 10-bit code 255 at tt, with the extension cascode gates joined to the vbc that also drives the core cascodes. Charge sharing lifts vbc to about 1.3 V and outp falls toward zero for about 0.5 us.
+     - serious
+     - vbc_core is never switched. The extension cascode gates switch between vdd and vbc_ext, a replica of the vbc generator, break before make.
+     - modechange bench, own row modechange_vbc_core (at most 10 mV), with the lowest outp in the first microsecond printed as outp_dip_down_lsb.
+   * - R4
+     - The whole-circuit transient of about 5000 devices waiting out a mode change would exceed the 30 minute limit of one run, and a layout fault caught by the linearity rows would rerun 48 runs.
+     - serious with R1
+     - The system bench runs two short transients, one a mode, of eight codes each. Mode-change recovery has its own bench. Faults aim at short benches only.
+     - The measured CPU time of each bench is in the README, and CI runs on a clean clone.
+   * - R5
+     - Drivers crossing at vdd/2 leave both switches off, and the cascode node falls by tens of mV a transition.
+     - minor
+     - The driver crosses low: the falling gate is below 0.15 V before the rising gate passes 0.15 V.
+     - settling bench, own row cascode_excursion (at most 50 mV). The driver's own testbench checks the crossing at three corners.
+   * - R6
+     - The settling bench measured only 511 to 512, not the 8-bit carries or the high-output carries.
+     - minor
+     - The settling bench runs 15 to 16, 511 to 512 and 1007 to 1008 in 10-bit mode and 127 to 128 in 8-bit mode, both directions.
+     - settling row, worst time printed with its code.
+   * - R7
+     - The same 16 seeds are drawn at every corner, so the linearity rows see 16 draws, not 48.
+     - minor
+     - The statistics are stated for 16 draws. The 1.0 LSB stretch row can miss for an unlucky seed set.
+     - linearity rows. The 1000-draw model target comes with the model.
+   * - B1
+     - The headroom bench at ss, 1.7 V, 0 C, outp at 0.8 V. With its gate at vss the on switch has a threshold of 0.62 V with body effect, not the 0.8 to 0.9 V that R2's fix assumed, so its source sits at 0.885 V and it is in triode by 177 mV whatever its size.
+     - minor
+     - None yet. The cascode stays saturated with 286 mV to spare and output_compliance is met, so the output resistance is not at risk. The fix is a driver whose on level sits about 0.3 V above vss, which puts the switch source near 1.0 V in saturation.
+     - headroom row, open and listed in signoff/pending.
+   * - B2
+     - A subcircuit call of more than about 98 ports in ngspice, with a node named like a parameter. The first matrix had 133 ports, and its vdd became the parameter vdd, which every sign-off deck defines, so every unit lost its supply.
+     - serious
+     - The matrix top level is written from the slot map with one output per logical cell and two cascode-gate nets, 71 ports. The slot, binary slot and dummy subcircuits stay hand-written.
+     - A test of the netlist writer holds every generated subcircuit to 98 ports or fewer.

@@ -1,0 +1,80 @@
+# Linearity bench records
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_steps(path, currents):
+    lines = ["v-sweep i(vmeas_p)"] + [f"{index:.6e} {value:.9e}" for index, value in enumerate(currents)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sweep(unary_count, lsb=250e-9, bow_cell=None, bow=0.0):
+    currents = [1e-12]
+    total = 1e-12
+    for cell in range(unary_count):
+        total += 16 * lsb + (bow if cell == bow_cell else 0.0)
+        currents.append(total)
+    currents += [1e-12 + weight * lsb for weight in (1, 2, 4, 8)]
+    return currents
+
+
+def test_records_label_each_point(tmp_path):
+    module = load_bench()
+    write_steps(tmp_path / "steps10.txt", sweep(63))
+    write_steps(tmp_path / "steps8.txt", sweep(15))
+    records = module.records(tmp_path)
+    assert records[0].startswith("10 zero ")
+    assert records[63].startswith("10 u63 ")
+    assert records[64].startswith("10 b0 ") and records[67].startswith("10 b3 ")
+    assert records[68].startswith("8 zero ") and records[-1].startswith("8 b3 ")
+    assert float(records[67].split()[2]) == pytest.approx(1e-12 + 8 * 250e-9)
+
+
+def test_records_feed_the_combination(tmp_path, capsys):
+    module = load_bench()
+    # one unary cell 0.5 LSB heavy gives about 0.5 LSB of DNL at its step
+    write_steps(tmp_path / "steps10.txt", sweep(63, bow_cell=31, bow=125e-9))
+    write_steps(tmp_path / "steps8.txt", sweep(15))
+    path = tmp_path / "cells.txt"
+    path.write_text("\n".join(module.records(tmp_path)) + "\n")
+    assert module.linearity.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    dnl10 = float(next(line for line in out.splitlines() if line.startswith("dnl10_lsb")).split("=")[1])
+    dnl8 = float(next(line for line in out.splitlines() if line.startswith("dnl8_lsb")).split("=")[1])
+    assert dnl10 == pytest.approx(0.5, abs=0.01)
+    assert dnl8 == pytest.approx(0.0, abs=1e-3)
+
+
+def test_short_sweep_fails(tmp_path):
+    module = load_bench()
+    write_steps(tmp_path / "steps10.txt", sweep(63)[:-1])
+    write_steps(tmp_path / "steps8.txt", sweep(15))
+    with pytest.raises(RuntimeError, match="67 points, expected 68"):
+        module.records(tmp_path)
+
+
+def test_misplaced_step_fails(tmp_path):
+    module = load_bench()
+    write_steps(tmp_path / "steps10.txt", sweep(63))
+    lines = (tmp_path / "steps10.txt").read_text().splitlines()
+    lines[3] = "2.500000e+00 " + lines[3].split()[1]
+    (tmp_path / "steps10.txt").write_text("\n".join(lines) + "\n")
+    write_steps(tmp_path / "steps8.txt", sweep(15))
+    with pytest.raises(RuntimeError, match="point 2 is at step 2.5"):
+        module.records(tmp_path)
