@@ -19,7 +19,10 @@ xterm_replica replica 0 ragscale_term
 ireplica 0 replica 100u
 
 * 5 MHz clock through 1 kOhm
-vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+* The clock stops low after the edges at 300, 500 and 700 ns have loaded the new
+* mode, to keep the run short. Clock feedthrough is held by the system and settling runs.
+vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+bclk clk_source 0 V = time < 850n ? v(clk_free) : 0
 rclk clk_source clk 1k
 
 * reset released at once
@@ -28,7 +31,8 @@ rrst rst_source rst_n 1k
 
 * direction, 1 for 8-bit to 10-bit at code 1023, 0 for 10-bit to 8-bit at code 255
 vdirection direction 0 1
-vstep mode_step 0 pwl(0 0 300n 0 301n {vdd})
+* The mode changes in the clock's low phase, so the edge at 300 ns loads it.
+vstep mode_step 0 pwl(0 0 250n 0 251n {vdd})
 bmode mode_source 0 V = v(direction) > 0.5 ? v(mode_step) : {vdd} - v(mode_step)
 rmode mode_source mode 1k
 bcode code_value 0 V = v(direction) > 0.5 ? 1023 : 255
@@ -70,12 +74,12 @@ set wr_singlescale
 set wr_vecnames
 
 * 8-bit to 10-bit
-tran 10n 6.3u
+tran 10n 5.8u
 wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
 
 * 10-bit to 8-bit, from its own operating point
 alter vdirection dc=0
-tran 10n 6.3u
+tran 10n 5.8u
 wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
 quit
 .endc
