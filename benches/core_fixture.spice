@@ -158,11 +158,11 @@ bunary_61 unary_source_61 0 V = {vdd} * u(v(nunary) - 61 - 0.5)
 runary_61 unary_source_61 unary_on_61 1k
 bunary_62 unary_source_62 0 V = {vdd} * u(v(nunary) - 62 - 0.5)
 runary_62 unary_source_62 unary_on_62 1k
-bbinary_0 binary_source_0 0 V = {vdd} * (floor(v(bincode) / 1 + 0.01) - 2 * floor(v(bincode) / 2 + 0.01))
+bbinary_0 binary_source_0 0 V = {vdd} * (floor((v(bincode) + 0.5) / 1) - 2 * floor((v(bincode) + 0.5) / 2))
 rbinary_0 binary_source_0 binary_on_0 1k
-bbinary_1 binary_source_1 0 V = {vdd} * (floor(v(bincode) / 2 + 0.01) - 2 * floor(v(bincode) / 4 + 0.01))
+bbinary_1 binary_source_1 0 V = {vdd} * (floor((v(bincode) + 0.5) / 2) - 2 * floor((v(bincode) + 0.5) / 4))
 rbinary_1 binary_source_1 binary_on_1 1k
-bbinary_2 binary_source_2 0 V = {vdd} * (floor(v(bincode) / 4 + 0.01) - 2 * floor(v(bincode) / 8 + 0.01))
+bbinary_2 binary_source_2 0 V = {vdd} * (floor((v(bincode) + 0.5) / 4) - 2 * floor((v(bincode) + 0.5) / 8))
 rbinary_2 binary_source_2 binary_on_2 1k
-bbinary_3 binary_source_3 0 V = {vdd} * (floor(v(bincode) / 8 + 0.01) - 2 * floor(v(bincode) / 16 + 0.01))
+bbinary_3 binary_source_3 0 V = {vdd} * (floor((v(bincode) + 0.5) / 8) - 2 * floor((v(bincode) + 0.5) / 16))
 rbinary_3 binary_source_3 binary_on_3 1k

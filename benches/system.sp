@@ -30,34 +30,34 @@ rmode mode_source mode 1k
 vseq10 seq10 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 298 600n 298 600.01n 447 800n 447 800.01n 579 1000n 579 1000.01n 732 1200n 732 1200.01n 870 1400n 870 1400.01n 1023)
 vseq8 seq8 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 42 600n 42 600.01n 179 800n 179 800.01n 76 1000n 76 1000.01n 214 1200n 214 1200.01n 105 1400n 105 1400.01n 255)
 bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
-bcode_0 code_source_0 0 V = {vdd} * (floor(v(code_value) / 1 + 0.01) - 2 * floor(v(code_value) / 2 + 0.01))
+bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
 rcode_0 code_source_0 code_0 1k
 ccode_0 code_0 0 20f
-bcode_1 code_source_1 0 V = {vdd} * (floor(v(code_value) / 2 + 0.01) - 2 * floor(v(code_value) / 4 + 0.01))
+bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
 rcode_1 code_source_1 code_1 1k
 ccode_1 code_1 0 20f
-bcode_2 code_source_2 0 V = {vdd} * (floor(v(code_value) / 4 + 0.01) - 2 * floor(v(code_value) / 8 + 0.01))
+bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
 rcode_2 code_source_2 code_2 1k
 ccode_2 code_2 0 20f
-bcode_3 code_source_3 0 V = {vdd} * (floor(v(code_value) / 8 + 0.01) - 2 * floor(v(code_value) / 16 + 0.01))
+bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
 rcode_3 code_source_3 code_3 1k
 ccode_3 code_3 0 20f
-bcode_4 code_source_4 0 V = {vdd} * (floor(v(code_value) / 16 + 0.01) - 2 * floor(v(code_value) / 32 + 0.01))
+bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
 rcode_4 code_source_4 code_4 1k
 ccode_4 code_4 0 20f
-bcode_5 code_source_5 0 V = {vdd} * (floor(v(code_value) / 32 + 0.01) - 2 * floor(v(code_value) / 64 + 0.01))
+bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
 rcode_5 code_source_5 code_5 1k
 ccode_5 code_5 0 20f
-bcode_6 code_source_6 0 V = {vdd} * (floor(v(code_value) / 64 + 0.01) - 2 * floor(v(code_value) / 128 + 0.01))
+bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
 rcode_6 code_source_6 code_6 1k
 ccode_6 code_6 0 20f
-bcode_7 code_source_7 0 V = {vdd} * (floor(v(code_value) / 128 + 0.01) - 2 * floor(v(code_value) / 256 + 0.01))
+bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
 rcode_7 code_source_7 code_7 1k
 ccode_7 code_7 0 20f
-bcode_8 code_source_8 0 V = {vdd} * (floor(v(code_value) / 256 + 0.01) - 2 * floor(v(code_value) / 512 + 0.01))
+bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
 rcode_8 code_source_8 code_8 1k
 ccode_8 code_8 0 20f
-bcode_9 code_source_9 0 V = {vdd} * (floor(v(code_value) / 512 + 0.01) - 2 * floor(v(code_value) / 1024 + 0.01))
+bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
 rcode_9 code_source_9 code_9 1k
 ccode_9 code_9 0 20f
 
