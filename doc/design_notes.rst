@@ -34,7 +34,7 @@ Extension gate settling against a high source impedance
 
 The gate cell's own testbench holds vbc_ext through 100 kOhm and loads vbc_gate with 3.1 pF. The time constant is then at least 310 ns, and vbc_gate needs about 1.5 us to come within 10 mV, against a target of 1 us. From a stiff source the cell settles in 50 to 82 ns. The bias drives vbc_ext from a diode at 4 uA, about 50 kOhm. The case stays in the testbench as a listed miss, and the whole-circuit recovery is held by the mode-change row.
 
-LSB under mismatch
-------------------
+Reference mirror gain under mismatch
+------------------------------------
 
-Two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, 3.4 to 3.6 % under nominal, while the nominal full-scale bench gives 255.97 uA, an LSB of 250.2 nA. The reference mirror has one input device for 64 output devices, so its own mismatch moves every current together. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal. It is not yet understood why both samples fall on the same side.
+Two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench run with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
