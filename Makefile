@@ -7,7 +7,7 @@ export PDK_ROOT
 CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots clean
+.PHONY: all cells netlists test signoff check typical plots modechange clean
 
 all: cells
 
@@ -50,6 +50,12 @@ check: test signoff
 typical: cells
 	signoff sim signoff/ragscale.toml system --corner tt
 	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots
+
+# Run the mode-change bench at one corner, outside CI
+# One run takes longer than a CI corner allows, so it is a target of its own.
+CORNER ?= tt
+modechange: cells
+	signoff sim benches/modechange.toml modechange --corner $(CORNER)
 
 # Draw the INL plot too, from two mismatch samples at the typical corner
 plots: typical

@@ -22,6 +22,11 @@ Transient runs capped at the print step
 
 The first system run did not finish in 30 minutes. With ``tran 0.2n 1.7u`` and no maximum step, ngspice caps the step at the print step, so each run had at least 8500 points. The benches now give a print step of 1 to 10 ns and a maximum step of 2 ns for settling, 5 ns for the system run and 10 ns for the mode change. The step still shrinks at every edge under truncation-error control.
 
+Mode-change run too long for CI
+-------------------------------
+
+The mode-change bench runs the whole circuit for 5.8 us in each direction. With the correct codes its first direction at tt used 12 CPU-minutes for the first 1.5 us, against about 4 minutes for 1.5 us of the system run, so one corner takes well over the 90 minutes that the bench was given and three corners cannot fit a CI run. The clock is already stopped once the new mode is loaded. The cause of the small steps after the change is not found yet. The bench stays in the project with its own configuration and runs by ``make modechange`` at one corner, and both of its rows stay open.
+
 On switch in triode at the top of the output range
 --------------------------------------------------
 

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 8-bit to 10-bit mode, or the first clock after reset when reset cleared ext_on. The 768 extension units leave triode, their channel charge steps vbp by 50 to 75 mV, and a 16-unit diode at 4 uA recovers in 11 to 17 us. The system run fails function_typical, function and its 8-bit power.
      - serious
      - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA. A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
-     - modechange bench, own row modechange_recovery (at most 5 us) at every corner. system bench, one transient a mode.
+     - system bench, one transient a mode, in CI at every corner. The modechange bench and its row modechange_recovery (at most 5 us) are built but run only by make modechange, because a corner takes over 90 minutes, and they have no figure yet.
    * - R2
      - ss, 1.7 V, 0 C, outp at 0.8 V with a regular-threshold switch and cascode. The on switch cannot conduct at a source of 0.85 V, vbc would have to sit near 0.05 V, and the units fall out of saturation.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 8-bit code 255 to 10-bit code 255 at tt, with the extension cascode gates joined to the vbc that also drives the core cascodes. Charge sharing lifts vbc to about 1.3 V and outp falls toward zero for about 0.5 us.
      - serious
      - vbc_core is never switched. The extension cascode gates switch between vdd and vbc_ext, a replica of the vbc generator, break before make.
-     - modechange bench, own row modechange_vbc_core (at most 10 mV), with the lowest outp in the first microsecond printed as outp_dip_down_lsb.
+     - modechange bench, row modechange_vbc_core (at most 10 mV), with the lowest outp in the first microsecond printed as outp_dip_down_lsb. Run by make modechange, outside CI, and not yet with a figure.
    * - R4
      - The whole-circuit transient of about 5000 devices waiting out a mode change would exceed the 30 minute limit of one run, and a layout fault caught by the linearity rows would rerun 48 runs.
      - serious with R1
