@@ -42,4 +42,4 @@ The gate cell's own testbench holds vbc_ext through 100 kOhm and loads vbc_gate 
 Reference mirror gain under mismatch
 ------------------------------------
 
-Two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench run with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
+The first two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. The sixteen samples of the sign-off's linearity run at tt then spread from 240.1 to 263.9 nA, a mean of 248.1 nA and a sigma of 6.4 nA (2.5 %), so the shift is random, and the first two samples only happened to fall low. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though, and an untrimmed part will miss the 3 % window in about one case in four. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
