@@ -40,8 +40,10 @@ test: cells
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off
+# A whole-circuit transient run holds about 3.7 GB, so at most five runs go at once
+# to keep a 24 GB machine out of memory.
 signoff: cells
-	signoff run signoff/ragscale.toml
+	signoff run -j 5 signoff/ragscale.toml
 
 # Run the tests, then the sign-off
 check: test signoff

@@ -72,12 +72,12 @@ set wr_singlescale
 set wr_vecnames
 
 * 10-bit carries
-tran 1n 1.9u 0 2n
+tran 1n 1.9u 0 4n
 wrdata settling10.txt v(outp) v(outn) v(clk) v(replica) v(xdut.xcore.src_0) v(xdut.xcore.src_7) v(xdut.xcore.src_31) v(xdut.xcore.src_62) v(xdut.xcore.src_b8)
 
 * 8-bit carries, from their own operating point
 alter vmode dc=0
-tran 1n 0.7u 0 2n
+tran 1n 0.7u 0 4n
 wrdata settling8.txt v(outp) v(outn) v(clk) v(replica) v(xdut.xcore.src_0) v(xdut.xcore.src_7) v(xdut.xcore.src_31) v(xdut.xcore.src_62) v(xdut.xcore.src_b8)
 quit
 .endc

@@ -27,6 +27,16 @@ Mode-change run too long for CI
 
 The mode-change bench runs the whole circuit for 5.8 us in each direction. With the correct codes its first direction at tt used 12 CPU-minutes for the first 1.5 us, against about 4 minutes for 1.5 us of the system run, so one corner takes well over the 90 minutes that the bench was given and three corners cannot fit a CI run. The clock is already stopped once the new mode is loaded. The cause of the small steps after the change is not found yet. The bench stays in the project with its own configuration and runs by ``make modechange`` at one corner, and both of its rows stay open.
 
+Out of memory with eight transient runs
+---------------------------------------
+
+In the first whole sign-off run, six whole-circuit transient runs and the mode-change runs started together on eight cores, and the kernel ended several of them for lack of memory. Each holds about 3.7 GB, because every kit device carries its own copy of its model cards. The sign-off now runs at most five runs at once (``signoff run -j 5``).
+
+Leakage of the powered-down cells into outn
+-------------------------------------------
+
+At ff_1v90_70C in 8-bit mode at full scale, outn carries 118.6 nA (fullscale bench, outn8_na), against 1.3 nA at tt and 0.3 nA at ss_1v70_0C. The 48 extension cells are held toward outn with their cascode gates at vdd, and the low-threshold cascodes leak at the hot, fast corner. This is an offset of about 0.5 LSB on outn alone. No row holds it, and the zero-code row on outp reads 0.0005 LSB at 70 C. A standard-threshold cascode for the extension cells, or their switches held toward neither output, would remove it.
+
 On switch in triode at the top of the output range
 --------------------------------------------------
 

@@ -44,13 +44,14 @@ def plot_linearity(curves, output):
             if not picked:
                 raise SystemExit(f"plots: {curve} has no mode {mode} rows")
             axis.plot([int(row["code"]) for row in picked], [float(row["inl_lsb"]) for row in picked],
-                      linewidth=0.8, label=curve.parent.name)
+                      linewidth=0.6, label=curve.parent.name)
     for axis, mode in zip(axes, ("10", "8")):
         axis.set_ylabel(f"{mode}-bit INL (LSB)")
         axis.set_xlabel("code")
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
-    figure.suptitle("INL under mismatch, schematic, linearity bench", fontsize=10)
+        if len(curves) <= 4:
+            axis.legend(fontsize=7)
+    figure.suptitle(f"INL of {len(curves)} mismatch samples, schematic, linearity bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
