@@ -57,3 +57,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The matrix top level is written from the slot map with one output per logical cell and two cascode-gate nets, 71 ports. The slot, binary slot and dummy subcircuits stay hand-written.
      - A test of the netlist writer holds every generated subcircuit to 98 ports or fewer.
+   * - B3
+     - The whole sign-off on 8 cores. Each whole-circuit transient run holds about 3.7 GB, so six to eight of them at once exceed the 24 GB of the machine, and runs are ended for lack of memory. A mode-change corner alone takes over 90 minutes.
+     - serious
+     - The sign-off runs at most five runs at once, and the mode-change bench runs outside CI by make modechange until its run time is understood.
+     - The CPU table in the README, and the CI run on a clean clone.
