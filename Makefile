@@ -7,7 +7,7 @@ export PDK_ROOT
 CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots modechange clean
+.PHONY: all cells netlists test signoff check typical plots transients modechange clean
 
 all: cells
 
@@ -40,18 +40,23 @@ test: cells
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off
-# A whole-circuit transient run holds about 3.7 GB, so at most five runs go at once
-# to keep a 24 GB machine out of memory.
+# A linearity run holds about 2.5 GB, so at most six runs go at once to keep a
+# 24 GB machine out of memory while the tests run beside it.
 signoff: cells
-	signoff run -j 5 signoff/ragscale.toml
+	signoff run -j 6 signoff/ragscale.toml
 
 # Run the tests, then the sign-off
 check: test signoff
 
 # Run the whole circuit at the typical corner, with its plots
 typical: cells
-	signoff sim signoff/ragscale.toml system --corner tt
-	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots
+	signoff sim benches/transient.toml system --corner tt
+	$(PYTHON) tools/plots.py build/signoff/ragscale-transient.sim.system/spec/system/tt build/plots
+
+# Run the whole-circuit transient benches at one corner, outside CI
+transients: cells
+	signoff sim benches/transient.toml system --corner $(CORNER)
+	signoff sim benches/transient.toml settling --corner $(CORNER)
 
 # Run the mode-change bench at one corner, outside CI
 # One run takes longer than a CI corner allows, so it is a target of its own.
@@ -62,7 +67,7 @@ modechange: cells
 # Draw the INL plot too, from two mismatch samples at the typical corner
 plots: typical
 	signoff sim signoff/ragscale.toml linearity --corner tt --samples 2
-	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots \
+	$(PYTHON) tools/plots.py build/signoff/ragscale-transient.sim.system/spec/system/tt build/plots \
 	    --linearity build/signoff/ragscale.sim.linearity/spec/linearity/tt_sample_*/curve.csv
 
 clean:

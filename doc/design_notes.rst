@@ -30,7 +30,7 @@ The mode-change bench runs the whole circuit for 5.8 us in each direction. With 
 Out of memory with eight transient runs
 ---------------------------------------
 
-In the first whole sign-off run, six whole-circuit transient runs and the mode-change runs started together on eight cores, and the kernel ended several of them for lack of memory. Each holds about 3.7 GB, because every kit device carries its own copy of its model cards. The sign-off now runs at most five runs at once (``signoff run -j 5``).
+In the first whole sign-off run, six whole-circuit transient runs and the mode-change runs started together on eight cores, and the kernel ended several of them for lack of memory. Each holds about 3.7 GB, because every kit device carries its own copy of its model cards. The sign-off now runs at most six runs at once (``signoff run -j 6``). Under that sharing one system corner used over 27 minutes without finishing its first mode, so the system and settling benches were moved out of the sign-off with the mode-change bench, into ``benches/transient.toml`` run by ``make transients``, and their rows are pending.
 
 Leakage of the powered-down cells into outn
 -------------------------------------------

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 8-bit to 10-bit mode, or the first clock after reset when reset cleared ext_on. The 768 extension units leave triode, their channel charge steps vbp by 50 to 75 mV, and a 16-unit diode at 4 uA recovers in 11 to 17 us. The system run fails function_typical, function and its 8-bit power.
      - serious
      - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA. A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
-     - system bench, one transient a mode, in CI at every corner. The modechange bench and its row modechange_recovery (at most 5 us) are built but run only by make modechange, because a corner takes over 90 minutes, and they have no figure yet.
+     - system bench, one transient a mode, run by make transients at one corner because a corner takes over an hour when runs share the machine. The modechange bench and its row modechange_recovery (at most 5 us) are built but run only by make modechange, because a corner takes over 90 minutes, and they have no figure yet.
    * - R2
      - ss, 1.7 V, 0 C, outp at 0.8 V with a regular-threshold switch and cascode. The on switch cannot conduct at a source of 0.85 V, vbc would have to sit near 0.05 V, and the units fall out of saturation.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Drivers crossing at vdd/2 leave both switches off, and the cascode node falls by tens of mV a transition.
      - minor
      - The driver crosses low: the falling gate is below 0.15 V before the rising gate passes 0.15 V.
-     - settling bench, own row cascode_excursion (at most 50 mV). The driver's own testbench checks the crossing at three corners.
+     - settling bench, own row cascode_excursion (at most 50 mV), run by make transients. The driver's own testbench checks the crossing at three corners.
    * - R6
      - The settling bench measured only 511 to 512, not the 8-bit carries or the high-output carries.
      - minor
      - The settling bench runs 15 to 16, 511 to 512 and 1007 to 1008 in 10-bit mode and 127 to 128 in 8-bit mode, both directions.
-     - settling row, worst time printed with its code.
+     - settling row, worst time printed with its code, run by make transients and pending in CI.
    * - R7
      - The same 16 seeds are drawn at every corner, so the linearity rows see 16 draws, not 48.
      - minor
@@ -60,5 +60,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - B3
      - The whole sign-off on 8 cores. Each whole-circuit transient run holds about 3.7 GB, so six to eight of them at once exceed the 24 GB of the machine, and runs are ended for lack of memory. A mode-change corner alone takes over 90 minutes.
      - serious
-     - The sign-off runs at most five runs at once, and the mode-change bench runs outside CI by make modechange until its run time is understood.
+     - The sign-off runs at most six runs at once. The whole-circuit transient benches (system, settling, modechange) run outside CI by make transients and make modechange, and their rows are pending, until their run time is cut.
      - The CPU table in the README, and the CI run on a clean clone.

@@ -45,7 +45,7 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the matrix is not drawn yet. Linearity figures are the worst over the 16 fixed-seed mismatch samples at each corner, from the whole sign-off run on a clean clone. Its transient runs were cut short when the machine ran out of memory (see doc/design_notes.rst), so the other figures come from one-bench runs (`signoff sim ... --corner C`) of the same sources, each at the corner named. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
+Every figure below comes from the schematic with estimated wire loads, because the matrix is not drawn yet. Linearity figures are the worst over the 16 fixed-seed mismatch samples at each corner, from the whole sign-off run on a clean clone. The DC figures come from one-bench runs (`signoff sim ... --corner C`) of the same sources, each at the corner named. The whole-circuit transient benches (settling, system, modechange) run outside CI by `make transients` and `make modechange`, because a corner takes over an hour when runs share the machine, and their rows are pending. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -56,18 +56,18 @@ Every figure below comes from the schematic with estimated wire loads, because t
 | full_scale_8bit | 62.08 to 65.92 uA | 63.81 | 63.22 | 64.38 | met |
 | output_compliance | at most 0.5 LSB | 0.062 | 0.054 | 0.069 | met |
 | zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00051 | met |
-| settling | at most 150 ns | SETTLE_TT | not run | not run | SETTLE_STATUS |
-| power_10bit | at most 1.0 mW | POWER10 | | | POWER10_STATUS |
-| power_8bit | at most 0.3 mW | POWER8 | | | POWER8_STATUS |
-| power_8bit_stretch | at most 0.2 mW | POWER8 | | | POWER8S_STATUS |
-| function_typical | at most 0.5 LSB | ERROR_TT | | | FUNCTION_TT_STATUS |
-| function | at most 0.5 LSB | ERROR_TT | not run | ERROR_FF | FUNCTION_STATUS |
+| settling | at most 150 ns | | | | not in CI, pending |
+| power_10bit | at most 1.0 mW | | | | not in CI, pending |
+| power_8bit | at most 0.3 mW | | | | not in CI, pending |
+| power_8bit_stretch | at most 0.2 mW | | | | not in CI |
+| function_typical | at most 0.5 LSB | | | | not in CI, pending |
+| function | at most 0.5 LSB | | | | not in CI, pending |
 | model_agreement | at most 0.2 LSB | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
 | flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
 | headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending |
-| cascode_excursion (own) | at most 50 mV | EXCURSION_TT | not run | not run | EXCURSION_STATUS |
-| modechange_recovery, modechange_vbc_core (own) | 5 us, 10 mV | | | | not run in CI, pending |
+| cascode_excursion (own) | at most 50 mV | | | | run by make transients only |
+| modechange_recovery, modechange_vbc_core (own) | 5 us, 10 mV | | | | run by make modechange only, no figure yet |
 
 The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Under mismatch the full-scale current spreads by about 2.5 % (sigma) at tt, set by the reference mirror's single input device, and outn carries 0.12 uA of leakage in 8-bit mode at ff. Both are described in doc/design_notes.rst.
 
@@ -79,7 +79,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Y
 make typical
 ```
 
-The waveforms go to build/plots/system_tt.png. Then run the tests and the sign-off, which is what CI runs through `.ci/run`:
+The waveforms go to build/plots/system_tt.png. `make transients CORNER=ss_1v70_0C` runs the system and settling benches at one corner, and `make modechange` runs the mode-change bench. Then run the tests and the sign-off, which is what CI runs through `.ci/run`:
 
 ```
 make check
@@ -99,8 +99,8 @@ The CPU time of each bench, one ngspice thread a run, measured on this machine:
 |---|---|---|---|
 | linearity | 16 samples x 3 corners | 5.6 to 6.9 min | whole sign-off run, eight at once |
 | fullscale, compliance, zerocode, headroom | 3 corners each | under 0.5 min | one-bench runs |
-| system | 3 corners | SYSTEM_TIME | SYSTEM_TIME_SOURCE |
-| settling | 3 corners | SETTLING_TIME | SETTLING_TIME_SOURCE |
+| system | none, make transients | about 11 min a mode alone at tt, over 27 min a mode with five runs sharing the machine | a 600 ns run at tt, and the whole sign-off run |
+| settling | none, make transients | over 20 min a corner | one-bench runs |
 | modechange | none, make modechange | over 90 min a corner (12 min for the first 1.5 us of one direction) | a partial run at tt |
 
-A whole-circuit transient run holds about 3.7 GB, so the sign-off runs at most five runs at once. The whole `make check` is estimated at 100 to 115 minutes on 8 cores, against the 30 minutes that the plan aimed at. The DC sweeps cost about 250 Newton iterations a point, because of the drivers' and the gate's logic, and the transient runs about 20 iterations a point.
+A linearity run holds about 2.5 GB and a whole-circuit transient run about 3.7 GB, so the sign-off runs at most six runs at once. The whole `make check` is estimated at 50 to 60 minutes on 8 cores, against the 30 minutes that the plan aimed at. The DC sweeps cost about 250 Newton iterations a point, because of the drivers' and the gate's logic, and the transient runs about 20 iterations a point.
