@@ -8,7 +8,7 @@ Operation
 
 You apply a straight binary code and the mode, and the output follows one clock after the rising edge of clk. In 10-bit mode (mode high) code[9:0] is used. In 8-bit mode (mode low) code[7:0] is used, the 48 extension cells carry no current, and the full scale drops to 64 uA. rst_n low clears the output to code 0 without changing the power state, because the power state follows the mode pin.
 
-After a change of mode, wait for the recovery time in the table below before you rely on the output. The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
+After a change of mode, wait before you rely on the output. The recovery is budgeted at 5 us and has no simulated figure yet. The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -41,18 +41,65 @@ After a change of mode, wait for the recovery time in the table below before you
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+The linearity figures are the worst over 16 fixed-seed mismatch samples at each corner, from the whole sign-off run on a clean clone. The others come from one-bench runs (``signoff sim``) at each corner. All are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, 1.7 V, 0 C
+     - ff, 1.9 V, 70 C
+     - Limit
+   * - 8-bit DNL (LSB)
+     - 0.309
+     - 0.326
+     - 0.286
+     - 0.5
+   * - 10-bit INL (LSB)
+     - 0.816
+     - 0.857
+     - 0.757
+     - 1.5 (stretch 1.0)
+   * - 10-bit full scale (uA)
+     - 255.97
+     - 253.58
+     - 258.25
+     - 248.32 to 263.68
+   * - 8-bit full scale (uA)
+     - 63.81
+     - 63.22
+     - 64.38
+     - 62.08 to 65.92
+   * - Full-scale shift, outp 0.2 to 0.8 V (LSB)
+     - 0.062
+     - 0.054
+     - 0.069
+     - 0.5
+   * - Zero-code current at 70 C (LSB)
+     - 0.00049
+     - 0.00046
+     - 0.00051
+     - 0.1
+   * - Output resistance at full scale (MOhm)
+     - 38.5
+     - 45.2
+     - 34.6
+     -
+   * - outn leakage, 8-bit full scale (nA)
+     - 1.3
+     - 0.3
+     - 118.6
+     -
+
+Settling, power, the whole-circuit error and the mode-change recovery have no figure yet, because their transient runs take over an hour a corner. You can run them by ``make transients`` and ``make modechange``.
 
 Curves
 ------
 
-.. image:: plots/system_tt.png
-
-The whole circuit at the typical corner, with the logic on kit cells, eight codes in each mode (system bench, schematic).
-
 .. image:: plots/inl_tt.png
 
-INL of both modes for two mismatch samples at the typical corner (linearity bench, schematic).
+INL of both modes for the 16 mismatch samples at the typical corner, from the linearity runs of the whole sign-off run on a clean clone (schematic).
 
 Limitations
 -----------
