@@ -3,6 +3,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+CORNER ?= tt
 
 CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
@@ -60,7 +61,6 @@ transients: cells
 
 # Run the mode-change bench at one corner, outside CI
 # One run takes longer than a CI corner allows, so it is a target of its own.
-CORNER ?= tt
 modechange: cells
 	signoff sim benches/modechange.toml modechange --corner $(CORNER)
 

@@ -18,7 +18,7 @@ xu12 tail vbp vdd ragscale_unit
 xu13 tail vbp vdd ragscale_unit
 xu14 tail vbp vdd ragscale_unit
 xu15 tail vbp vdd ragscale_unit
-* lvt cascode, W/L 4/1.2: 4 uA at Vsd - Vdsat of 0.2 V or more, gain over 40
+* lvt cascode, W/L 4/1.2: 4 uA with at least 286 mV of Vsd - Vdsat at ss, 1.7 V, 0 C and outp 0.8 V (headroom bench)
 xcas out cg tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends ragscale_slot
 
