@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots transients modechange clean
+.PHONY: all cells netlists test signoff check typical plots transient clean
 
 all: cells
 
@@ -41,33 +41,29 @@ test: cells
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off
-# A linearity run holds about 2.5 GB, so at most six runs go at once to keep a
-# 24 GB machine out of memory while the tests run beside it.
+# A whole-circuit transient run holds up to 5 GB and a linearity run 2.5 GB,
+# so at most four runs go at once to keep a 24 GB machine out of memory.
 signoff: cells
-	signoff run -j 6 signoff/ragscale.toml
+	signoff run -j 4 signoff/ragscale.toml
 
 # Run the tests, then the sign-off
 check: test signoff
 
 # Run the whole circuit at the typical corner, with its plots
 typical: cells
-	signoff sim benches/transient.toml system --corner tt
-	$(PYTHON) tools/plots.py build/signoff/ragscale-transient.sim.system/spec/system/tt build/plots
+	signoff sim signoff/ragscale.toml system --corner tt
+	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots
 
-# Run the whole-circuit transient benches at one corner, outside CI
-transients: cells
-	signoff sim benches/transient.toml system --corner $(CORNER)
-	signoff sim benches/transient.toml settling --corner $(CORNER)
+# Run one whole-circuit transient bench at one corner, for example
+# make transient BENCH=modechange CORNER=ss_1v70_0C
+BENCH ?= settling
+transient: cells
+	signoff sim signoff/ragscale.toml $(BENCH) --corner $(CORNER)
 
-# Run the mode-change bench at one corner, outside CI
-# One run takes longer than a CI corner allows, so it is a target of its own.
-modechange: cells
-	signoff sim benches/modechange.toml modechange --corner $(CORNER)
-
-# Draw the INL plot too, from two mismatch samples at the typical corner
+# Draw the INL plot too, from the 16 mismatch samples at the typical corner
 plots: typical
-	signoff sim signoff/ragscale.toml linearity --corner tt --samples 2
-	$(PYTHON) tools/plots.py build/signoff/ragscale-transient.sim.system/spec/system/tt build/plots \
+	signoff sim signoff/ragscale.toml linearity --corner tt
+	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots \
 	    --linearity build/signoff/ragscale.sim.linearity/spec/linearity/tt_sample_*/curve.csv
 
 clean:

@@ -9,6 +9,10 @@ xload_n outn 0 front_end_load
 .control
 set num_threads=1
 
+* Start each point in gmin stepping, with large steps, because every DC point
+* is solved from scratch and plain Newton never converges on the drivers.
+option noopiter gminfactor=1000
+
 * sweep outp over the front end's input range
 dc vout 0.2 0.8 0.05
 let ifs = i(vmeas_p)

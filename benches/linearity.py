@@ -78,7 +78,10 @@ def deck(header, netlist, directory):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option klu",
+        # Start each point in gmin stepping, with large steps. In HSPICE
+        # compatibility mode every DC point is solved from scratch, and plain
+        # Newton never converges on the drivers, so its 100 iterations are lost.
+        "option klu noopiter gminfactor=1000",
         "dc vstep 0 67 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",

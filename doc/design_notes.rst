@@ -15,7 +15,9 @@ Slow DC convergence of the drivers and the extension gate
 
 Every point of the linearity sweep took about 250 Newton iterations, 3.5 s, even where no input changed. Plain Newton from the previous point never met its test, and each point fell back to dynamic gmin stepping. The extension gate alone, 30 devices, showed the same. Replacing it by a resistor, or the drivers by plain inverter pairs, brought the operating point down to 15 iterations. A nodeset of the gate's logic nodes brought the gate alone to 11 iterations a point, but the same nodesets on the whole core did not help and made the netlist far slower to read. Tighter or looser tolerances, pivoting, a shunt conductance, a larger gmin and the SPARSE solver in place of KLU did not change the count on the whole core.
 
-No fix was found. The cost is accepted and measured: one linearity run takes about 6 minutes on one thread. The cells themselves behave correctly in every transient run.
+The cause is the simulator's HSPICE compatibility mode (``ngbehavior=hsa``), which the sign-off sets for the kit. In that mode a DC sweep solves every point from scratch through the whole operating-point ladder instead of starting from the previous point. One driver alone, swept over 11 unchanged points at tt, took 297 iterations in that mode and 57 without it. On the whole core plain Newton fails after its 100 iterations at every point, and gmin stepping then converges.
+
+Leaving the compatibility mode was tried on a copy of the linearity deck of tt sample 1: it ran slower (2 min 42 s for 15 points against 49 s), with more memory (3.2 GB against 2.5 GB), and gave other currents, because the kit's mismatch expressions are read differently. It was rejected. The linearity and compliance decks now skip the plain Newton start and take gmin steps of a factor of 1000 (``option noopiter gminfactor=1000``). The whole linearity deck of tt sample 1, run alone, took 10,849 iterations and 1 min 53 s against 19,430 iterations and 3 min 31 s before, and every cell current agreed to 1e-14 A. The compliance figure at tt is unchanged at 0.0623 LSB.
 
 Transient runs capped at the print step
 ---------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files. Each finding below changed the plan as stated, and no requirement was eased. The last two rows were found while the first circuit was built, and are kept here because they change the plan too.
+The plan was reviewed before any design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by reading the plan and by calculating from the kit's model files. Each finding below changed the plan as stated, and no requirement was eased. The last two rows were found while the first circuit was built, and are kept here because they change the plan too.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 8-bit to 10-bit mode, or the first clock after reset when reset cleared ext_on. The 768 extension units leave triode, their channel charge steps vbp by 50 to 75 mV, and a 16-unit diode at 4 uA recovers in 11 to 17 us. The system run fails function_typical, function and its 8-bit power.
      - serious
      - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA. A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
-     - system bench, one transient a mode, run by make transients at one corner because a corner takes over an hour when runs share the machine. The modechange bench and its row modechange_recovery (at most 5 us) are built but run only by make modechange, because a corner takes over 90 minutes, and they have no figure yet.
+     - system bench in the sign-off at every corner, one transient a mode, each from its own operating point (rows function_typical, function, power_10bit, power_8bit). modechange bench in the sign-off at every corner, own row modechange_recovery (at most 5 us).
    * - R2
      - ss, 1.7 V, 0 C, outp at 0.8 V with a regular-threshold switch and cascode. The on switch cannot conduct at a source of 0.85 V, vbc would have to sit near 0.05 V, and the units fall out of saturation.
      - serious
@@ -26,22 +26,22 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 8-bit code 255 to 10-bit code 255 at tt, with the extension cascode gates joined to the vbc that also drives the core cascodes. Charge sharing lifts vbc to about 1.3 V and outp falls toward zero for about 0.5 us.
      - serious
      - vbc_core is never switched. The extension cascode gates switch between vdd and vbc_ext, a replica of the vbc generator, break before make.
-     - modechange bench, row modechange_vbc_core (at most 10 mV), with the lowest outp in the first microsecond printed as outp_dip_down_lsb. Run by make modechange, outside CI, and not yet with a figure.
+     - modechange bench in the sign-off at every corner, own row modechange_vbc_core (at most 10 mV), with the largest outp excursion in the first microsecond printed as outp_dip_up_lsb and outp_dip_down_lsb.
    * - R4
      - The whole-circuit transient of about 5000 devices waiting out a mode change would exceed the 30 minute limit of one run, and a layout fault caught by the linearity rows would rerun 48 runs.
      - serious with R1
      - The system bench runs two short transients, one a mode, of eight codes each. Mode-change recovery has its own bench. Faults aim at short benches only.
-     - The measured CPU time of each bench is in the README, and CI runs on a clean clone.
+     - The measured CPU time of each bench is in the README, and CI runs the whole sign-off, transients included, on a clean clone.
    * - R5
      - Drivers crossing at vdd/2 leave both switches off, and the cascode node falls by tens of mV a transition.
      - minor
      - The driver crosses low: the falling gate is below 0.15 V before the rising gate passes 0.15 V.
-     - settling bench, own row cascode_excursion (at most 50 mV), run by make transients. The driver's own testbench checks the crossing at three corners.
+     - settling bench in the sign-off at every corner, own row cascode_excursion (at most 50 mV). The driver's own testbench checks the crossing at three corners.
    * - R6
      - The settling bench measured only 511 to 512, not the 8-bit carries or the high-output carries.
      - minor
      - The settling bench runs 15 to 16, 511 to 512 and 1007 to 1008 in 10-bit mode and 127 to 128 in 8-bit mode, both directions.
-     - settling row, worst time printed with its code, run by make transients and pending in CI.
+     - settling row at every corner, worst time printed with its code.
    * - R7
      - The same 16 seeds are drawn at every corner, so the linearity rows see 16 draws, not 48.
      - minor
@@ -60,5 +60,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - B3
      - The whole sign-off on 8 cores. Each whole-circuit transient run holds about 3.7 GB, so six to eight of them at once exceed the 24 GB of the machine, and runs are ended for lack of memory. A mode-change corner alone takes over 90 minutes.
      - serious
-     - The sign-off runs at most six runs at once. The whole-circuit transient benches (system, settling, modechange) run outside CI by make transients and make modechange, and their rows are pending, until their run time is cut.
+     - The transient benches run without KLU, which took 26 Newton iterations a time point against 4 with the default solver, and are back in the sign-off. The sign-off runs at most four runs at once, and nothing runs beside it in CI.
      - The CPU table in the README, and the CI run on a clean clone.
