@@ -197,3 +197,19 @@ N 1480 -600 1440 -600 {lab=vbc_ext}
 C {devices/lab_pin.sym} 1440 -600 0 0 {name=l31 sig_type=std_logic lab=vbc_ext}
 T {MPE copy of MPD for the extension cascodes,
 so their charge never lands on vbc_core.} 1600 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -850 0 0 {name=CCORE
+W=35
+L=35
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 1100 -880 1100 -900 {lab=vbc_core}
+C {devices/lab_pin.sym} 1100 -900 0 1 {name=l32 sig_type=std_logic lab=vbc_core}
+N 1100 -820 1100 -800 {lab=vdd}
+C {devices/lab_pin.sym} 1100 -800 0 1 {name=l33 sig_type=std_logic lab=vdd}
+T {CCORE MIM cap, W 35 um L 35 um, 2.5 pF from vbc_core to vdd.
+It holds the kick that the cascodes' gate charge gives vbc_core at a mode
+change to 4.4 mV at tt and 5.2 mV at ff, down from 24 and 30 mV.
+A 30 um square leaves 5.5 mV at tt. The bottom plate (c1, metal 3)
+is on vdd, to shield vbc_core from the routing below.} 1200 -880 0 0 0.25 0.25 {}
