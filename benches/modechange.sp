@@ -8,6 +8,12 @@ vdd vdd 0 {vdd}
 iref_source vdd iref 250n
 rref_source vdd iref 10G
 
+* pin drivers, supplied apart from the circuit
+* The code, mode and reset pins are driven by kit buffers (sky130_fd_sc_hd__buf_2,
+* defined in the logic's cell file) to give them the edges of a real driver. Their
+* own supply keeps their current out of i(vdd).
+vdrive vdrive 0 {vdd}
+
 * whole circuit and front-end loads
 xdut vdd 0 iref clk rst_n mode code_0 code_1 code_2 code_3
 + code_4 code_5 code_6 code_7 code_8 code_9 outp outn ragscale
@@ -27,49 +33,41 @@ rclk clk_source clk 1k
 
 * reset released at once
 vrst rst_source 0 {vdd}
-rrst rst_source rst_n 1k
+xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * direction, 1 for 8-bit to 10-bit at code 1023, 0 for 10-bit to 8-bit at code 255
 vdirection direction 0 1
 * The mode changes in the clock's low phase, so the edge at 300 ns loads it.
 vstep mode_step 0 pwl(0 0 250n 0 251n {vdd})
 bmode mode_source 0 V = v(direction) > 0.5 ? v(mode_step) : {vdd} - v(mode_step)
-rmode mode_source mode 1k
+xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
 bcode code_value 0 V = v(direction) > 0.5 ? 1023 : 255
+
+* code bits, one buffer a pin
 bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
-rcode_0 code_source_0 code_0 1k
-ccode_0 code_0 0 20f
+xbuffer_code_0 code_source_0 0 0 vdrive vdrive code_0 sky130_fd_sc_hd__buf_2
 bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-rcode_1 code_source_1 code_1 1k
-ccode_1 code_1 0 20f
+xbuffer_code_1 code_source_1 0 0 vdrive vdrive code_1 sky130_fd_sc_hd__buf_2
 bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-rcode_2 code_source_2 code_2 1k
-ccode_2 code_2 0 20f
+xbuffer_code_2 code_source_2 0 0 vdrive vdrive code_2 sky130_fd_sc_hd__buf_2
 bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-rcode_3 code_source_3 code_3 1k
-ccode_3 code_3 0 20f
+xbuffer_code_3 code_source_3 0 0 vdrive vdrive code_3 sky130_fd_sc_hd__buf_2
 bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-rcode_4 code_source_4 code_4 1k
-ccode_4 code_4 0 20f
+xbuffer_code_4 code_source_4 0 0 vdrive vdrive code_4 sky130_fd_sc_hd__buf_2
 bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-rcode_5 code_source_5 code_5 1k
-ccode_5 code_5 0 20f
+xbuffer_code_5 code_source_5 0 0 vdrive vdrive code_5 sky130_fd_sc_hd__buf_2
 bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
-rcode_6 code_source_6 code_6 1k
-ccode_6 code_6 0 20f
+xbuffer_code_6 code_source_6 0 0 vdrive vdrive code_6 sky130_fd_sc_hd__buf_2
 bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
-rcode_7 code_source_7 code_7 1k
-ccode_7 code_7 0 20f
+xbuffer_code_7 code_source_7 0 0 vdrive vdrive code_7 sky130_fd_sc_hd__buf_2
 bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
-rcode_8 code_source_8 code_8 1k
-ccode_8 code_8 0 20f
+xbuffer_code_8 code_source_8 0 0 vdrive vdrive code_8 sky130_fd_sc_hd__buf_2
 bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
-rcode_9 code_source_9 code_9 1k
-ccode_9 code_9 0 20f
+xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-option klu method=gear
+option method=gear
 set wr_singlescale
 set wr_vecnames
 

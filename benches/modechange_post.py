@@ -16,20 +16,63 @@ REPLICA_A = 100e-6
 PROBES = ["v(outp)", "v(outn)", "v(mode)", "v(replica)", "v(xdut.xcore.vbc_core)", "v(xdut.xcore.vbp)"]
 RUNS = {"up": True, "down": False}
 
+# Ideal output levels in LSB before the mode change and at the end of each run.
+# 8-bit mode reads code[7:0], so the pins at 1023 give 255 there, and outn
+# carries 255 - code in 8-bit mode and 1023 - code in 10-bit mode.
+LEVELS = {
+    "up": {"before": {"v(outp)": 255, "v(outn)": 0}, "final": {"v(outp)": 1023, "v(outn)": 0}},
+    "down": {"before": {"v(outp)": 255, "v(outn)": 768}, "final": {"v(outp)": 255, "v(outn)": 0}},
+}
 
-def analyse(path, rising, vdd):
+MOMENTS = {"before": "before the mode change", "final": "at the end of the run"}
+
+
+def level_limit(expected, lsb):
+    # Accept a level within 10 LSB or 25 % of its ideal value, whichever is
+    # larger. The levels are hundreds of LSB apart, so this only has to catch a
+    # wrong code, mode or output. The floor leaves room for a slow tail on outn
+    # and for the leakage of the powered-down cells at the fast corner.
+    return max(10 * lsb, 0.25 * abs(expected))
+
+
+def analyse(path, name, vdd):
+    """Return the figures of one run, or the output levels that are wrong."""
     time, vectors = waveform.read_wrdata(path, PROBES, single_scale=True)
-    lsb = LSB_A * float(np.mean(vectors["v(replica)"])) / REPLICA_A
-    edge = waveform.crossing(time, vectors["v(mode)"], vdd / 2, 0.0, rising=rising)
+    try:
+        return measure(time, vectors, name, vdd)
+    except waveform.WaveformError as error:
+        raise waveform.WaveformError(f"{path}: {error}") from None
+
+
+def measure(time, vectors, name, vdd):
+    replica = float(np.mean(vectors["v(replica)"]))
+    if not replica > 0:
+        raise waveform.WaveformError(f"replica voltage {replica:.6g} V is not positive")
+    lsb = LSB_A * replica / REPLICA_A
+    edge = waveform.crossing(time, vectors["v(mode)"], vdd / 2, 0.0, rising=RUNS[name])
     end = float(time[-1])
+    windows = {"before": (edge - 100e-9, edge - 5e-9), "final": (end - 200e-9, end)}
+
+    # check the output levels on both sides of the mode change
+    wrong = []
+    for when, levels in LEVELS[name].items():
+        for probe, code in levels.items():
+            expected = code * lsb
+            measured = waveform.settled_value(time, vectors[probe], *windows[when])
+            if not abs(measured - expected) <= level_limit(expected, lsb):
+                wrong.append((when, probe, code, measured / lsb))
+    if wrong:
+        return {"wrong": wrong}
+
+    # recovery of outp, vbc_core step and outp dip
     outp = vectors["v(outp)"]
-    final = waveform.settled_value(time, outp, end - 200e-9, end)
+    final = waveform.settled_value(time, outp, *windows["final"])
     recovery = waveform.settling_time(time, outp, edge, 0.5 * lsb, final=final, t_end=end)
     core = vectors["v(xdut.xcore.vbc_core)"]
-    start = waveform.settled_value(time, core, edge - 100e-9, edge - 5e-9)
+    start = waveform.settled_value(time, core, *windows["before"])
     step = waveform.excursion(time, core, edge, end, start)
     lowest = float(np.min(outp[(time >= edge) & (time <= edge + 1e-6)]))
-    return recovery, step, (final - lowest) / lsb
+    return {"wrong": [], "recovery": recovery, "step": step, "dip": (final - lowest) / lsb}
 
 
 def main():
@@ -40,16 +83,27 @@ def main():
         print(f"modechange_post: environment lacks SIGNOFF_DIR or SIGNOFF_VDD ({error})", file=sys.stderr)
         return 2
     worst_recovery = worst_step = 0.0
+    failed = False
     try:
-        for name, rising in RUNS.items():
-            recovery, step, dip = analyse(directory / f"modechange_{name}.txt", rising, vdd)
-            print(f"recovery_{name}_us = {recovery * 1e6:.4f}")
-            print(f"vbc_core_{name}_mv = {step * 1e3:.4f}")
-            print(f"outp_dip_{name}_lsb = {dip:.4f}")
-            worst_recovery = max(worst_recovery, recovery)
-            worst_step = max(worst_step, step)
+        for name in RUNS:
+            path = directory / f"modechange_{name}.txt"
+            print(f"# reading {path}")
+            result = analyse(path, name, vdd)
+            for when, probe, code, measured in result["wrong"]:
+                print(f"# {name}: {probe} {MOMENTS[when]} is {measured:.2f} LSB, expected {code} LSB")
+                failed = True
+            if result["wrong"]:
+                continue
+            print(f"recovery_{name}_us = {result['recovery'] * 1e6:.4f}")
+            print(f"vbc_core_{name}_mv = {result['step'] * 1e3:.4f}")
+            print(f"outp_dip_{name}_lsb = {result['dip']:.4f}")
+            worst_recovery = max(worst_recovery, result["recovery"])
+            worst_step = max(worst_step, result["step"])
     except waveform.WaveformError as error:
         print(f"modechange_post: {error}", file=sys.stderr)
+        return 1
+    if failed:
+        print("modechange_post: an output level is wrong, so no recovery is given", file=sys.stderr)
         return 1
     print(f"recovery_us = {worst_recovery * 1e6:.4f}")
     print(f"vbc_core_step_mv = {worst_step * 1e3:.4f}")

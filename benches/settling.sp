@@ -8,6 +8,12 @@ vdd vdd 0 {vdd}
 iref_source vdd iref 250n
 rref_source vdd iref 10G
 
+* pin drivers, supplied apart from the circuit
+* The code, mode and reset pins are driven by kit buffers (sky130_fd_sc_hd__buf_2,
+* defined in the logic's cell file) to give them the edges of a real driver. Their
+* own supply keeps their current out of i(vdd).
+vdrive vdrive 0 {vdd}
+
 * whole circuit and front-end loads
 xdut vdd 0 iref clk rst_n mode code_0 code_1 code_2 code_3
 + code_4 code_5 code_6 code_7 code_8 code_9 outp outn ragscale
@@ -24,50 +30,42 @@ rclk clk_source clk 1k
 
 * reset released at once, so the first edge loads the first code
 vrst rst_source 0 {vdd}
-rrst rst_source rst_n 1k
+xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * mode, 1 for 10-bit, set by alter between the runs
 vmode mode_source 0 {vdd}
-rmode mode_source mode 1k
+xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
 
 * carry sequences, each code held for one clock from its falling edge
 vseq10 seq10 0 pwl(0 15 200n 15 200.01n 16 400n 16 400.01n 15 600n 15 600.01n 511 800n 511 800.01n 512 1000n 512 1000.01n 511 1200n 511 1200.01n 1007 1400n 1007 1400.01n 1008 1600n 1008 1600.01n 1007)
 vseq8 seq8 0 pwl(0 127 200n 127 200.01n 128 400n 128 400.01n 127 600n 127 600.01n 127 800n 127 800.01n 127 1000n 127 1000.01n 127 1200n 127 1200.01n 127 1400n 127 1400.01n 127 1600n 127 1600.01n 127)
 bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
+
+* code bits, one buffer a pin
 bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
-rcode_0 code_source_0 code_0 1k
-ccode_0 code_0 0 20f
+xbuffer_code_0 code_source_0 0 0 vdrive vdrive code_0 sky130_fd_sc_hd__buf_2
 bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-rcode_1 code_source_1 code_1 1k
-ccode_1 code_1 0 20f
+xbuffer_code_1 code_source_1 0 0 vdrive vdrive code_1 sky130_fd_sc_hd__buf_2
 bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-rcode_2 code_source_2 code_2 1k
-ccode_2 code_2 0 20f
+xbuffer_code_2 code_source_2 0 0 vdrive vdrive code_2 sky130_fd_sc_hd__buf_2
 bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-rcode_3 code_source_3 code_3 1k
-ccode_3 code_3 0 20f
+xbuffer_code_3 code_source_3 0 0 vdrive vdrive code_3 sky130_fd_sc_hd__buf_2
 bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-rcode_4 code_source_4 code_4 1k
-ccode_4 code_4 0 20f
+xbuffer_code_4 code_source_4 0 0 vdrive vdrive code_4 sky130_fd_sc_hd__buf_2
 bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-rcode_5 code_source_5 code_5 1k
-ccode_5 code_5 0 20f
+xbuffer_code_5 code_source_5 0 0 vdrive vdrive code_5 sky130_fd_sc_hd__buf_2
 bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
-rcode_6 code_source_6 code_6 1k
-ccode_6 code_6 0 20f
+xbuffer_code_6 code_source_6 0 0 vdrive vdrive code_6 sky130_fd_sc_hd__buf_2
 bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
-rcode_7 code_source_7 code_7 1k
-ccode_7 code_7 0 20f
+xbuffer_code_7 code_source_7 0 0 vdrive vdrive code_7 sky130_fd_sc_hd__buf_2
 bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
-rcode_8 code_source_8 code_8 1k
-ccode_8 code_8 0 20f
+xbuffer_code_8 code_source_8 0 0 vdrive vdrive code_8 sky130_fd_sc_hd__buf_2
 bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
-rcode_9 code_source_9 code_9 1k
-ccode_9 code_9 0 20f
+xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-option klu method=gear
+option method=gear
 set wr_singlescale
 set wr_vecnames
 

@@ -8,11 +8,21 @@ vdd vdd 0 {vdd}
 iref_source vdd iref 250n
 rref_source vdd iref 10G
 
+* pin drivers, supplied apart from the circuit
+* The code, mode and reset pins are driven by kit buffers (sky130_fd_sc_hd__buf_2,
+* defined in the logic's cell file) to give them the edges of a real driver. Their
+* own supply keeps their current out of i(vdd).
+vdrive vdrive 0 {vdd}
+
 * whole circuit and front-end loads
 xdut vdd 0 iref clk rst_n mode code_0 code_1 code_2 code_3
 + code_4 code_5 code_6 code_7 code_8 code_9 outp outn ragscale
 xload_p outp 0 front_end_load
 xload_n outn 0 front_end_load
+
+* termination replica at 100 uA, for the LSB in volts
+xterm_replica replica 0 ragscale_term
+ireplica 0 replica 100u
 
 * 5 MHz clock, rising at 100 ns and every 200 ns after, through 1 kOhm
 vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
@@ -20,61 +30,53 @@ rclk clk_source clk 1k
 
 * reset held low for the operating point, released before the first edge
 vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
-rrst rst_source rst_n 1k
+xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * mode, 1 for 10-bit, set by alter between the runs
 vmode mode_source 0 {vdd}
-rmode mode_source mode 1k
+xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
 
 * code sequences, each code held for one clock from its falling edge
 vseq10 seq10 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 298 600n 298 600.01n 447 800n 447 800.01n 579 1000n 579 1000.01n 732 1200n 732 1200.01n 870 1400n 870 1400.01n 1023)
 vseq8 seq8 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 42 600n 42 600.01n 179 800n 179 800.01n 76 1000n 76 1000.01n 214 1200n 214 1200.01n 105 1400n 105 1400.01n 255)
 bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
+
+* code bits, one buffer a pin
 bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
-rcode_0 code_source_0 code_0 1k
-ccode_0 code_0 0 20f
+xbuffer_code_0 code_source_0 0 0 vdrive vdrive code_0 sky130_fd_sc_hd__buf_2
 bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-rcode_1 code_source_1 code_1 1k
-ccode_1 code_1 0 20f
+xbuffer_code_1 code_source_1 0 0 vdrive vdrive code_1 sky130_fd_sc_hd__buf_2
 bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-rcode_2 code_source_2 code_2 1k
-ccode_2 code_2 0 20f
+xbuffer_code_2 code_source_2 0 0 vdrive vdrive code_2 sky130_fd_sc_hd__buf_2
 bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-rcode_3 code_source_3 code_3 1k
-ccode_3 code_3 0 20f
+xbuffer_code_3 code_source_3 0 0 vdrive vdrive code_3 sky130_fd_sc_hd__buf_2
 bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-rcode_4 code_source_4 code_4 1k
-ccode_4 code_4 0 20f
+xbuffer_code_4 code_source_4 0 0 vdrive vdrive code_4 sky130_fd_sc_hd__buf_2
 bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-rcode_5 code_source_5 code_5 1k
-ccode_5 code_5 0 20f
+xbuffer_code_5 code_source_5 0 0 vdrive vdrive code_5 sky130_fd_sc_hd__buf_2
 bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
-rcode_6 code_source_6 code_6 1k
-ccode_6 code_6 0 20f
+xbuffer_code_6 code_source_6 0 0 vdrive vdrive code_6 sky130_fd_sc_hd__buf_2
 bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
-rcode_7 code_source_7 code_7 1k
-ccode_7 code_7 0 20f
+xbuffer_code_7 code_source_7 0 0 vdrive vdrive code_7 sky130_fd_sc_hd__buf_2
 bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
-rcode_8 code_source_8 code_8 1k
-ccode_8 code_8 0 20f
+xbuffer_code_8 code_source_8 0 0 vdrive vdrive code_8 sky130_fd_sc_hd__buf_2
 bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
-rcode_9 code_source_9 code_9 1k
-ccode_9 code_9 0 20f
+xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-option klu method=gear
+option method=gear
 set wr_singlescale
 set wr_vecnames
 
 * 10-bit mode
 tran 5n 1.7u
-wrdata system10.txt v(outp) v(outn) i(vdd) v(clk)
+wrdata system10.txt v(outp) v(outn) i(vdd) v(clk) v(replica)
 
 * 8-bit mode, from its own operating point
 alter vmode dc=0
 tran 5n 1.7u
-wrdata system8.txt v(outp) v(outn) i(vdd) v(clk)
+wrdata system8.txt v(outp) v(outn) i(vdd) v(clk) v(replica)
 quit
 .endc
 .end

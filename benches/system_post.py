@@ -8,14 +8,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import numpy as np  # noqa: E402
 import waveform  # noqa: E402
+
+LSB_A = 250e-9
+REPLICA_A = 100e-6
 
 # Codes of each run, one a clock. Code k is loaded at 100 ns + k * 200 ns and
 # read over the 35 ns before the next edge.
 CODES = {10: [0, 149, 298, 447, 579, 732, 870, 1023],
          8: [0, 149, 42, 179, 76, 214, 105, 255]}
 FULL_SCALE = {10: 1023, 8: 255}
-VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)"]
+VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)"]
 POWER_WINDOW = (100e-9, 1700e-9)
 
 
@@ -24,19 +28,37 @@ def window(index):
     return end - 40e-9, end - 5e-9
 
 
+def worst(errors, codes):
+    index = int(np.argmax(np.abs(errors)))
+    return float(errors[index]), codes[index]
+
+
 def analyse(path, mode, vdd):
     time, vectors = waveform.read_wrdata(path, VECTORS, single_scale=True)
-    codes = CODES[mode]
-    outp = [waveform.settled_value(time, vectors["v(outp)"], *window(k)) for k in range(len(codes))]
-    outn = [waveform.settled_value(time, vectors["v(outn)"], *window(k)) for k in range(len(codes))]
-    error_p, code_p = waveform.endpoint_error(codes, outp)
-    complement = [FULL_SCALE[mode] - code for code in codes]
-    error_n, code_n = waveform.endpoint_error(complement, outn)
-    supply = waveform.settled_value(time, vectors["i(vdd)"], *POWER_WINDOW)
+    try:
+        # take the LSB in volts from the replica
+        replica = float(np.mean(vectors["v(replica)"]))
+        if not replica > 0:
+            raise waveform.WaveformError(f"replica voltage {replica:.6g} V is not positive")
+        resistance = replica / REPLICA_A
+        lsb = LSB_A * resistance
+
+        # judge each settled code against its ideal level
+        codes = CODES[mode]
+        outp = np.array([waveform.settled_value(time, vectors["v(outp)"], *window(k)) for k in range(len(codes))])
+        outn = np.array([waveform.settled_value(time, vectors["v(outn)"], *window(k)) for k in range(len(codes))])
+        ideal_p = np.array(codes) * lsb
+        ideal_n = (FULL_SCALE[mode] - np.array(codes)) * lsb
+        error_p, code_p = worst((outp - ideal_p) / lsb, codes)
+        error_n, code_n = worst((outn - ideal_n) / lsb, codes)
+        supply = waveform.settled_value(time, vectors["i(vdd)"], *POWER_WINDOW)
+    except waveform.WaveformError as error:
+        raise waveform.WaveformError(f"{path}: {error}") from None
     return {
+        "resistance": resistance, "lsb": lsb,
         "outp": outp, "outn": outn,
         "error_p": error_p, "code_p": code_p,
-        "error_n": error_n, "code_n": FULL_SCALE[mode] - code_n,
+        "error_n": error_n, "code_n": code_n,
         "power_mw": -supply * vdd * 1e3,
     }
 
@@ -51,22 +73,27 @@ def main():
     results = {}
     try:
         for mode in (10, 8):
-            results[mode] = analyse(directory / f"system{mode}.txt", mode, vdd)
+            path = directory / f"system{mode}.txt"
+            print(f"# reading {path}")
+            results[mode] = analyse(path, mode, vdd)
     except waveform.WaveformError as error:
         print(f"system_post: {error}", file=sys.stderr)
         return 1
 
-    # report each mode, then the worst
-    worst = 0.0
+    # report each mode, then the worst of all
+    largest = 0.0
     for mode, result in results.items():
-        settled = ", ".join(f"{code}: {value * 1e3:.2f} mV" for code, value in zip(CODES[mode], result["outp"]))
-        print(f"# mode {mode} outp settled: {settled}")
-        print(f"# mode {mode} worst outp error at code {result['code_p']}, outn at code {result['code_n']}")
+        print(f"# mode {mode}: termination {result['resistance']:.1f} Ohm, LSB {result['lsb'] * 1e3:.4f} mV")
+        for name, values in (("outp", result["outp"]), ("outn", result["outn"])):
+            settled = ", ".join(f"{code}: {value * 1e3:.2f} mV" for code, value in zip(CODES[mode], values))
+            print(f"# mode {mode} {name} settled: {settled}")
+        print(f"# mode {mode} worst outp error at code {result['code_p']}")
         print(f"error{mode}_outp_lsb = {result['error_p']:.4f}")
+        print(f"# mode {mode} worst outn error at code {result['code_n']}")
         print(f"error{mode}_outn_lsb = {result['error_n']:.4f}")
         print(f"power{mode}_mw = {result['power_mw']:.4f}")
-        worst = max(worst, result["error_p"], result["error_n"])
-    print(f"error_lsb = {worst:.4f}")
+        largest = max(largest, abs(result["error_p"]), abs(result["error_n"]))
+    print(f"error_lsb = {largest:.4f}")
     return 0
 
 
