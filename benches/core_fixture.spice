@@ -7,9 +7,10 @@
 
 * supply and reference
 vdd vdd 0 {vdd}
-* The reference comes from a 10 GOhm source, so its own error stays near 0.05 %.
+* The reference comes from a 100 GOhm source, so its own error stays near 0.005 %,
+* well inside the 0.05 % of gain that the whole-circuit error allows at full scale.
 iref_source vdd iref 250n
-rref_source vdd iref 10G
+rref_source vdd iref 100G
 
 * core
 xcore iref ext_on unary_on_0 unary_on_1 unary_on_2 unary_on_3 unary_on_4 unary_on_5 unary_on_6

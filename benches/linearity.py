@@ -52,7 +52,7 @@ def deck(header, netlist, directory):
         "* supply and reference",
         "vdd vdd 0 {vdd}",
         "iref_source vdd iref 250n",
-        "rref_source vdd iref 10G",
+        "rref_source vdd iref 100G",
         "",
         "* core",
         "xcore " + ports + " ragscale_core",

@@ -5,8 +5,9 @@
 
 * supply and reference
 vdd vdd 0 {vdd}
+* A 100 GOhm source keeps the reference's own error near 0.005 %.
 iref_source vdd iref 250n
-rref_source vdd iref 10G
+rref_source vdd iref 100G
 
 * pin drivers, supplied apart from the circuit
 * The code, mode and reset pins are driven by kit buffers (sky130_fd_sc_hd__buf_2,
