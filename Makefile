@@ -62,7 +62,7 @@ transient: cells
 
 # Draw the INL plot too, from the 16 mismatch samples at the typical corner
 plots: typical
-	signoff sim signoff/ragscale.toml linearity --corner tt
+	signoff sim -j 4 signoff/ragscale.toml linearity --corner tt
 	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots \
 	    --linearity build/signoff/ragscale.sim.linearity/spec/linearity/tt_sample_*/curve.csv
 

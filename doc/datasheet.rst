@@ -104,4 +104,10 @@ INL of both modes for the 16 mismatch samples at the typical corner, from the li
 Limitations
 -----------
 
-The on switch is in triode when outp is above about 0.7 V at the slow corner, so the headroom row is not met there. The cascode stays saturated, and the full-scale shift over the output range is within its row. The figures will change once the matrix is drawn and extracted.
+The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row.
+
+The full-scale current spreads under mismatch by about 2.5 % (sigma) at tt, because one NMOS input device of the reference mirror sets every current. About one untrimmed part in four will miss the 3 % window, although the nominal figures meet it. The full scale also moves with the corner by about -0.8 % at ss_1v70_0C and +1.0 % at ff_1v90_70C, because the mirror's sinks have no cascode, so the whole-circuit error against the ideal output misses its 0.5 LSB row at those corners.
+
+In 8-bit mode at ff_1v90_70C, outn carries about 119 nA (0.47 LSB) of leakage from the 48 powered-down cells. outp is not affected.
+
+The figures will change once the matrix is drawn and extracted.

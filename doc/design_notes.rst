@@ -24,15 +24,56 @@ Transient runs capped at the print step
 
 The first system run did not finish in 30 minutes. With ``tran 0.2n 1.7u`` and no maximum step, ngspice caps the step at the print step, so each run had at least 8500 points. The benches now give a print step of 1 to 10 ns and a maximum step of 2 ns for settling, 5 ns for the system run and 10 ns for the mode change. The step still shrinks at every edge under truncation-error control.
 
-Mode-change run too long for CI
--------------------------------
+Transient runs slowed by KLU
+----------------------------
 
-The mode-change bench runs the whole circuit for 5.8 us in each direction. With the correct codes its first direction at tt used 12 CPU-minutes for the first 1.5 us, against about 4 minutes for 1.5 us of the system run, so one corner takes well over the 90 minutes that the bench was given and three corners cannot fit a CI run. The clock is already stopped once the new mode is loaded. The cause of the small steps after the change is not found yet. The bench stays in the project with its own configuration and runs by ``make modechange`` at one corner, and both of its rows stay open.
+The whole-circuit transient benches first ran with ``option klu``, and a corner took over an hour when runs shared the machine, so they were moved out of the sign-off. KLU takes about 26 Newton iterations a time point on this circuit against about 4 with the default sparse solver. Without KLU the system bench at tt took 9 min 39 s of CPU for both modes (``signoff sim``, sharing the machine with two linearity runs), and the settling and mode-change benches about 14 and 15 minutes a corner. A copy of the same system deck with ``option klu`` had not finished its 10-bit half after 107 minutes and was stopped, so its outputs could not be compared with the sparse run. All three transient benches now run without KLU, in the sign-off, at every corner.
 
 Out of memory with eight transient runs
 ---------------------------------------
 
-In the first whole sign-off run, six whole-circuit transient runs and the mode-change runs started together on eight cores, and the kernel ended several of them for lack of memory. Each holds about 3.7 GB, because every kit device carries its own copy of its model cards. The sign-off now runs at most six runs at once (``signoff run -j 6``). Under that sharing one system corner used over 27 minutes without finishing its first mode, so the system and settling benches were moved out of the sign-off with the mode-change bench, into ``benches/transient.toml`` run by ``make transients``, and their rows are pending.
+In the first whole sign-off run, six whole-circuit transient runs and the mode-change runs started together on eight cores, and the kernel ended several of them for lack of memory. A transient run holds about 3.9 GB (4.1 GB seen at the end of a system run), because every kit device carries its own copy of its model cards, and a linearity run holds 2.4 GB. The sign-off now runs at most four runs at once (``signoff run -j 4``), so four transient runs together stay under 20 GB, and the project tests run before it rather than beside it.
+
+Mode-change kick on vbc_core
+----------------------------
+
+The first mode-change runs at tt met the recovery row (2.64 us up, 2.51 us down) but moved vbc_core by 10.3 mV from 8-bit to 10-bit mode and by 24.8 mV from 10-bit to 8-bit mode, against 10 mV. When vbp steps by about 50 mV, the gate charge of the bias cascodes and of the core cascodes kicks vbc_core, whose only load was the diode at 4 uA. A MIM capacitor of 35 um by 35 um (2.5 pF) from vbc_core to vdd now holds it. A core-only testbench with ext_on toggled gave these excursions in mV, 8-bit to 10-bit and back:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vbc_core capacitor
+     - tt
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - none
+     - 10.35 / 24.29
+     - 9.24 / 19.95
+     - 12.15 / 29.64
+   * - 30 um square, 1.8 pF
+     - 4.40 / 5.51
+     -
+     -
+   * - 35 um square, 2.5 pF
+     - 3.60 / 4.35
+     - 2.96 / 3.70
+     - 4.60 / 5.22
+   * - 50 um square, 5 pF
+     - 2.08 / 2.39
+     -
+     -
+
+The whole-circuit mode-change bench with the 2.5 pF capacitor gave 4.32 mV at tt and 3.76 mV at ss_1v70_0C (``signoff sim ... modechange``), with the recovery unchanged. The same capacitor on vbc_ext was tried too and made the 8-bit to 10-bit kick worse (4.95 mV at tt), because the extension cascode gates then jump to vbc_ext at the mode edge by charge sharing, before the new code is loaded, so it was not kept.
+
+Whole-circuit error and the reference source
+--------------------------------------------
+
+Once the system bench judged each output against code x 250 nA x the termination, the first run at tt read 0.83 LSB on outp at code 1023 and 0.88 LSB on outn at code 0, a gain error of about +0.09 % in both modes. The benches fed iref from 250 nA in parallel with 10 GOhm from vdd, which adds about 0.13 nA (+0.05 %) at the pin's operating point. The source impedance is now 100 GOhm in every deck, and the 10-bit full scale at tt reads 255.86 uA against the ideal 255.75 uA (``signoff sim ... fullscale --corner tt``). The remaining +0.04 % comes from the bias, whose 1:64 NMOS sinks have no cascode, and the same sinks set the gain error of the function row at the other corners.
+
+Pin edges of the transient benches
+----------------------------------
+
+The code bits of the transient benches stepped in 10 ps and reached the pins through 1 kOhm and 20 fF, about 50 ps edges. Each code, mode and reset pin is now driven by a kit buffer (sky130_fd_sc_hd__buf_2) with its own supply, so the edges are those of a real driver (72 ps rising and 49 ps falling into three inverter loads) and i(vdd) still carries the circuit alone.
 
 Leakage of the powered-down cells into outn
 -------------------------------------------

@@ -62,3 +62,88 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The transient benches run without KLU, which took 26 Newton iterations a time point against 4 with the default solver, and are back in the sign-off. The sign-off runs at most four runs at once, and nothing runs beside it in CI.
      - The CPU table in the README, and the CI run on a clean clone.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed after it landed. Its schematics, netlists, benches, post scripts, tests, CI and documents were read, the leaf-cell decks were run, the measurement code was run on constructed waveforms, and whole-circuit runs were timed. Findings C are in the circuit, V in the verification and S in the simulation cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - C1
+     - Full scale under mismatch and over the corners. One NMOS input device in weak inversion sets every current (2.5 % sigma at tt), and the 1:64 sinks have no cascode, so full scale moves by -0.8 % at ss_1v70_0C and +1.0 % at ff_1v90_70C.
+     - serious
+     - Not fixed yet. The cascoded sinks and a larger input device come with the bias's next revision. Until then the function row misses at the outer corners and is listed in signoff/pending.
+     - fullscale bench at every corner, and the function row of the system bench, which now sees a gain error
+   * - C2
+     - The iref pole and the coupling of the vbc_ext step into iref lengthen the mode-change recovery.
+     - minor
+     - Not fixed yet. It comes with the cascoded sinks. The recovery is measured at 2.6 us at tt, inside its 5 us row.
+     - modechange bench at every corner
+   * - C3
+     - The four binary cascodes are all W/L 4/1.2 against their comment.
+     - minor
+     - Not fixed yet, about 0.025 LSB.
+     - linearity rows
+   * - C4
+     - outn carries 118.6 nA from the 48 powered-down cells at ff_1v90_70C in 8-bit mode.
+     - minor
+     - Not fixed yet. The figure is printed by the fullscale bench as outn8_na and stated in the datasheet.
+     - fullscale bench
+   * - C5
+     - ragscale_unit is defined in the bias and the matrix cell files.
+     - minor
+     - Not fixed yet. ngspice warns and keeps the first copy, which is the same unit.
+     - none yet
+   * - V1
+     - The system figure fitted a line through the end codes, so a swapped output or half the gain read as 0 LSB.
+     - serious
+     - Each output is judged against code x 250 nA x the termination from a replica at the same corner, signed.
+     - function_typical and function rows, and tests of system_post with swapped, inverted and halved traces
+   * - V2
+     - The settling figure never checked that the step happened, so flat or swapped outputs passed.
+     - serious
+     - Each step's size and sign is checked on both outputs before it is timed, and a wrong step fails the run.
+     - settling row, and tests of settling_post with flat and reversed traces
+   * - V3
+     - Code bits had 50 ps edges through 1 kOhm and 20 fF.
+     - serious
+     - The code, mode and reset pins are driven by kit buffers.
+     - system, settling and modechange benches
+   * - V4
+     - The tests never called the post scripts' main(), so no worst pick was tried in both orders and no bad file was fed.
+     - serious
+     - Tests call each main() with every worst pick in both orders, and with missing and garbled files.
+     - the project's tests
+   * - V5
+     - The datasheet understated the headroom miss and left out the full-scale spread under mismatch.
+     - serious
+     - Both are stated in the datasheet and in signoff/pending.
+     - datasheet, signoff/pending
+   * - V6
+     - Figures did not name their runs, make plots drew 2 samples, the crossings were neither run nor listed, and this document said the review was done by hand.
+     - minor
+     - Figures name their runs, make plots draws the 16 samples, the crossings are listed in signoff/pending, and the wording is corrected.
+     - README, datasheet, signoff/pending
+   * - S1
+     - KLU made the whole-circuit transients six times slower, so they had been moved out of CI.
+     - serious
+     - The transients run without KLU and are in the sign-off at every corner.
+     - the sign-off in CI
+   * - S2
+     - Runs beside the sign-off made the kernel end runs for lack of memory.
+     - serious
+     - The sign-off runs at most four runs at once, and the tests run before it.
+     - a CI run on a clean clone
+   * - S3
+     - The linearity sweep cost about 260 Newton iterations a point.
+     - serious
+     - The cause is the HSPICE compatibility mode, which solves each DC point from scratch. The sweeps skip the plain Newton start and take large gmin steps, about 120 iterations a point.
+     - the CPU table in the README

@@ -79,7 +79,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Y
 make typical
 ```
 
-The waveforms go to build/plots/system_tt.png. `make transients CORNER=ss_1v70_0C` runs the system and settling benches at one corner, and `make modechange` runs the mode-change bench. Then run the tests and the sign-off, which is what CI runs through `.ci/run`:
+The waveforms go to build/plots/system_tt.png. `make transient BENCH=modechange CORNER=ss_1v70_0C` runs one whole-circuit transient bench (system, settling or modechange) at one corner. Then run the tests and the sign-off, which is what CI runs through `.ci/run`:
 
 ```
 make check
