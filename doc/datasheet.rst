@@ -8,7 +8,7 @@ Operation
 
 You apply a straight binary code and the mode, and the output follows one clock after the rising edge of clk. In 10-bit mode (mode high) code[9:0] is used. In 8-bit mode (mode low) code[7:0] is used, the 48 extension cells carry no current, and the full scale drops to 64 uA. rst_n low clears the output to code 0 without changing the power state, because the power state follows the mode pin.
 
-After a change of mode, wait before you rely on the output. The recovery is budgeted at 5 us and has no simulated figure yet. The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
+After a change of mode, wait before you rely on the output. The output is back within 0.5 LSB 2.6 to 2.7 us after the change (mode-change bench, every corner). The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -41,7 +41,7 @@ After a change of mode, wait before you rely on the output. The recovery is budg
 Characteristics
 ---------------
 
-The linearity figures are the worst over 16 fixed-seed mismatch samples at each corner, from the whole sign-off run on a clean clone. The others come from one-bench runs (``signoff sim``) at each corner. All are from the schematic.
+Every figure comes from the schematic with estimated wire loads, from one whole sign-off run (``.ci/run`` on a clean clone of commit 782e481, build/signoff/ragscale/report.json of that clone). The linearity figures are the worst over 16 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -52,24 +52,24 @@ The linearity figures are the worst over 16 fixed-seed mismatch samples at each 
      - ff, 1.9 V, 70 C
      - Limit
    * - 8-bit DNL (LSB)
-     - 0.309
-     - 0.326
-     - 0.286
+     - 0.341
+     - 0.359
+     - 0.316
      - 0.5
    * - 10-bit INL (LSB)
-     - 0.816
-     - 0.857
-     - 0.757
+     - 0.802
+     - 0.840
+     - 0.745
      - 1.5 (stretch 1.0)
    * - 10-bit full scale (uA)
-     - 255.97
-     - 253.58
-     - 258.25
+     - 255.86
+     - 253.48
+     - 258.13
      - 248.32 to 263.68
    * - 8-bit full scale (uA)
-     - 63.81
-     - 63.22
-     - 64.38
+     - 63.78
+     - 63.19
+     - 64.35
      - 62.08 to 65.92
    * - Full-scale shift, outp 0.2 to 0.8 V (LSB)
      - 0.062
@@ -81,25 +81,59 @@ The linearity figures are the worst over 16 fixed-seed mismatch samples at each 
      - 0.00046
      - 0.00051
      - 0.1
+   * - Worst major-carry settling (ns)
+     - 24.8
+     - 26.6
+     - 24.3
+     - 150
+   * - Whole-circuit error against code x 250 nA (LSB)
+     - 0.442
+     - 9.15
+     - 9.50
+     - 0.5
+   * - 10-bit power (mW)
+     - 0.518
+     - 0.483
+     - 0.562
+     - 1.0 at tt
+   * - 8-bit power (mW)
+     - 0.171
+     - 0.159
+     - 0.192
+     - 0.3 at tt (stretch 0.2)
+   * - Mode-change recovery (us)
+     - 2.64
+     - 2.64
+     - 2.73
+     - 5 (own)
+   * - vbc_core kick at a mode change (mV)
+     - 4.3
+     - 3.8
+     - 5.7
+     - 10 (own)
    * - Output resistance at full scale (MOhm)
      - 38.5
      - 45.2
      - 34.6
-     -
+     - -
    * - outn leakage, 8-bit full scale (nA)
      - 1.3
      - 0.3
      - 118.6
-     -
+     - -
 
-Settling, power, the whole-circuit error and the mode-change recovery have no figure yet, because their transient runs take over an hour a corner. You can run them by ``make transients`` and ``make modechange``.
+The whole-circuit error misses at ss and ff because the full scale moves with the corner. The power limits hold at tt only, and the other corners are given for reference.
 
 Curves
 ------
 
 .. image:: plots/inl_tt.png
 
-INL of both modes for the 16 mismatch samples at the typical corner, from the linearity runs of the whole sign-off run on a clean clone (schematic).
+INL of both modes for the 16 mismatch samples at the typical corner (schematic), drawn by ``tools/plots.py`` from the linearity runs of the sign-off run named above.
+
+.. image:: plots/system_tt.png
+
+outp and outn of the whole circuit at tt in each mode (schematic), eight codes a mode, from the system run of the same sign-off run.
 
 Limitations
 -----------

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
-SYSTEM_VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)"]
+SYSTEM_VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)"]
 
 
 def plot_system(run, output):

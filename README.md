@@ -45,31 +45,32 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the matrix is not drawn yet. Linearity figures are the worst over the 16 fixed-seed mismatch samples at each corner, from the whole sign-off run on a clean clone. The DC figures come from one-bench runs (`signoff sim ... --corner C`) of the same sources, each at the corner named. The whole-circuit transient benches (settling, system, modechange) run outside CI by `make transients` and `make modechange`, because a corner takes over an hour when runs share the machine, and their rows are pending. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
+Every figure below comes from the schematic with estimated wire loads, because the matrix is not drawn yet. They come from one whole sign-off run, `.ci/run` on a clean clone of commit 782e481 with an empty HOME (build/signoff/ragscale/report.json of that clone). That run ended in SIGNOFF FAIL only because four rows that it met (settling, power_10bit, power_8bit, function_typical) were still on the pending list, which was corrected afterwards and not run again. Linearity figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dnl_8bit | at most 0.5 LSB | 0.309 | 0.326 | 0.286 | met |
-| inl_10bit | at most 1.5 LSB | 0.816 | 0.857 | 0.757 | met |
-| inl_10bit_stretch | at most 1.0 LSB | 0.816 | 0.857 | 0.757 | met (stretch) |
-| full_scale_10bit | 248.32 to 263.68 uA | 255.97 | 253.58 | 258.25 | met |
-| full_scale_8bit | 62.08 to 65.92 uA | 63.81 | 63.22 | 64.38 | met |
+| dnl_8bit | at most 0.5 LSB | 0.341 | 0.359 | 0.316 | met |
+| inl_10bit | at most 1.5 LSB | 0.802 | 0.840 | 0.745 | met |
+| inl_10bit_stretch | at most 1.0 LSB | 0.802 | 0.840 | 0.745 | met (stretch) |
+| full_scale_10bit | 248.32 to 263.68 uA | 255.86 | 253.48 | 258.13 | met |
+| full_scale_8bit | 62.08 to 65.92 uA | 63.78 | 63.19 | 64.35 | met |
 | output_compliance | at most 0.5 LSB | 0.062 | 0.054 | 0.069 | met |
 | zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00051 | met |
-| settling | at most 150 ns | | | | not in CI, pending |
-| power_10bit | at most 1.0 mW | | | | not in CI, pending |
-| power_8bit | at most 0.3 mW | | | | not in CI, pending |
-| power_8bit_stretch | at most 0.2 mW | | | | not in CI |
-| function_typical | at most 0.5 LSB | | | | not in CI, pending |
-| function | at most 0.5 LSB | | | | not in CI, pending |
+| settling | at most 150 ns | 24.8 | 26.6 | 24.3 | met |
+| power_10bit | at most 1.0 mW | 0.518 | | | met |
+| power_8bit | at most 0.3 mW | 0.171 | | | met |
+| power_8bit_stretch | at most 0.2 mW | 0.171 | | | met (stretch) |
+| function_typical | at most 0.5 LSB | 0.442 | | | met |
+| function | at most 0.5 LSB | 0.442 | 9.15 | 9.50 | missed at ss and ff, pending |
 | model_agreement | at most 0.2 LSB | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
 | flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
 | headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending |
-| cascode_excursion (own) | at most 50 mV | | | | run by make transients only |
-| modechange_recovery, modechange_vbc_core (own) | 5 us, 10 mV | | | | run by make modechange only, no figure yet |
+| cascode_excursion (own) | at most 50 mV | 0.18 | 0.58 | 0.07 | met |
+| modechange_recovery (own) | at most 5 us | 2.64 | 2.64 | 2.73 | met |
+| modechange_vbc_core (own) | at most 10 mV | 4.3 | 3.8 | 5.7 | met |
 
-The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Under mismatch the full-scale current spreads by about 2.5 % (sigma) at tt, set by the reference mirror's single input device, and outn carries 0.12 uA of leakage in 8-bit mode at ff. Both are described in doc/design_notes.rst.
+The function row judges each output against code x 250 nA x the termination. It misses at ss and ff because the full scale moves with the corner (-0.9 % and +0.9 % here), since the 1:64 NMOS sinks of the bias have no cascode. At tt the gain error is +0.04 %, which leaves the 0.44 LSB at full scale. The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Under mismatch the full-scale current spreads by about 2.5 % (sigma) at tt, set by the reference mirror's single input device, and outn carries 0.12 uA of leakage in 8-bit mode at ff. Each is described in doc/design_notes.rst, and the planted fault (the vbc diode drawn at the cascode's size) is caught by output_compliance at every corner, 8.3 to 10.0 LSB.
 
 ## Using it
 
@@ -93,14 +94,14 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells.
 
-The CPU time of each bench, one ngspice thread a run, measured on this machine:
+The time of each bench, one ngspice thread a run, from the sign-off run named above, in which four runs shared the machine:
 
-| Bench | Runs in CI | Time a run | Source of the time |
-|---|---|---|---|
-| linearity | 16 samples x 3 corners | 5.6 to 6.9 min | whole sign-off run, eight at once |
-| fullscale, compliance, zerocode, headroom | 3 corners each | under 0.5 min | one-bench runs |
-| system | none, make transients | about 11 min a mode alone at tt, over 27 min a mode with five runs sharing the machine | a 600 ns run at tt, and the whole sign-off run |
-| settling | none, make transients | over 20 min a corner | one-bench runs |
-| modechange | none, make modechange | over 90 min a corner (12 min for the first 1.5 us of one direction) | a partial run at tt |
+| Bench | Runs in CI | Time a run |
+|---|---|---|
+| linearity | 16 samples x 3 corners | about 2 to 3.5 min |
+| fullscale, compliance, zerocode, headroom | 3 corners each | under 0.5 min |
+| system | 3 corners | 8 min at ss, 24 min at tt, 26 min at ff, both modes |
+| settling | 3 corners | 5 min at ss, 16 min at tt and ff |
+| modechange | 3 corners | 8 min at ss, 16 min at tt and ff, both directions |
 
-A linearity run holds about 2.5 GB and a whole-circuit transient run about 3.7 GB, so the sign-off runs at most six runs at once. The whole `make check` is estimated at 50 to 60 minutes on 8 cores, against the 30 minutes that the plan aimed at. The DC sweeps cost about 250 Newton iterations a point, because of the drivers' and the gate's logic, and the transient runs about 20 iterations a point.
+A linearity run holds about 2.4 GB and a whole-circuit transient run about 3.9 to 4.1 GB, so the sign-off runs at most four runs at once, and the tests run before it. The sign-off took 77 minutes (4596 s for its rows) and the whole `.ci/run` about 82 minutes on 8 cores, against the 30 minutes that the plan aimed at. The transient benches took about 135 CPU-minutes and the linearity runs about 120, of about 260 in all, so a 2-core machine would not finish CI in 120 minutes. The transients run without KLU, and the DC sweeps skip the plain Newton start, because the simulator's HSPICE compatibility mode solves every DC point from scratch.
