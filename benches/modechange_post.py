@@ -45,10 +45,7 @@ def analyse(path, name, vdd):
 
 
 def measure(time, vectors, name, vdd):
-    replica = float(np.mean(vectors["v(replica)"]))
-    if not replica > 0:
-        raise waveform.WaveformError(f"replica voltage {replica:.6g} V is not positive")
-    lsb = LSB_A * replica / REPLICA_A
+    lsb = LSB_A * waveform.replica_resistance(vectors["v(replica)"], REPLICA_A)
     edge = waveform.crossing(time, vectors["v(mode)"], vdd / 2, 0.0, rising=RUNS[name])
     end = float(time[-1])
     windows = {"before": (edge - 100e-9, edge - 5e-9), "final": (end - 200e-9, end)}

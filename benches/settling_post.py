@@ -44,10 +44,7 @@ def analyse(path, mode, vdd):
 
 
 def measure(time, vectors, mode, vdd):
-    replica = float(np.mean(vectors["v(replica)"]))
-    if not replica > 0:
-        raise waveform.WaveformError(f"replica voltage {replica:.6g} V is not positive")
-    resistance = replica / REPLICA_A
+    resistance = waveform.replica_resistance(vectors["v(replica)"], REPLICA_A)
     lsb = LSB_A * resistance
     tolerance = 0.5 * lsb
     found = []

@@ -37,10 +37,7 @@ def analyse(path, mode, vdd):
     time, vectors = waveform.read_wrdata(path, VECTORS, single_scale=True)
     try:
         # take the LSB in volts from the replica
-        replica = float(np.mean(vectors["v(replica)"]))
-        if not replica > 0:
-            raise waveform.WaveformError(f"replica voltage {replica:.6g} V is not positive")
-        resistance = replica / REPLICA_A
+        resistance = waveform.replica_resistance(vectors["v(replica)"], REPLICA_A)
         lsb = LSB_A * resistance
 
         # judge each settled code against its ideal level

@@ -264,3 +264,26 @@ def test_no_crossing_fails():
     t = np.linspace(0.0, 10e-9, 11)
     with pytest.raises(waveform.WaveformError, match="no rising crossing"):
         waveform.crossing(t, np.zeros(11), 0.9, 0.0)
+
+
+# Termination from a replica
+
+def test_replica_resistance_of_a_known_trace():
+    assert waveform.replica_resistance(np.full(50, 0.28), 100e-6) == pytest.approx(2800.0, rel=1e-12)
+
+
+def test_replica_resistance_is_the_mean():
+    trace = np.concatenate([np.full(10, 0.27), np.full(10, 0.29)])
+    assert waveform.replica_resistance(trace, 100e-6) == pytest.approx(2800.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("trace, current", [
+    (np.zeros(5), 100e-6),
+    (np.full(5, -0.28), 100e-6),
+    (np.array([0.28, np.nan]), 100e-6),
+    (np.array([]), 100e-6),
+    (np.full(5, 0.28), 0.0),
+])
+def test_replica_resistance_rejects_bad_input(trace, current):
+    with pytest.raises(waveform.WaveformError):
+        waveform.replica_resistance(trace, current)

@@ -176,6 +176,19 @@ def endpoint_error(codes, values):
     return float(error[index]), codes[index].item()
 
 
+def replica_resistance(y, current):
+    """Return the termination's value from a replica's voltage at a known current."""
+    values = np.asarray(y, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise WaveformError("replica trace is empty or holds a non-finite sample")
+    voltage = float(np.mean(values))
+    if not voltage > 0:
+        raise WaveformError(f"replica voltage {voltage:.6g} V is not positive")
+    if not current > 0:
+        raise WaveformError(f"replica current {current!r} A must be positive")
+    return voltage / current
+
+
 def excursion(t, y, t0, t1, reference):
     """Return the largest |y - reference| within [t0, t1]."""
     t, y = _check_trace(t, y)
