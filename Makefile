@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CORNER ?= tt
 
-CELLS := ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_term ragscale_logic
+CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 .PHONY: all cells netlists test signoff check typical plots transient clean
@@ -21,15 +21,20 @@ netlists: build/spice/ragscale_core.spice
 build/spice/ragscale_core.spice build/spice/ragscale_matrix.spice &: tools/slotmap.csv tools/netlists.py
 	$(PYTHON) tools/netlists.py tools/slotmap.csv build/spice
 
-cells: $(CELL_FILES) build/spice/ragscale_core.spice
+# Check that no subcircuit is defined in two cell files, because ngspice keeps the first
+cells: $(CELL_FILES) build/spice/ragscale_core.spice tools/cellcheck.py
+	$(PYTHON) tools/cellcheck.py $(CELL_FILES)
 
 # Assemble each listed cell's netlist
 build/cells/%.spice: build/xschem/%.spice tools/cellfile.py
 	$(PYTHON) tools/cellfile.py $@ $<
 
+# The bias and the matrix take ragscale_unit from its own cell file.
+build/cells/ragscale_bias.spice: build/xschem/ragscale_bias.spice build/xschem/ragscale_unit.spice tools/cellfile.py
+	$(PYTHON) tools/cellfile.py $@ $<:ragscale_bias
+
 build/cells/ragscale_matrix.spice: build/xschem/ragscale_unit.spice spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice tools/cellfile.py
-	$(PYTHON) tools/cellfile.py $@ build/xschem/ragscale_unit.spice:ragscale_unit \
-	    spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice
+	$(PYTHON) tools/cellfile.py $@ spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice
 
 # The logic's file carries the kit cells that it uses, taken from the kit at build time.
 build/cells/ragscale_logic.spice: build/logic/ragscale_logic.spice tools/cellfile.py

@@ -35,7 +35,8 @@ PORTS = {
     "ragscale_term": ["out", "vss"],
     "ragscale_switch": ["src", "gate_p", "gate_n", "outp", "outn", "vdd"],
     "ragscale_driver": ["d", "gate_p", "gate_n", "vdd", "vss"],
-    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "vdd", "vss"],
+    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "vdd", "vss"],
+    "ragscale_clamp": ["node", "clamp_on", "vss"],
 }
 
 BENCHES = {

@@ -2,6 +2,7 @@
 
 import pytest
 
+import cellcheck
 import cellfile
 
 
@@ -45,3 +46,29 @@ def test_missing_parts_fail(tmp_path, capsys):
     assert cellfile.main([str(tmp_path / "out.spice"), f"{source}:absent"]) == 1
     assert "no subcircuit absent" in capsys.readouterr().err
     assert cellfile.main([str(tmp_path / "out.spice"), str(tmp_path / "none.spice")]) == 1
+
+
+# Subcircuits across cell files
+
+def test_a_subcircuit_in_two_cell_files_is_rejected(tmp_path, capsys):
+    first = write(tmp_path, "bias.spice", ".subckt bias a\nx1 a unit\n.ends\n.subckt unit a\nr1 a 0 1k\n.ends\n")
+    second = write(tmp_path, "matrix.spice", ".subckt matrix a\nx1 a unit\n.ends\n.subckt UNIT a\nr1 a 0 2k\n.ends\n")
+    assert cellcheck.main([str(first), str(second)]) == 1
+    assert "subcircuit UNIT is defined in" in capsys.readouterr().err
+    assert cellcheck.main([str(second), str(first)]) == 1
+
+
+def test_cell_files_with_one_definition_each_pass(tmp_path):
+    first = write(tmp_path, "bias.spice", ".subckt bias a\nx1 a unit\n.ends\n")
+    second = write(tmp_path, "unit.spice", ".subckt unit a\nr1 a 0 1k\n.ends\n")
+    assert cellcheck.main([str(first), str(second)]) == 0
+
+
+def test_cellcheck_fails_on_a_missing_or_garbled_file(tmp_path):
+    garbled = write(tmp_path, "bad.spice", ".subckt top a\nr1 a 0 1k\n")
+    assert cellcheck.main([str(tmp_path / "absent.spice")]) == 1
+    assert cellcheck.main([str(garbled)]) == 1
+
+
+def test_built_cell_files_define_each_subcircuit_once(built_cells):
+    assert cellcheck.main([str(path) for path in built_cells]) == 0

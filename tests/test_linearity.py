@@ -240,9 +240,11 @@ def test_cli_prints_figures_for_both_modes():
     result = run_cli(CASES / "linearity_ideal.txt")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert sorted(found) == sorted(["inl10_lsb", "dnl10_lsb", "lsb10_na",
-                                    "inl8_lsb", "dnl8_lsb", "lsb8_na"])
+    assert sorted(found) == sorted(["inl10_lsb", "dnl10_lsb", "lsb10_na", "ifs10_ua",
+                                    "inl8_lsb", "dnl8_lsb", "lsb8_na", "ifs8_ua"])
     assert found["lsb10_na"] == pytest.approx(250.0, abs=1e-3)
+    assert found["ifs10_ua"] == pytest.approx(255.75 + ZERO * 1e6, abs=1e-3)
+    assert found["ifs8_ua"] == pytest.approx(63.75 + ZERO * 1e6, abs=1e-3)
     assert found["lsb8_na"] == pytest.approx(250.0, abs=1e-3)
     assert found["inl10_lsb"] < 1e-3 and found["dnl8_lsb"] < 1e-3
 
@@ -254,10 +256,21 @@ def test_cli_prints_only_modes_present(tmp_path):
     result = run_cli(path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert sorted(found) == ["dnl10_lsb", "inl10_lsb", "lsb10_na"]
+    assert sorted(found) == ["dnl10_lsb", "ifs10_ua", "inl10_lsb", "lsb10_na"]
+    assert found["ifs10_ua"] == pytest.approx((1025 * 250e-9 + ZERO) * 1e6, abs=1e-3)
     assert found["inl10_lsb"] == pytest.approx(2 * 687 / 1025, abs=1e-4)
     assert found["lsb10_na"] == pytest.approx(250.0 * 1025 / 1023, abs=1e-3)
     assert "worst INL at code 336" in result.stdout
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0, -1.0])
+def test_full_scale_follows_the_cell_currents(tmp_path, gain):
+    unary, binary = ideal_cells(10)
+    path = write_records(tmp_path / "scaled.txt", 10, [gain * size for size in unary],
+                         [gain * size for size in binary], zero=0.0)
+    result = run_cli(path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["ifs10_ua"] == pytest.approx(gain * 255.75, abs=1e-3)
 
 
 def test_cli_writes_curve(tmp_path):

@@ -183,6 +183,7 @@ def main(argv=None):
         print(f"inl{mode}_lsb = {result['inl_worst']:.4f}")
         print(f"dnl{mode}_lsb = {result['dnl_worst']:.4f}")
         print(f"lsb{mode}_na = {result['lsb'] * 1e9:.4f}")
+        print(f"ifs{mode}_ua = {full_scale * 1e6:.4f}")
 
     if args.curve:
         write_curve(args.curve, results)

@@ -21,6 +21,8 @@ PLANNED_UM = {
     "output_bus": 540.0,
     "cascode_gate": 1200.0,
     "ext_on": 100.0,
+    "clamp_on": 1200.0,
+    "reference": 300.0,
 }
 
 
@@ -144,7 +146,7 @@ def core_netlist(cells, binary, source):
     # bias and extension gate
     lines.append("* bias and extension gate")
     lines.append("xbias iref vbp vbc_core vbc_ext vdd vss ragscale_bias")
-    lines.append("xgate ext_on vbc_ext vbc_gate vdd vss ragscale_gate")
+    lines.append("xgate ext_on vbc_ext vbc_gate clamp_on vdd vss ragscale_gate")
     lines.append("")
 
     # matrix
@@ -167,6 +169,12 @@ def core_netlist(cells, binary, source):
         lines.append(f"xswitch_b{weight} src_b{weight} gate_p_b{weight} gate_n_b{weight} outp outn vdd ragscale_switch")
     lines.append("")
 
+    # clamps of the extension cells
+    lines.append("* clamps, which hold a powered-down cell's cascode drain at vss")
+    for cell in range(CORE_CELLS, UNARY_CELLS):
+        lines.append(f"xclamp_{cell} src_{cell} clamp_on vss ragscale_clamp")
+    lines.append("")
+
     # wire loads
     lines.append("* estimated wire loads, 10 fF per 100 um of planned length")
     for cell in range(UNARY_CELLS):
@@ -186,6 +194,9 @@ def core_netlist(cells, binary, source):
     lines.append(capacitor("vbc_core", "vbc_core", PLANNED_UM["cascode_gate"]))
     lines.append(capacitor("vbp", "vbp", PLANNED_UM["cascode_gate"]))
     lines.append(capacitor("ext_on", "ext_on", PLANNED_UM["ext_on"]))
+    lines.append(capacitor("clamp_on", "clamp_on", PLANNED_UM["clamp_on"]))
+    lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))
+    lines.append(capacitor("vbc_ext", "vbc_ext", PLANNED_UM["reference"]))
     lines.append(".ends ragscale_core")
     return "\n".join(lines) + "\n"
 

@@ -223,6 +223,7 @@ N 3200 550 3200 570 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=ext_on}
 C {devices/iopin.sym} 40 -1020 0 1 {name=p2 lab=vbc_ext}
 C {devices/iopin.sym} 40 -980 0 1 {name=p3 lab=vbc_gate}
+C {devices/opin.sym} 40 -860 0 0 {name=p6 lab=clamp_on}
 C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=vdd}
 C {devices/iopin.sym} 40 -900 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -760 0 0 {name=M1P
@@ -853,3 +854,44 @@ m=1
 value=0.5f}
 C {devices/lab_pin.sym} 3200 470 0 1 {name=l120 sig_type=std_logic lab=nor_pull_stack}
 C {devices/lab_pin.sym} 3200 570 0 1 {name=l121 sig_type=std_logic lab=vss}
+T {M16 clamp driver, W 0.84 / 0.42 um, L 0.15 um. It drives
+the 48 clamp gates of the extension cells (about 0.2 pF)
+in about 1 ns, well inside the break-before-make delay.} 3000 -1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1000 0 0 {name=M16P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -880 0 0 {name=M16N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 -1000 0 0 {name=l200 sig_type=std_logic lab=ext_on}
+C {devices/lab_pin.sym} 3380 -880 0 0 {name=l201 sig_type=std_logic lab=ext_on}
+C {devices/lab_pin.sym} 3420 -1030 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 -1000 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 -970 0 1 {name=l204 sig_type=std_logic lab=clamp_on}
+C {devices/lab_pin.sym} 3420 -910 0 1 {name=l205 sig_type=std_logic lab=clamp_on}
+C {devices/lab_pin.sym} 3420 -850 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -880 0 1 {name=l207 sig_type=std_logic lab=vss}

@@ -14,30 +14,31 @@ xbuf a 0 0 vdd vdd ext_on sky130_fd_sc_hd__buf_1
 * hold the bias at 0.6 V through 100 kOhm and load vbc_gate with 48 cascode gates and wire
 vbias bias 0 0.6
 rbias bias vbc_ext 100k
-xdut ext_on vbc_ext vbc_gate vdd 0 ragscale_gate
+xdut ext_on vbc_ext vbc_gate clamp_on vdd 0 ragscale_gate
+cclamp clamp_on 0 0.3p
 cgates vbc_gate 0 3p
 cwire vbc_gate 0 100f
 
 * repeat on a stiff 0.6 V bias to separate the cell from the bias impedance
 vstiff stiff_ext 0 0.6
-xstiff ext_on stiff_ext stiff_gate vdd 0 ragscale_gate
+xstiff ext_on stiff_ext stiff_gate clamp_stiff vdd 0 ragscale_gate
 cstiff stiff_gate 0 3.1p
 
 * hold a gate off with its bias on a source for leakage
 xbuf_off 0 0 0 vdd vdd ext_off sky130_fd_sc_hd__buf_1
 vleak leak_ext 0 0.3
-xoff ext_off leak_ext leak_gate vdd 0 ragscale_gate
+xoff ext_off leak_ext leak_gate clamp_off vdd 0 ragscale_gate
 cleak leak_gate 0 3.1p
 
 * hold a gate on and draw 100 nA through it for on resistance
 xbuf_on vdd 0 0 vdd vdd ext_held sky130_fd_sc_hd__buf_1
 vpass pass_ext 0 0.3
-xon ext_held pass_ext pass_gate vdd 0 ragscale_gate
+xon ext_held pass_ext pass_gate clamp_pass vdd 0 ragscale_gate
 idraw pass_gate 0 100n
 
 * hold a gate on with nothing drawn for the current it puts into the bias
 vheld held_ext 0 0.3
-xheld ext_held held_ext held_gate vdd 0 ragscale_gate
+xheld ext_held held_ext held_gate clamp_held vdd 0 ragscale_gate
 cheld held_gate 0 3.1p
 
 .control
