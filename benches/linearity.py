@@ -30,11 +30,11 @@ def stimulus():
     lines = []
     for cell in range(63):
         lines.append(f"bstep_{cell} drive_{cell} 0 V = {{vdd}} * u(v(step) - {cell} - 0.5)"
-                     f" * u(v(limit) + 0.5 - v(step))")
+                     f" * u(v(unary_limit) + 0.5 - v(step))")
         lines.append(f"rdrive_{cell} drive_{cell} unary_on_{cell} 1k")
     for bit in range(4):
-        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * u(v(step) - v(limit) - {bit} - 0.5)"
-                     f" * u(v(limit) + {bit} + 1.5 - v(step))")
+        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * u(v(step) - v(unary_limit) - {bit} - 0.5)"
+                     f" * u(v(unary_limit) + {bit} + 1.5 - v(step))")
         lines.append(f"rdrive_b{bit} drive_b{bit} binary_on_{bit} 1k")
     return lines
 
@@ -69,7 +69,7 @@ def deck(header, netlist, directory):
         "vmode mode_source 0 {vdd}",
         "rmode mode_source ext_on 1k",
         "vstep step 0 0",
-        "vlimit limit 0 63",
+        "vlimit unary_limit 0 63",
     ]
     lines += stimulus()
     lines += [
@@ -78,10 +78,14 @@ def deck(header, netlist, directory):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        # Start each point in gmin stepping, with large steps. In HSPICE
-        # compatibility mode every DC point is solved from scratch, and plain
-        # Newton never converges on the drivers, so its 100 iterations are lost.
-        "option klu noopiter gminfactor=1000",
+        # Leave HSPICE compatibility once the netlist is read. In that mode
+        # ngspice solves every DC point from scratch through gmin stepping,
+        # about 260 Newton iterations a point on this core, while a plain
+        # sweep starts each point from the last. The flags are set whenever
+        # a file is read, so an empty script carries the new setting.
+        "set ngbehavior=ps",
+        f"source {directory}/compat.txt",
+        "option klu",
         "dc vstep 0 67 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",
@@ -126,6 +130,7 @@ def main():
             return 2
 
     # write and run the deck
+    (Path(directory) / "compat.txt").write_text("*ng_script\n.control\necho linearity: compatibility flags reset\n.endc\n")
     deck_path = Path(directory) / "linearity.sp"
     deck_path.write_text(deck(header, netlist, directory))
     print("linearity: running ngspice on", deck_path, flush=True)

@@ -19,6 +19,8 @@ The cause is the simulator's HSPICE compatibility mode (``ngbehavior=hsa``), whi
 
 Leaving the compatibility mode was tried on a copy of the linearity deck of tt sample 1: it ran slower (2 min 42 s for 15 points against 49 s), with more memory (3.2 GB against 2.5 GB), and gave other currents, because the kit's mismatch expressions are read differently. It was rejected. The linearity and compliance decks now skip the plain Newton start and take gmin steps of a factor of 1000 (``option noopiter gminfactor=1000``). The whole linearity deck of tt sample 1, run alone, took 10,849 iterations and 1 min 53 s against 19,430 iterations and 3 min 31 s before, and every cell current agreed to 1e-14 A. The compliance figure at tt is unchanged at 0.0623 LSB.
 
+The compatibility flags of ngspice are set each time that it reads a file, so they can be changed after the netlist has been read with the kit's settings. The linearity deck now sets ``ngbehavior=ps`` and reads an empty script once its netlist is in, so the sweep runs with the kit's devices and mismatch draws exactly as read, and each point starts from the one before. On two mismatch samples at tt (run folders build/sim_lin, before, and build/sim_lin2, after, schematic) the bench's CPU time fell from 3 min 27 s to 1 min 17 s, and every printed figure was the same to the last digit (inl10_lsb 0.4069 and 0.8058, dnl8_lsb 0.1213 and 0.1516). The cell steps of sample 1 differ by at most 0.0005 LSB between the two runs. The node that held the unary limit was called limit, which ngspice's expression parser took for its limit() function and reported as an error in every run. It is now unary_limit.
+
 Transient runs capped at the print step
 ---------------------------------------
 
