@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SLOTMAP_TABLES := slotmap.csv binary_slot.csv
 
-.PHONY: slotmap slotmap-check
+.PHONY: slotmap slotmap-check netlists-update netlists-check
 
 slotmap:
 	$(PYTHON) tools/slotmap.py
@@ -18,3 +18,18 @@ slotmap-check:
 			exit 1; }; \
 	done
 	@echo "slot map tables match a fresh run"
+
+# Rewrite the committed matrix and core netlists, kept for reading at a review
+netlists-update:
+	$(PYTHON) tools/netlists.py tools/slotmap.csv tools
+
+# Compare a fresh run with the committed netlists
+netlists-check:
+	rm -rf build/netlists-check
+	$(PYTHON) tools/netlists.py tools/slotmap.csv build/netlists-check
+	@for netlist in ragscale_matrix.spice ragscale_core.spice; do \
+		diff -u tools/$$netlist build/netlists-check/$$netlist || { \
+			echo "tools/$$netlist differs from a fresh run of tools/netlists.py; run make netlists-update"; \
+			exit 1; }; \
+	done
+	@echo "committed netlists match a fresh run"
