@@ -23,6 +23,18 @@ build/spice/ragscale_core.spice build/spice/ragscale_matrix.spice &: tools/slotm
 
 cells: $(CELL_FILES) build/spice/ragscale_core.spice
 
+# Draw the matrix in Magic from the slot map
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: build/layout/ragscale_matrix.gds
+cells: layout
+build/layout/ragscale_matrix.gds: layout/ragscale_matrix.tcl tools/slotmap.csv tools/binary_slot.csv
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ragscale_matrix.tcl </dev/null >build/ragscale_matrix_layout.log 2>&1 \
+	    || { cat build/ragscale_matrix_layout.log; exit 1; }
+	@grep "^ragscale_matrix:" build/ragscale_matrix_layout.log
+	@test -s $@ || { echo "layout: Magic wrote no $@"; cat build/ragscale_matrix_layout.log; exit 1; }
+
 # Assemble each listed cell's netlist
 build/cells/%.spice: build/xschem/%.spice tools/cellfile.py
 	$(PYTHON) tools/cellfile.py $@ $<
