@@ -40,7 +40,9 @@ xu2_0 tail2 vbp vdd ragscale_unit
 xu2_1 tail2 vbp vdd ragscale_unit
 xu1_0 tail1 vbp vdd ragscale_unit
 xdummy vdd vdd vdd ragscale_unit
-* cascodes sized as in a unary slot, so each weight sees the same drain bias
+* lvt cascodes, W/L 4/1.2 as in a unary slot. At 2 to 0.25 uA each runs at a lower Vsg, so
+* its unit drains sit 57 to 174 mV below a unary slot's at tt and the weights carry 0.12 to
+* 0.26 % above their share, about 0.025 LSB at code 15 (matrix bench, extracted array).
 xcas8 out8 cg tail8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xcas4 out4 cg tail4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xcas2 out2 cg tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -34,7 +34,9 @@ def test_layout_follows_slot_map(drawn):
     print(f"slot pitch {shape['pitch']}, unit pitch {shape['unit']}")
     for mode, values in found.items():
         print(f"{mode}-bit mode moments: {values}")
-    assert problems == []
+    for problem in problems:
+        print(problem)
+    assert problems == [], f"{len(problems)} problems, first: {problems[0]}"
 
 
 def test_unit_counts(drawn):

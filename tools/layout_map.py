@@ -252,7 +252,8 @@ def compare(matrix, slots, binary):
         if far:
             row, column = slots[output]
             problems.append(f"{output}: units not at slot row {row}, column {column} "
-                            f"(drawn at {far[0][0]}, expected {far[0][1]})")
+                            f"(a unit drawn at {far[0][0][0]:.3f}, {far[0][0][1]:.3f} um, "
+                            f"expected at {far[0][1][0]:.3f}, {far[0][1][1]:.3f} um)")
     extra = sorted(set(matrix.outputs) - set(slots))
     if extra:
         problems.append(f"outputs not in the map: {', '.join(extra)}")
