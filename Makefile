@@ -35,6 +35,11 @@ build/layout/ragscale_matrix.gds: layout/ragscale_matrix.tcl tools/slotmap.csv t
 	@grep "^ragscale_matrix:" build/ragscale_matrix_layout.log
 	@test -s $@ || { echo "layout: Magic wrote no $@"; cat build/ragscale_matrix_layout.log; exit 1; }
 
+# Draw the matrix picture for the documents
+.PHONY: layout-plot
+layout-plot: build/layout/ragscale_matrix.gds
+	$(PYTHON) tools/matrix_plot.py $< doc/plots/matrix_layout.png
+
 # Assemble each listed cell's netlist
 build/cells/%.spice: build/xschem/%.spice tools/cellfile.py
 	$(PYTHON) tools/cellfile.py $@ $<
