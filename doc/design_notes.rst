@@ -96,3 +96,78 @@ Reference mirror gain under mismatch
 ------------------------------------
 
 The first two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. The sixteen samples of the sign-off's linearity run at tt then spread from 240.1 to 263.9 nA, a mean of 248.1 nA and a sigma of 6.4 nA (2.5 %), so the shift is random, and the first two samples only happened to fall low. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though, and an untrimmed part will miss the 3 % window in about one case in four. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
+
+Matrix layout
+-------------
+
+The current-source matrix is drawn by ``layout/ragscale_matrix.tcl``, a Magic script that reads the slot map and the binary slot's unit table. You build it with ``make layout``, which ``make cells`` runs, and Magic writes ``build/layout/ragscale_matrix.gds`` and its ``.mag`` files. Nothing of the layout is committed but the script. ``signoff/ragscale_matrix.toml`` holds it to DRC, LVS against ``build/cells/ragscale_matrix.spice`` and a capacitance-only extraction, and ``doc/plots/matrix_layout.png`` is drawn from the built GDS by ``make layout-plot``.
+
+Every unit is one cell placed by translation only, so the gate runs along x and the source lies below the drain everywhere. Each slot holds two rows of eight units with a band above them, which contains up to four lvt cascode sites and an n-well tap strip. A unary slot uses site 0, and the binary slot uses all four (weights 8, 4, 2 and 1). The ring of dummy units (66 along the top and the bottom, 16 down each side) has every terminal on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - unit pitch
+     - 2.45 um along x, 8.1 um along y
+   * - slot pitch
+     - 19.6 um along x, 19.1 um along y
+   * - matrix, ring and spines
+     - 170.4 um by 174.0 um (29,650 um2)
+   * - met1
+     - source rails, unit gate and drain straps, tap strips
+   * - met2
+     - vbp, vdd and tail lines in each unit row, vbc_core and vbc_gate in each band
+   * - met3
+     - tail straps to the cascodes, output bars, bias and supply spines
+   * - met4
+     - output tracks
+
+Every output takes one met3 bar across the width of its slot and one met4 track over the full height of the array, so every cell loads its switch alike. The tracks end at the bottom edge, where the ports cell_0 to cell_62 and bin_1 to bin_8 are labelled. vbp, vbc_core, vbc_gate and vdd are labelled on the spines at the left, at their lower ends. The vdd and vbp spines are repeated on the right.
+
+``tools/layout_map.py`` extracts the GDS with the KLayout module, groups the units by the output that their cascode drives, and checks that each cell's units sit at its slot in the slot map and that both modes' centroid and second moments equal the map's within 1e-6 pitch squared. ``tests/test_layout.py`` runs it, and the planted fault ``binary_slot_off_centre`` moves the binary slot to row 3, column 3, which LVS cannot see because both slots sit on vbc_core.
+
+The matrix bench (``benches/matrix.sp``) biases the extracted array from the schematic bias cell with the reference through 100 GOhm, holds every output at 1.0 V and compares each cell and binary weight with its share of the mean unary cell. The sign-off run of ``signoff/ragscale_matrix.toml`` at commit 1db263f (``build/signoff/ragscale_matrix``, extracted layout) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - unit current, nA
+     - 250.23
+     - 247.91
+     - 252.44
+   * - worst weight error, LSB
+     - 0.0098
+     - 0.0112
+     - 0.0084
+   * - worst weight error over 16 mismatch samples, LSB
+     - 0.235
+     -
+     -
+
+DRC finds nothing in Magic's full rules or the kit's KLayout deck, and LVS matches 1255 devices and 71 ports. The array does not yet replace the schematic matrix in ``signoff/ragscale.toml``, so the whole-circuit benches still run the schematic with its estimated wire loads.
+
+Binary cascodes at low current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four binary cascodes are W 4 um, L 1.2 um like a unary slot's, although they carry 2 to 0.25 uA. The matrix bench on the extracted array at tt (``build/sim_matrix``) put the binary unit drains 57, 102, 140 and 174 mV below a unary slot's for weights 8, 4, 2 and 1, and the weights 0.12, 0.19, 0.23 and 0.26 % above their shares, about 0.025 LSB together at code 15. The comment beside the cascodes had claimed the same drain bias for every weight, and now states these figures. The error is 20 times inside the 0.5 LSB row, so the cascodes were not resized.
+
+Via sizes in Magic
+~~~~~~~~~~~~~~~~~~
+
+The first drawing had 4,752 DRC errors, all "Metal1 overlap of Via1 < 0.03um in one direction". Magic's via types are drawn as the cut together with its least enclosure (via1 0.26 um, via2 0.28 um, via3 0.32 um square), and the metal must still reach 0.03 um further on one pair of sides. Each unit's drain strap ended flush with its via. The straps now run 0.07 um past it.
+
+No devices in the extracted top cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+KLayout's netlist extraction from the GDS first returned no devices in ragscale_matrix, because it extracts hierarchically and the transistors belong to the unit and cascode cells. The layout reader flattens the netlist before it reads the devices.
+
+A loop variable inside an echo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matrix bench first printed its tail voltages from a loop with ``echo "tail$w_drop_mv = ..."``, and ngspice read ``$w_drop_mv`` as one variable and voided the run. The four weights are now written out one by one.
