@@ -1,9 +1,6 @@
 # ragscale current-source matrix
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ragscale_matrix.tcl
-# It reads tools/slotmap.csv and tools/binary_slot.csv and writes build/layout.
 
+# Paths from the project root, where make layout starts Magic
 set out_dir build/layout
 set slot_map tools/slotmap.csv
 set binary_map tools/binary_slot.csv
@@ -14,7 +11,7 @@ set unit_pitch 2.45
 set row_pitch 8.1
 set slot_width [expr {8 * $unit_pitch}]
 set slot_pitch 19.1
-set unit_row_y {0.5 8.6}
+set unit_row_y [list 0.5 [expr {0.5 + $row_pitch}]]
 set cascode_y 16.7
 set tap_y 18.55
 set site_x {2.685 7.585 12.485 17.385}
