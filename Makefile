@@ -10,7 +10,7 @@ CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 .PHONY: all cells netlists test signoff check typical plots transient clean
 
-all: cells
+all: cells build/slotmap/slotmap.csv
 
 include mk/xschem.mk
 include mk/logic.mk
@@ -65,8 +65,10 @@ test: cells
 # Run the sign-off
 # A whole-circuit transient run holds up to 5 GB and a linearity run 2.5 GB,
 # so at most four runs go at once to keep a 24 GB machine out of memory.
-signoff: cells
-	signoff run -j 4 signoff/ragscale.toml
+signoff: all
+	signoff run -j 4 signoff/ragscale.toml; status=$$?; \
+	signoff run -j 4 signoff/ragscale_matrix.toml || status=1; \
+	exit $$status
 
 # Run the tests, then the sign-off
 check: test signoff

@@ -31,6 +31,8 @@ Transient runs slowed by KLU
 
 The whole-circuit transient benches first ran with ``option klu``, and a corner took over an hour when runs shared the machine, so they were moved out of the sign-off. KLU takes about 26 Newton iterations a time point on this circuit against about 4 with the default sparse solver. Without KLU the system bench at tt took 9 min 39 s of CPU for both modes (``signoff sim``, sharing the machine with two linearity runs), and the settling and mode-change benches about 14 and 15 minutes a corner. A copy of the same system deck with ``option klu`` had not finished its 10-bit half after 107 minutes and was stopped, so its outputs could not be compared with the sparse run. All three transient benches now run without KLU, in the sign-off, at every corner.
 
+The outputs of the two solvers were then compared once on the settling deck at tt (schematic, before the matrix was drawn). The sparse run is the whole 10-bit half of ``signoff sim ... settling --corner tt`` (run folder build/sim_settle), and the KLU run is a copy of the same deck with ``option klu`` that stops at 600 ns (33 s of analysis, 336 time points against 1112). After the first clock edge the settled outp of the two runs agrees within 0.001 LSB at the end of every period (0.7 mV a LSB into the termination). outn differs by 0.15 LSB at 195 ns, falling to 0.03 LSB at 595 ns. The difference comes from the first period, before any clock edge. The reset pin is held high, so the register starts in whatever state each solver's operating point leaves, and the KLU run started at a code of about 416 while the sparse run started at 0. The deck's first period is not judged, and the settling figures come from later periods, so the change of solver does not move them.
+
 Out of memory with eight transient runs
 ---------------------------------------
 

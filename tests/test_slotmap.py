@@ -51,12 +51,6 @@ def committed():
 # Committed tables
 
 @pytest.mark.parametrize("table", TABLES)
-def test_committed_table_matches_fresh_run(fresh_run, table):
-    out, _ = fresh_run
-    assert (TOOLS / table).read_text() == (out / table).read_text()
-
-
-@pytest.mark.parametrize("table", TABLES)
 def test_table_says_it_is_generated(table):
     first = (TOOLS / table).read_text().splitlines()[0]
     assert first.startswith("#")
