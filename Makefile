@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots transient clean
+.PHONY: all cells netlists test signoff check typical plots transient crossings clean
 
 all: cells build/slotmap/slotmap.csv
 
@@ -89,6 +89,19 @@ plots: typical
 	signoff sim -j 4 signoff/ragscale.toml linearity --corner tt
 	$(PYTHON) tools/plots.py build/signoff/ragscale.sim.system/spec/system/tt build/plots \
 	    --linearity build/signoff/ragscale.sim.linearity/spec/linearity/tt_sample_*/curve.csv
+
+# Run the shortest bench of each block at the crossings of the specification's
+# ranges, outside the sign-off. The results are recorded in the design notes.
+CROSSINGS := ff_1v70_70C,ss_1v70_0C_low_rc,ff_1v90_70C_high_rc
+crossings: all
+	status=0; \
+	signoff sim -j 4 --out build/crossings/ragscale benches/crossings/ragscale.toml \
+	    fullscale compliance zerocode headroom --corner $(CROSSINGS) || status=1; \
+	signoff sim -j 4 --samples 2 --out build/crossings/linearity benches/crossings/ragscale.toml \
+	    linearity --corner $(CROSSINGS) || status=1; \
+	signoff sim -j 4 --out build/crossings/matrix benches/crossings/ragscale_matrix.toml \
+	    matrix --corner $(CROSSINGS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec
