@@ -216,16 +216,16 @@ C {devices/lab_pin.sym} 700 -590 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -640 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l11 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -860 0 0 {name=M3PA
-W=0.84
+W=1.2
 L=0.15
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -234,16 +234,16 @@ C {devices/lab_pin.sym} 1220 -910 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 -860 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 -860 0 0 {name=l14 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -760 0 0 {name=M3PB
-W=0.84
+W=1.2
 L=0.15
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -289,16 +289,16 @@ C {devices/lab_pin.sym} 1720 -620 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -620 0 0 {name=l23 sig_type=std_logic lab=n_delayed}
 C {devices/lab_pin.sym} 1680 -690 0 1 {name=l24 sig_type=std_logic lab=gate_p}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -860 0 0 {name=M4PA
-W=0.84
+W=1.2
 L=0.15
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -307,16 +307,16 @@ C {devices/lab_pin.sym} 1920 -910 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2040 -860 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1840 -860 0 0 {name=l27 sig_type=std_logic lab=d_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -760 0 0 {name=M4PB
-W=0.84
+W=1.2
 L=0.15
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 2220 -620 0 0 {name=l36 sig_type=std_logic lab=p_delayed
 C {devices/lab_pin.sym} 2380 -690 0 1 {name=l37 sig_type=std_logic lab=gate_n}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 0 {name=M5P
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 360 -370 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -320 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 0 {name=M5N
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 240 -260 0 0 {name=l42 sig_type=std_logic lab=gate_p}
 C {devices/lab_wire.sym} 620 -260 0 0 {name=l43 sig_type=std_logic lab=p_delayed_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=M6P
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 700 -370 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=M6N
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -260 0 1 {name=l48 sig_type=std_logic lab=p_delayed}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=M7P
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 -320 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M7N
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -470,7 +470,7 @@ C {devices/lab_pin.sym} 1100 -260 0 0 {name=l53 sig_type=std_logic lab=gate_n}
 C {devices/lab_wire.sym} 1480 -260 0 0 {name=l54 sig_type=std_logic lab=n_delayed_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -320 0 0 {name=M8P
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
@@ -487,7 +487,7 @@ C {devices/lab_pin.sym} 1560 -370 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -320 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -200 0 0 {name=M8N
 W=0.42
-L=0.5
+L=0.3
 nf=1
 mult=1
 ad=0.1218
