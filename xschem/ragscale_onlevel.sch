@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1020 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -450 0 1 {name=l22 sig_type=std_logic lab=sink_gate}
 C {devices/lab_pin.sym} 980 -420 0 0 {name=l23 sig_type=std_logic lab=sink_gate}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -900 0 0 {name=MUT[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -900 0 0 {name=MUT[3:0]
 W=1.2
 L=7.2
 nf=1
@@ -138,16 +138,16 @@ C {devices/lab_pin.sym} 1420 -870 0 1 {name=l26 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1380 -900 0 0 {name=l27 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 -900 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=MA
-W=2
-L=2
+W=8
+L=1
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0.0362
+nrs=0.0362
 model=pfet_01v8_lvt
 sa=0 sb=0 sd=0
 spiceprefix=X
@@ -157,16 +157,16 @@ C {devices/lab_pin.sym} 1320 -670 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l31 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1320 -700 0 1 {name=l32 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=MB
-W=2
-L=2
+W=8
+L=1
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0.0362
+nrs=0.0362
 model=pfet_01v8_lvt
 sa=0 sb=0 sd=0
 spiceprefix=X
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1620 -730 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1620 -670 0 1 {name=l34 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l35 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 1620 -700 0 1 {name=l36 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -420 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -420 0 0 {name=MNB[1:0]
 W=1
 L=1
 nf=1
@@ -191,8 +191,8 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -390 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 -450 0 1 {name=l38 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1580 -420 0 0 {name=l39 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1620 -450 0 1 {name=l38 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1580 -420 0 0 {name=l39 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1620 -420 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MUO[7:0]
 W=1.2
@@ -213,17 +213,17 @@ C {devices/lab_pin.sym} 2020 -930 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 -870 0 1 {name=l42 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1980 -900 0 0 {name=l43 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 -900 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MNO[7:0]
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MNO
+W=2
 L=1
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 model=nfet_01v8
 sa=0 sb=0 sd=0
 spiceprefix=X
@@ -233,13 +233,21 @@ C {devices/lab_pin.sym} 2020 -450 0 1 {name=l46 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1980 -420 0 0 {name=l47 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 2020 -420 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -820 0 0 {name=R1
-L=178
+L=178.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 -850 0 1 {name=l49 sig_type=std_logic lab=follow}
 C {devices/lab_pin.sym} 700 -790 0 1 {name=l50 sig_type=std_logic lab=shifted}
 C {devices/lab_pin.sym} 680 -820 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -560 0 0 {name=R2
+L=150.0
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -590 0 1 {name=l52 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1600 -530 0 1 {name=l53 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1580 -560 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -700 0 0 {name=CDEC[3:0]
 W=35
 L=35
@@ -247,38 +255,52 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2400 -730 0 1 {name=l52 sig_type=std_logic lab=on_level}
-C {devices/lab_pin.sym} 2400 -670 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 -730 0 1 {name=l55 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2400 -670 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2600 -700 0 0 {name=CSTACK[3:0]
+W=35
+L=35
+MF=1
+model=cap_mim_m3_2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 -730 0 1 {name=l57 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2600 -670 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 300 160 0 0 {name=Cwire_follow
 m=1
 value=1f}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l54 sig_type=std_logic lab=follow}
-C {devices/lab_pin.sym} 300 190 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l59 sig_type=std_logic lab=follow}
+C {devices/lab_pin.sym} 300 190 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 520 160 0 0 {name=Cwire_shifted
 m=1
 value=1f}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l56 sig_type=std_logic lab=shifted}
-C {devices/lab_pin.sym} 520 190 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l61 sig_type=std_logic lab=shifted}
+C {devices/lab_pin.sym} 520 190 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 740 160 0 0 {name=Cwire_reference
 m=1
 value=1.5f}
-C {devices/lab_pin.sym} 740 130 0 1 {name=l58 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 130 0 1 {name=l63 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 960 160 0 0 {name=Cwire_sink_gate
 m=1
 value=1f}
-C {devices/lab_pin.sym} 960 130 0 1 {name=l60 sig_type=std_logic lab=sink_gate}
-C {devices/lab_pin.sym} 960 190 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l65 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 960 190 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1180 160 0 0 {name=Cwire_tail
 m=1
 value=1f}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l62 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1180 190 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 130 0 1 {name=l67 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1180 190 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 160 0 0 {name=Cwire_sense
 m=1
 value=1.5f}
-C {devices/lab_pin.sym} 1400 130 0 1 {name=l64 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1400 190 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l69 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1400 190 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1620 160 0 0 {name=Cwire_mirror
+m=1
+value=1f}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l71 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} 40 -1260 0 0 {name=p1 lab=vbp}
 C {devices/ipin.sym} 40 -1220 0 0 {name=p2 lab=vbc_core}
 C {devices/opin.sym} 40 -1180 0 1 {name=p3 lab=on_level}
