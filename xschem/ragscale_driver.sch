@@ -9,13 +9,18 @@ T {M1*, M2*: W 0.65 / 1.0 um, L 0.15 um.
 The input inverter matches the kit inv_1,
 so d sees the load of one minimum gate.} 260 -900 0 0 0.25 0.25 {}
 T {M3*, M4*: NMOS W 1.0 um for a fast falling gate,
-series PMOS W 0.84 um for a slower rising gate.
+series PMOS W 1.2 um for a slower rising gate.
 A gate can rise only once the delayed copy of
 the other gate is low, so the switches are never
-off together.} 1200 -1060 0 0 0.25 0.25 {}
-T {M5* to M8*: W 0.42 um, L 0.5 um. The long channel slows the feedback,
-so the falling gate is below 0.15 V at least 350 ps before the other
-gate leaves 0.15 V.} 260 -440 0 0 0.25 0.25 {}
+off together. The PMOS gates see on_level, not vss,
+as their low level, so W 1.2 um keeps the rise
+within 3 ns at ss_1v70_0C.} 1200 -1060 0 0 0.25 0.25 {}
+T {M5* to M8*: W 0.42 um, L 0.3 um. The long channel slows the feedback,
+so the falling gate is 0.15 V above on_level at least 450 ps before
+the other gate leaves that level.
+Every NMOS after the input inverters pulls to on_level, not vss, so an
+on gate sits at on_level and the delay inverters see no input above their
+own source. Their bodies stay on vss.} 260 -440 0 0 0.25 0.25 {}
 T {Wire loads, 10 fF per 100 um of planned route} 340 20 0 0 0.25 0.25 {}
 T {wire load
 15 um} 360 230 0 0 0.25 0.25 {}

@@ -4,6 +4,24 @@ K {}
 V {}
 S {}
 E {}
+T {ragscale switch on level} 40 -1340 0 0 0.5 0.5 {}
+T {The cascodes and switches are both lvt and vbc_core comes from an lvt diode,
+so an on level a fixed step below vbc_core keeps the cascode and the on switch
+saturated together at outp 0.8 V. The window for both is about 0.27 to 0.37 V
+at ss_1v70_0C, 0.38 to 0.57 V at tt and 0.58 to 0.77 V at ff_1v90_70C.} 300 -1300 0 0 0.25 0.25 {}
+T {MU*: the array's unit, pfet_01v8 W 1.2 / L 7.2, 250 nA each from vbp.} 300 -1060 0 0 0.25 0.25 {}
+T {MF, MG: lvt W 2 / L 2 at 1 uA, body on source, so neither sees body effect.
+MF lifts vbc_core by one Vsg, R1 drops about 177 mV at 1 uA, and MG comes
+back down by the same Vsg, so reference sits about 180 mV below vbc_core.
+R1: res_high_po_0p35, L 178 um, about 178 kOhm.} 300 -560 0 0 0.25 0.25 {}
+T {MA, MB: lvt W 8 / L 1 at 500 nA each, near weak inversion
+for gain and 4 mV of threshold mismatch (sigma), body on the tail.} 1300 -1060 0 0 0.25 0.25 {}
+T {R2: res_high_po_0p35, L 150 um, about 150 kOhm. At balance it lifts
+MNO's gate 74 mV above the MNB mirror, so MNO (W 2 / L 1) sinks the
+2 uA of MUO standing and about 8 uA once the rail is 0.2 V high.} 1300 -300 0 0 0.25 0.25 {}
+T {CDEC, CSTACK: 20 pF of MIM, m3 and m4 stacked over one 70 um square.
+67 falling gates dump about 1.3 pC, a bump of about 70 mV.} 2300 -1060 0 0 0.25 0.25 {}
+T {Wire loads, 10 fF per 100 um of planned route} 300 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=MUF[7:0]
 W=1.2
 L=7.2
