@@ -40,6 +40,8 @@ set num_threads=1
 tran 2p 24n 0 10p
 
 * read the on level before the first edge
+* The conduction level is taken 0.15 V above the on level, and each crossing
+* is printed as its height above the on level.
 meas tran low find v(on_level) at=1.9n
 let conduct = low + 0.15
 let low_10 = low + 0.1 * (@VDD@ - low)
