@@ -9,7 +9,11 @@ T {The cascodes and switches are both lvt and vbc_core comes from an lvt diode,
 so an on level a fixed step below vbc_core keeps the cascode and the on switch
 saturated together at outp 0.8 V. The window for both is about 0.27 to 0.37 V
 at ss_1v70_0C, 0.38 to 0.57 V at tt and 0.58 to 0.77 V at ff_1v90_70C.} 300 -1300 0 0 0.25 0.25 {}
-T {MU*: the array's unit, pfet_01v8 W 1.2 / L 7.2, 250 nA each from vbp.} 300 -1060 0 0 0.25 0.25 {}
+T {MU*: the array's unit, pfet_01v8 W 1.2 / L 7.2, 250 nA each from vbp.
+MUF, 8 units: 1 uA for MF and 1 uA through R1 and MG. MUS, 1 unit, feeds MNS.
+MUT, 4 units: the pair's 1 uA tail. MUO, 8 units: the rail's 2 uA pull-up.
+MNS, MNR: W 1 / L 2, a 1:4 mirror that sinks the reference's 1 uA.
+MNB: two W 1 / L 1 in parallel, the pair's diode at 500 nA.} 300 -1060 0 0 0.25 0.25 {}
 T {MF, MG: lvt W 2 / L 2 at 1 uA, body on source, so neither sees body effect.
 MF lifts vbc_core by one Vsg, R1 drops about 177 mV at 1 uA, and MG comes
 back down by the same Vsg, so reference sits about 180 mV below vbc_core.
