@@ -91,7 +91,7 @@ On switch in triode at the top of the output range
 
 The headroom bench at ss_1v70_0C put the on switch at -177 mV of Vsd - Vdsat with outp at 0.8 V. Its source sits at 0.885 V and its threshold with body effect is 0.62 V. The plan took the threshold to be 0.8 to 0.9 V there. With its gate at vss, a PMOS saturates only while its drain is below about its threshold, so no size of the switch can meet the row.
 
-Attempt 1, pfet_01v8_lvt of W 1.4 um and L 0.35 um, gate at vss: -177 mV at ss_1v70_0C. The cascode keeps 286 mV of margin in the same run, and output_compliance reads 0.054 LSB, so the cell's output resistance is not at risk. The planned fix is a driver whose on level sits about 0.3 V above vss, from a replica of the switch's threshold, which puts the switch source near 1.0 V in saturation and stays under the 1.2 V that the cascode allows. Attempt 2, in the section on the on level below, meets the row.
+Attempt 1, pfet_01v8_lvt of W 1.4 um and L 0.35 um, gate at vss: -177 mV at ss_1v70_0C. The cascode keeps 286 mV of margin in the same run, and output_compliance reads 0.054 LSB, so the cell's output resistance is not at risk. The planned fix is a driver whose on level sits about 0.3 V above vss, from a replica of the switch's threshold, which puts the switch source near 1.0 V in saturation and stays under the 1.2 V that the cascode allows. The row stays open.
 
 Extension gate settling against a high source impedance
 -------------------------------------------------------
