@@ -177,70 +177,3 @@ A loop variable inside an echo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The matrix bench first printed its tail voltages from a loop with ``echo "tail$w_drop_mv = ..."``, and ngspice read ``$w_drop_mv`` as one variable and voided the run. The four weights are now written out one by one.
-
-On level of the switch gates
-----------------------------
-
-Attempt 2 of the headroom row, and the first that meets it. Every driver now pulls an on gate to a shared rail, on_level, instead of to vss, and the new leaf cell ragscale_onlevel holds that rail a fixed step below vbc_core. The step works at every corner because the cascodes and the switches are both pfet_01v8_lvt and vbc_core comes from an lvt diode, so one threshold shift moves the cascode's limit and the switch's limit together. A probe deck of the bias, one unary slot and one switch, with the on gate forced from 0.1 to 0.75 V and outp at 0.8 V, gave the window in which the cascode and the on switch both keep 50 mV of Vsd - Vdsat:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - window of the on level
-     - vbc_core
-     - window below vbc_core
-   * - tt
-     - 0.38 to 0.57 V
-     - 0.675 V
-     - 0.10 to 0.29 V
-   * - ss_1v70_0C
-     - 0.27 to 0.37 V
-     - 0.486 V
-     - 0.12 to 0.22 V
-   * - ff_1v90_70C
-     - 0.58 to 0.77 V
-     - 0.870 V
-     - 0.10 to 0.29 V
-
-The window moves by 0.4 V across the corners but stays between 120 and 220 mV under vbc_core at all three, so the cell aims at about 175 mV below it.
-
-The cell takes only vbp and vbc_core. An lvt follower lifts vbc_core by one Vsg, a 178 kOhm res_high_po drops about 177 mV at 1 uA, and a matched lvt device comes back down by the same Vsg, which gives the reference. Both lvt devices sit in their own well on their source, so no body effect enters the step. An lvt pair (W 8 / L 1, 500 nA each) compares on_level with the reference and drives an NMOS sink against a 2 uA pull-up of eight array units. A 150 kOhm resistor between the pair's NMOS diode and the sink's gate lets the sink rise from 2 uA to about 8 uA when the rail is 0.2 V high, while it draws no more standing current. 20 pF of MIM (cap_mim_m3_1 and cap_mim_m3_2 stacked, 4 squares of 35 um each) holds the rail when the falling gates dump their charge into it. The cell draws 5.3 uA, about 9.5 uW at tt. It has no loop of its own that needs a start-up circuit, and the rail bench ramps the supply from zero in 1 us and finds on_level within 0.02 mV of its final value 20 us later.
-
-Inside the driver, every NMOS after the two input inverters has its source on on_level and its body on vss. The delay inverters must pull to on_level too, because an input at on_level (0.72 V at ff_1v90_70C) would turn on an NMOS whose source sits at vss.
-
-Headroom bench, schematic with estimated wire loads (``signoff sim ... headroom``, folders build/sim_headroom_tt, build/sim_headroom_ss_1v70_0C and build/sim_headroom_ff_1v90_70C), figures in mV at outp 0.8 V:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_1v70_0C
-     - ff_1v90_70C
-   * - margin_mv (the row)
-     - 106.0
-     - 76.1
-     - 88.9
-   * - on switch, core cell
-     - 115.0
-     - 83.3
-     - 132.9
-   * - on switch, binary 8
-     - 107.6
-     - 76.1
-     - 126.0
-   * - cascode, core cell
-     - 106.0
-     - 104.2
-     - 88.9
-
-The cascode was at 286 mV at ss_1v70_0C with the gate at vss, so the row now has the switch and the cascode sharing the margin. output_compliance reads 0.048, 0.061 and 0.044 LSB and zero_code 0.00049, 0.00046 and 0.00051 LSB at 70 C (build/sim_compliance_CORNER, build/sim_zerocode_CORNER). The settling bench at tt gives 19.9 ns and a cascode excursion of 9.4 mV at 1007 to 1008 (build/sim_settling). The excursion was 0.18 mV with the gates at vss. It now reads the bump that the dumped gate charge gives the shared rail, which every on switch's source follows. The crossing itself stays in order, and the driver bench finds the falling gate 0.15 V above on_level 620 to 780 ps before the rising gate leaves that level.
-
-Three problems were met on the way:
-
-- The first rail had a plain 1:8 mirror for its sink and 10 pF. With all 67 drivers toggling together, on_level rose by 131 mV at tt and had come back by only 24 mV 200 ns later, because the sink could add at most 2 uA. A settling run at tt of commit 3ebd110 read a cascode excursion of 13.8 mV and 27.3 ns. The stacked 20 pF and the resistor-lifted sink bring the bump to 74 mV and leave 50 mV after 200 ns (rail bench at tt).
-- With the NOR's PMOS gates low at on_level rather than vss, the rising gate slowed, and delay_rise_ns reached 3.52 ns at ss against 3.0 ns. The series PMOS went from W 0.84 to 1.2 um and the delay inverters from L 0.5 to 0.3 um. delay_rise_ns is now 2.25 ns at ss, and the gap stays above 600 ps.
-- The first pair was W 2 / L 2, in moderate inversion at 500 nA. The loop then needed a large imbalance to meet the sink's current, and on_level settled 90 mV above the reference at tt. The W 8 / L 1 pair with a W 2 sink settles 10, 1 and 28 mV above it at tt, ss_1v70_0C and ff_1v90_70C.
-
-Note that the rail's sink keeps up with about 8 uA on average. A code sequence that steps all 67 cells at every clock of 5 MHz would dump about 6.5 uA, so such a sequence would lift on_level and eat into the headroom. Threshold mismatch of the pair (about 4 mV sigma) and of the NMOS mirror move on_level as well. No mismatch run of the headroom bench was made.

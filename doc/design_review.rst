@@ -90,18 +90,18 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - C3
      - The four binary cascodes are all W/L 4/1.2 against their comment.
      - minor
-     - Kept, and the comment corrected. The matrix bench on the extracted array puts the unit drains of weights 8, 4, 2 and 1 at 57, 102, 140 and 174 mV below a unary slot's, and those weights carry 0.12 to 0.26 % more than their share, about 0.025 LSB in all. One cascode size keeps the drawn binary slot the same as a unary one.
-     - linearity rows on the extracted array, and matrix_weights in the matrix's own configuration
+     - Not fixed yet, about 0.025 LSB.
+     - linearity rows
    * - C4
      - outn carries 118.6 nA from the 48 powered-down cells at ff_1v90_70C in 8-bit mode.
      - minor
-     - Each extension cell has a clamp NMOS from its cascode drain to vss, on in 8-bit mode, so the off cascode's leakage goes to vss and neither switch conducts. outn at 8-bit full scale is 0.13 nA at ff_1v90_70C and 70 C.
-     - own row zero_code_outn (at most 0.1 LSB at 70 C, both modes) at every corner
+     - Not fixed yet. The figure is printed by the fullscale bench as outn8_na and stated in the datasheet.
+     - fullscale bench
    * - C5
      - ragscale_unit is defined in the bias and the matrix cell files.
      - minor
-     - ragscale_unit has its own cell file, which the bias and the matrix call, and the bias's file keeps only ragscale_bias. The sign-off copies a called subcircuit into each caller's netlist, always from that one file.
-     - tools/cellcheck.py in every build, and its tests, which reject a subcircuit defined in two cell files
+     - Not fixed yet. ngspice warns and keeps the first copy, which is the same unit.
+     - none yet
    * - V1
      - The system figure fitted a line through the end codes, so a swapped output or half the gain read as 0 LSB.
      - serious
@@ -145,5 +145,5 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - S3
      - The linearity sweep cost about 260 Newton iterations a point.
      - serious
-     - The cause is the HSPICE compatibility mode, which solves each DC point from scratch through gmin stepping. The linearity deck leaves that mode once its netlist is read, so each point starts from the last. Every figure of two samples at tt was unchanged and the bench's CPU time fell from 3 min 27 s to 1 min 17 s.
-     - the CPU table in the README, from the CI run
+     - The cause is the HSPICE compatibility mode, which solves each DC point from scratch. The sweeps skip the plain Newton start and take large gmin steps, about 120 iterations a point.
+     - the CPU table in the README

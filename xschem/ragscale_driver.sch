@@ -9,18 +9,13 @@ T {M1*, M2*: W 0.65 / 1.0 um, L 0.15 um.
 The input inverter matches the kit inv_1,
 so d sees the load of one minimum gate.} 260 -900 0 0 0.25 0.25 {}
 T {M3*, M4*: NMOS W 1.0 um for a fast falling gate,
-series PMOS W 1.2 um for a slower rising gate.
+series PMOS W 0.84 um for a slower rising gate.
 A gate can rise only once the delayed copy of
 the other gate is low, so the switches are never
-off together. The PMOS gates see on_level, not vss,
-as their low level, so W 1.2 um keeps the rise
-within 3 ns at ss_1v70_0C.} 1200 -1060 0 0 0.25 0.25 {}
-T {M5* to M8*: W 0.42 um, L 0.3 um. The long channel slows the feedback,
-so the falling gate is 0.15 V above on_level at least 450 ps before
-the other gate leaves that level.
-Every NMOS after the input inverters pulls to on_level, not vss, so an
-on gate sits at on_level and the delay inverters see no input above their
-own source. Their bodies stay on vss.} 260 -440 0 0 0.25 0.25 {}
+off together.} 1200 -1060 0 0 0.25 0.25 {}
+T {M5* to M8*: W 0.42 um, L 0.5 um. The long channel slows the feedback,
+so the falling gate is below 0.15 V at least 350 ps before the other
+gate leaves 0.15 V.} 260 -440 0 0 0.25 0.25 {}
 T {Wire loads, 10 fF per 100 um of planned route} 340 20 0 0 0.25 0.25 {}
 T {wire load
 15 um} 360 230 0 0 0.25 0.25 {}
@@ -63,10 +58,10 @@ N 1180 -860 1140 -860 {lab=d_buf}
 N 1220 -760 1340 -760 {lab=vdd}
 N 1180 -760 1140 -760 {lab=n_delayed}
 N 1220 -830 1220 -790 {lab=nor_p_stack}
-N 1220 -590 1220 -570 {lab=on_level}
+N 1220 -590 1220 -570 {lab=vss}
 N 1220 -620 1340 -620 {lab=vss}
 N 1180 -620 1140 -620 {lab=d_buf}
-N 1600 -590 1600 -570 {lab=on_level}
+N 1600 -590 1600 -570 {lab=vss}
 N 1600 -620 1720 -620 {lab=vss}
 N 1560 -620 1520 -620 {lab=n_delayed}
 N 1220 -730 1220 -650 {lab=gate_p}
@@ -79,10 +74,10 @@ N 1880 -860 1840 -860 {lab=d_bar}
 N 1920 -760 2040 -760 {lab=vdd}
 N 1880 -760 1840 -760 {lab=p_delayed}
 N 1920 -830 1920 -790 {lab=nor_n_stack}
-N 1920 -590 1920 -570 {lab=on_level}
+N 1920 -590 1920 -570 {lab=vss}
 N 1920 -620 2040 -620 {lab=vss}
 N 1880 -620 1840 -620 {lab=d_bar}
-N 2300 -590 2300 -570 {lab=on_level}
+N 2300 -590 2300 -570 {lab=vss}
 N 2300 -620 2420 -620 {lab=vss}
 N 2260 -620 2220 -620 {lab=p_delayed}
 N 1920 -730 1920 -650 {lab=gate_n}
@@ -91,7 +86,7 @@ N 2300 -690 2300 -650 {lab=gate_n}
 N 2300 -690 2380 -690 {lab=gate_n}
 N 360 -350 360 -370 {lab=vdd}
 N 360 -320 480 -320 {lab=vdd}
-N 360 -170 360 -150 {lab=on_level}
+N 360 -170 360 -150 {lab=vss}
 N 360 -200 480 -200 {lab=vss}
 N 360 -290 360 -230 {lab=p_delayed_bar}
 N 320 -320 300 -320 {lab=gate_p}
@@ -101,7 +96,7 @@ N 300 -260 240 -260 {lab=gate_p}
 N 360 -260 640 -260 {lab=p_delayed_bar}
 N 700 -350 700 -370 {lab=vdd}
 N 700 -320 820 -320 {lab=vdd}
-N 700 -170 700 -150 {lab=on_level}
+N 700 -170 700 -150 {lab=vss}
 N 700 -200 820 -200 {lab=vss}
 N 700 -290 700 -230 {lab=p_delayed}
 N 660 -320 640 -320 {lab=p_delayed_bar}
@@ -110,7 +105,7 @@ N 640 -320 640 -200 {lab=p_delayed_bar}
 N 700 -260 780 -260 {lab=p_delayed}
 N 1220 -350 1220 -370 {lab=vdd}
 N 1220 -320 1340 -320 {lab=vdd}
-N 1220 -170 1220 -150 {lab=on_level}
+N 1220 -170 1220 -150 {lab=vss}
 N 1220 -200 1340 -200 {lab=vss}
 N 1220 -290 1220 -230 {lab=n_delayed_bar}
 N 1180 -320 1160 -320 {lab=gate_n}
@@ -120,7 +115,7 @@ N 1160 -260 1100 -260 {lab=gate_n}
 N 1220 -260 1500 -260 {lab=n_delayed_bar}
 N 1560 -350 1560 -370 {lab=vdd}
 N 1560 -320 1680 -320 {lab=vdd}
-N 1560 -170 1560 -150 {lab=on_level}
+N 1560 -170 1560 -150 {lab=vss}
 N 1560 -200 1680 -200 {lab=vss}
 N 1560 -290 1560 -230 {lab=n_delayed}
 N 1520 -320 1500 -320 {lab=n_delayed_bar}
@@ -146,9 +141,8 @@ N 1880 190 1880 210 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=d}
 C {devices/opin.sym} 40 -1020 0 0 {name=p2 lab=gate_p}
 C {devices/opin.sym} 40 -980 0 0 {name=p3 lab=gate_n}
-C {devices/ipin.sym} 40 -940 0 0 {name=p6 lab=on_level}
-C {devices/iopin.sym} 40 -900 0 1 {name=p4 lab=vdd}
-C {devices/iopin.sym} 40 -860 0 1 {name=p5 lab=vss}
+C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} 40 -900 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -760 0 0 {name=M1P
 W=1
 L=0.15
@@ -221,16 +215,16 @@ C {devices/lab_pin.sym} 700 -590 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -640 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l11 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -860 0 0 {name=M3PA
-W=1.2
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
-nrd=0.2417
-nrs=0.2417
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -239,16 +233,16 @@ C {devices/lab_pin.sym} 1220 -910 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 -860 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 -860 0 0 {name=l14 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -760 0 0 {name=M3PB
-W=1.2
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
-nrd=0.2417
-nrs=0.2417
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -271,7 +265,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 -620 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -620 0 0 {name=l20 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -620 0 0 {name=M3NB
@@ -289,21 +283,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -620 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -620 0 0 {name=l23 sig_type=std_logic lab=n_delayed}
 C {devices/lab_pin.sym} 1680 -690 0 1 {name=l24 sig_type=std_logic lab=gate_p}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -860 0 0 {name=M4PA
-W=1.2
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
-nrd=0.2417
-nrs=0.2417
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -312,16 +306,16 @@ C {devices/lab_pin.sym} 1920 -910 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2040 -860 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1840 -860 0 0 {name=l27 sig_type=std_logic lab=d_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -760 0 0 {name=M4PB
-W=1.2
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
-nrd=0.2417
-nrs=0.2417
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -344,7 +338,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2040 -620 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -620 0 0 {name=l33 sig_type=std_logic lab=d_bar}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -620 0 0 {name=M4NB
@@ -362,13 +356,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -620 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -620 0 0 {name=l36 sig_type=std_logic lab=p_delayed}
 C {devices/lab_pin.sym} 2380 -690 0 1 {name=l37 sig_type=std_logic lab=gate_n}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 0 {name=M5P
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -385,7 +379,7 @@ C {devices/lab_pin.sym} 360 -370 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -320 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 0 {name=M5N
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -398,13 +392,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -260 0 0 {name=l42 sig_type=std_logic lab=gate_p}
 C {devices/lab_wire.sym} 620 -260 0 0 {name=l43 sig_type=std_logic lab=p_delayed_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=M6P
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -421,7 +415,7 @@ C {devices/lab_pin.sym} 700 -370 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=M6N
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -434,12 +428,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -260 0 1 {name=l48 sig_type=std_logic lab=p_delayed}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=M7P
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -456,7 +450,7 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 -320 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M7N
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -469,13 +463,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 -200 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -260 0 0 {name=l53 sig_type=std_logic lab=gate_n}
 C {devices/lab_wire.sym} 1480 -260 0 0 {name=l54 sig_type=std_logic lab=n_delayed_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -320 0 0 {name=M8P
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -492,7 +486,7 @@ C {devices/lab_pin.sym} 1560 -370 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -320 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -200 0 0 {name=M8N
 W=0.42
-L=0.3
+L=0.5
 nf=1
 mult=1
 ad=0.1218
@@ -505,7 +499,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -200 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -260 0 1 {name=l59 sig_type=std_logic lab=n_delayed}
 C {devices/capa.sym} 340 160 0 0 {name=Cwire_d_bar
