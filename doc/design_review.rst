@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - B1
      - The headroom bench at ss, 1.7 V, 0 C, outp at 0.8 V. With its gate at vss the on switch has a threshold of 0.62 V with body effect, not the 0.8 to 0.9 V that R2's fix assumed, so its source sits at 0.885 V and it is in triode by 177 mV whatever its size.
      - minor
-     - None yet. The cascode stays saturated with 286 mV to spare and output_compliance is met, so the output resistance is not at risk. The fix is a driver whose on level sits about 0.3 V above vss, which puts the switch source near 1.0 V in saturation.
+     - None yet. The cascode stays saturated with 286 mV to spare and output_compliance is met, so the output resistance is not at risk. The fix is a driver whose on level sits about 0.3 V above vss, which puts the switch source near 1.0 V in saturation. A rail 175 mV below vbc_core met the row but stopped the linearity sweep from following its points, so it is not in the circuit yet.
      - headroom row, open and listed in signoff/pending.
    * - B2
      - A subcircuit call of more than about 98 ports in ngspice, with a node named like a parameter. The first matrix had 133 ports, and its vdd became the parameter vdd, which every sign-off deck defines, so every unit lost its supply.

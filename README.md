@@ -11,21 +11,22 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
      | unary_on[62:0]  binary_on[3:0]  ext_on
      v
  ragscale_driver x67 --> ragscale_switch x67 --> outp, outn --> ragscale_term x2 (+ 3 pF front end)
-                               ^ slot outputs (63 unary, 4 binary)
- iref --> ragscale_bias --vbp, vbc_core--------------------------------> ragscale_matrix
-                      \--vbc_ext--> ragscale_gate (ext_on) --vbc_gate--^
+                               ^ slot outputs (63 unary, 4 binary), ragscale_clamp x48 on the extension cells
+ iref --> ragscale_bias --vbp, vbc_core--------------------------------> ragscale_matrix (drawn)
+                      \--vbc_ext--> ragscale_gate (ext_on) --vbc_gate, clamp_on--^
 ```
 
 | Block | Form | Content |
 |---|---|---|
-| ragscale_unit | xschem | one LSB source, pfet_01v8 of 1.2 um by 7.2 um |
-| ragscale_matrix | SPICE | 8 x 8 slots of 16 units, one pfet_01v8_lvt cascode per slot and per binary weight, dummy ring; the top level is written from the slot map |
+| ragscale_unit | xschem | one LSB source, pfet_01v8 of 1.2 um by 7.2 um, in a cell file of its own that the bias and the matrix call |
+| ragscale_matrix | SPICE, drawn in Magic | 8 x 8 slots of 16 units, one pfet_01v8_lvt cascode per slot and per binary weight, dummy ring; the top level is written from the slot map, and layout/ragscale_matrix.tcl draws it from the same map |
 | ragscale_bias | xschem | 1:64 NMOS mirror from iref, 64-unit cascoded PMOS diode for vbp, vbc_core diode and its vbc_ext replica |
-| ragscale_gate | xschem | joins the extension cascode gates to vbc_ext while ext_on is high and ties them to vdd while it is low, break before make |
+| ragscale_gate | xschem | joins the extension cascode gates to vbc_ext while ext_on is high and ties them to vdd while it is low, break before make, and drives the clamps |
 | ragscale_driver | xschem | one register output in, two switch gates out, crossing low |
 | ragscale_switch | xschem | pfet_01v8_lvt pair |
+| ragscale_clamp | xschem | one NMOS that holds a powered-down cell's cascode drain at vss in 8-bit mode |
 | ragscale_term | xschem | 2.8 kOhm of res_high_po_1p41 to vss |
-| ragscale_core | SPICE, written from the slot map | bias, gate, matrix, drivers and switches, with estimated wire loads |
+| ragscale_core | SPICE, written from the slot map | bias, gate, matrix, drivers, switches and clamps, with estimated wire loads outside the drawn matrix; tools/ragscale_core.spice is a generated copy for reading |
 | ragscale | SPICE | core, terminations and the synthesised logic |
 | ragscale_logic | SystemVerilog | synthesised to sky130_fd_sc_hd by Yosys |
 
