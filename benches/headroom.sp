@@ -8,7 +8,9 @@ xload_n outn 0 front_end_load
 
 * The bias copies are vector instances, whose bracketed names cannot be probed,
 * so their Vds is read from their drain node and their Vdsat from an identical
-* device at the same gate voltage.
+* device at the same gate voltage. Each sink is a cascode over a stack of four,
+* whose top device (MNIN1 in the reference) is the one that must stay saturated,
+* and the copies share the reference's inner node voltages.
 .control
 set num_threads=1
 let worst = 1
@@ -43,18 +45,27 @@ set switch_ext_0v2 = $&margin
 let margin = (abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "switch_binary_0v2_mv = $&margin"
 set switch_binary_0v2 = $&margin
-let margin = (abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_reference_0v2_mv = $&margin"
 set sink_reference_0v2 = $&margin
-let margin = (v(xcore.vbp) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.xbias.vbp_d) - v(xcore.xbias.vbp_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbp_0v2_mv = $&margin"
 set sink_vbp_0v2 = $&margin
-let margin = (v(xcore.vbc_core) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.vbp) - v(xcore.xbias.vbp_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbp_0v2_mv = $&margin"
+set sink_cascode_vbp_0v2 = $&margin
+let margin = (v(xcore.xbias.core_d) - v(xcore.xbias.core_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbc_core_0v2_mv = $&margin"
 set sink_vbc_core_0v2 = $&margin
-let margin = (v(xcore.vbc_ext) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.vbc_core) - v(xcore.xbias.core_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbc_core_0v2_mv = $&margin"
+set sink_cascode_vbc_core_0v2 = $&margin
+let margin = (v(xcore.xbias.ext_d) - v(xcore.xbias.ext_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbc_ext_0v2_mv = $&margin"
 set sink_vbc_ext_0v2 = $&margin
+let margin = (v(xcore.vbc_ext) - v(xcore.xbias.ext_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbc_ext_0v2_mv = $&margin"
+set sink_cascode_vbc_ext_0v2 = $&margin
 let margin = (v(xcore.xbias.tail) - v(xcore.vbp) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "bias_cascode_0v2_mv = $&margin"
 set bias_cascode_0v2 = $&margin
@@ -89,18 +100,27 @@ set switch_ext_0v8 = $&margin
 let margin = (abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_b8.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "switch_binary_0v8_mv = $&margin"
 set switch_binary_0v8 = $&margin
-let margin = (abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_reference_0v8_mv = $&margin"
 set sink_reference_0v8 = $&margin
-let margin = (v(xcore.vbp) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.xbias.vbp_d) - v(xcore.xbias.vbp_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbp_0v8_mv = $&margin"
 set sink_vbp_0v8 = $&margin
-let margin = (v(xcore.vbc_core) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.vbp) - v(xcore.xbias.vbp_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbp_0v8_mv = $&margin"
+set sink_cascode_vbp_0v8 = $&margin
+let margin = (v(xcore.xbias.core_d) - v(xcore.xbias.core_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbc_core_0v8_mv = $&margin"
 set sink_vbc_core_0v8 = $&margin
-let margin = (v(xcore.vbc_ext) - abs(@m.xcore.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin = (v(xcore.vbc_core) - v(xcore.xbias.core_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbc_core_0v8_mv = $&margin"
+set sink_cascode_vbc_core_0v8 = $&margin
+let margin = (v(xcore.xbias.ext_d) - v(xcore.xbias.ext_1) - abs(@m.xcore.xbias.xmnin1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 echo "sink_vbc_ext_0v8_mv = $&margin"
 set sink_vbc_ext_0v8 = $&margin
+let margin = (v(xcore.vbc_ext) - v(xcore.xbias.ext_d) - abs(@m.xcore.xbias.xmcin.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "sink_cascode_vbc_ext_0v8_mv = $&margin"
+set sink_cascode_vbc_ext_0v8 = $&margin
 let margin = (v(xcore.xbias.tail) - v(xcore.vbp) - abs(@m.xcore.xmatrix.xs_1_5.xcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "bias_cascode_0v8_mv = $&margin"
 set bias_cascode_0v8 = $&margin
@@ -143,6 +163,15 @@ end
 if $sink_vbc_ext_0v2 < worst
   let worst = $sink_vbc_ext_0v2
 end
+if $sink_cascode_vbp_0v2 < worst
+  let worst = $sink_cascode_vbp_0v2
+end
+if $sink_cascode_vbc_core_0v2 < worst
+  let worst = $sink_cascode_vbc_core_0v2
+end
+if $sink_cascode_vbc_ext_0v2 < worst
+  let worst = $sink_cascode_vbc_ext_0v2
+end
 if $bias_cascode_0v2 < worst
   let worst = $bias_cascode_0v2
 end
@@ -184,6 +213,15 @@ if $sink_vbc_core_0v8 < worst
 end
 if $sink_vbc_ext_0v8 < worst
   let worst = $sink_vbc_ext_0v8
+end
+if $sink_cascode_vbp_0v8 < worst
+  let worst = $sink_cascode_vbp_0v8
+end
+if $sink_cascode_vbc_core_0v8 < worst
+  let worst = $sink_cascode_vbc_core_0v8
+end
+if $sink_cascode_vbc_ext_0v8 < worst
+  let worst = $sink_cascode_vbc_ext_0v8
 end
 if $bias_cascode_0v8 < worst
   let worst = $bias_cascode_0v8
