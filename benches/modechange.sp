@@ -74,12 +74,12 @@ set wr_vecnames
 
 * 8-bit to 10-bit
 tran 10n 5.8u
-wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
+wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 
 * 10-bit to 8-bit, from its own operating point
 alter vdirection dc=0
 tran 10n 5.8u
-wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp)
+wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 quit
 .endc
 .end

@@ -13,7 +13,8 @@ import waveform  # noqa: E402
 
 LSB_A = 250e-9
 REPLICA_A = 100e-6
-PROBES = ["v(outp)", "v(outn)", "v(mode)", "v(replica)", "v(xdut.xcore.vbc_core)", "v(xdut.xcore.vbp)"]
+PROBES = ["v(outp)", "v(outn)", "v(mode)", "v(replica)", "v(xdut.xcore.vbc_core)", "v(xdut.xcore.vbp)",
+          "v(iref)"]
 RUNS = {"up": True, "down": False}
 
 # Ideal output levels in LSB before the mode change and at the end of each run.
@@ -61,15 +62,17 @@ def measure(time, vectors, name, vdd):
     if wrong:
         return {"wrong": wrong}
 
-    # recovery of outp, vbc_core step and outp dip
+    # recovery of outp, vbc_core and iref steps, outp dip
     outp = vectors["v(outp)"]
     final = waveform.settled_value(time, outp, *windows["final"])
     recovery = waveform.settling_time(time, outp, edge, 0.5 * lsb, final=final, t_end=end)
-    core = vectors["v(xdut.xcore.vbc_core)"]
-    start = waveform.settled_value(time, core, *windows["before"])
-    step = waveform.excursion(time, core, edge, end, start)
+    steps = {}
+    for probe in ("v(xdut.xcore.vbc_core)", "v(iref)"):
+        start = waveform.settled_value(time, vectors[probe], *windows["before"])
+        steps[probe] = waveform.excursion(time, vectors[probe], edge, end, start)
     lowest = float(np.min(outp[(time >= edge) & (time <= edge + 1e-6)]))
-    return {"wrong": [], "recovery": recovery, "step": step, "dip": (final - lowest) / lsb}
+    return {"wrong": [], "recovery": recovery, "step": steps["v(xdut.xcore.vbc_core)"],
+            "iref_step": steps["v(iref)"], "dip": (final - lowest) / lsb}
 
 
 def main():
@@ -79,7 +82,7 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"modechange_post: environment lacks SIGNOFF_DIR or SIGNOFF_VDD ({error})", file=sys.stderr)
         return 2
-    worst_recovery = worst_step = 0.0
+    worst_recovery = worst_step = worst_iref = 0.0
     failed = False
     try:
         for name in RUNS:
@@ -93,9 +96,11 @@ def main():
                 continue
             print(f"recovery_{name}_us = {result['recovery'] * 1e6:.4f}")
             print(f"vbc_core_{name}_mv = {result['step'] * 1e3:.4f}")
+            print(f"iref_{name}_mv = {result['iref_step'] * 1e3:.5f}")
             print(f"outp_dip_{name}_lsb = {result['dip']:.4f}")
             worst_recovery = max(worst_recovery, result["recovery"])
             worst_step = max(worst_step, result["step"])
+            worst_iref = max(worst_iref, result["iref_step"])
     except waveform.WaveformError as error:
         print(f"modechange_post: {error}", file=sys.stderr)
         return 1
@@ -104,6 +109,7 @@ def main():
         return 1
     print(f"recovery_us = {worst_recovery * 1e6:.4f}")
     print(f"vbc_core_step_mv = {worst_step * 1e3:.4f}")
+    print(f"iref_step_mv = {worst_iref * 1e3:.5f}")
     return 0
 
 

@@ -386,7 +386,7 @@ def test_settling_short_run_fails(tmp_path, monkeypatch, capsys):
 MODE_EDGE = 300.5e-9
 
 
-def modechange_file(path, rising, tau=0.5e-6, bump=0.005, gain=1.0, swap=False, flat=False):
+def modechange_file(path, rising, tau=0.5e-6, bump=0.005, iref_bump=-20e-6, gain=1.0, swap=False, flat=False):
     time = np.arange(0, 6.3e-6, 2e-9)
     lsb_v = gain * LSB_V
     after = time >= MODE_EDGE
@@ -408,9 +408,12 @@ def modechange_file(path, rising, tau=0.5e-6, bump=0.005, gain=1.0, swap=False, 
     mode = np.where(after, VDD, 0.0) if rising else np.where(after, 0.0, VDD)
     core = np.full_like(time, 0.68)
     core[(time > MODE_EDGE) & (time < MODE_EDGE + 50e-9)] += bump
+    iref = np.full_like(time, 0.85)
+    iref[(time > MODE_EDGE) & (time < MODE_EDGE + 400e-9)] += iref_bump
     return write_wrdata(path, time, {"v(outp)": outp, "v(outn)": outn, "v(mode)": mode,
                                      "v(replica)": np.full_like(time, REPLICA_V),
-                                     "v(xdut.xcore.vbc_core)": core, "v(xdut.xcore.vbp)": np.full_like(time, 0.6)})
+                                     "v(xdut.xcore.vbc_core)": core, "v(xdut.xcore.vbp)": np.full_like(time, 0.6),
+                                     "v(iref)": iref})
 
 
 def modechange_run(directory, up=None, down=None):
@@ -454,6 +457,36 @@ def test_mode_change_worst_core_step_either_way(tmp_path, monkeypatch, capsys, u
     assert found["vbc_core_step_mv"] == pytest.approx(8.0, rel=1e-6)
     assert found["vbc_core_up_mv"] == pytest.approx(up_bump * 1e3, rel=1e-6)
     assert found["vbc_core_down_mv"] == pytest.approx(down_bump * 1e3, rel=1e-6)
+
+
+def test_mode_change_iref_step(tmp_path):
+    result = modechange_post.analyse(modechange_file(tmp_path / "up.txt", True, iref_bump=-0.3e-3), "up", VDD)
+    assert result["iref_step"] == pytest.approx(0.3e-3, rel=1e-6)
+    assert result["step"] == pytest.approx(0.005, rel=1e-6)
+
+
+@pytest.mark.parametrize("up_bump, down_bump", [(-0.4e-3, 0.1e-3), (0.1e-3, -0.4e-3)])
+def test_mode_change_worst_iref_step_either_way(tmp_path, monkeypatch, capsys, up_bump, down_bump):
+    modechange_run(tmp_path, {"iref_bump": up_bump}, {"iref_bump": down_bump})
+    status, out, _ = run_main(modechange_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["iref_step_mv"] == pytest.approx(0.4, rel=1e-4)
+    assert found["iref_up_mv"] == pytest.approx(abs(up_bump) * 1e3, rel=1e-4)
+    assert found["iref_down_mv"] == pytest.approx(abs(down_bump) * 1e3, rel=1e-4)
+    assert found["vbc_core_step_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_mode_change_without_iref_fails(tmp_path, monkeypatch, capsys):
+    modechange_run(tmp_path)
+    path = tmp_path / "modechange_down.txt"
+    time, vectors = waveform.read_wrdata(path)
+    del vectors["v(iref)"]
+    write_wrdata(path, time, vectors)
+    status, out, err = run_main(modechange_post, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert f"{path}:1: header names" in err
+    assert "iref_step_mv" not in out
 
 
 @pytest.mark.parametrize("up, down, message", [
