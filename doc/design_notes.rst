@@ -96,3 +96,66 @@ Reference mirror gain under mismatch
 ------------------------------------
 
 The first two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. The sixteen samples of the sign-off's linearity run at tt then spread from 240.1 to 263.9 nA, a mean of 248.1 nA and a sigma of 6.4 nA (2.5 %), so the shift is random, and the first two samples only happened to fall low. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though, and an untrimmed part will miss the 3 % window in about one case in four. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
+
+Bias generator with cascoded sinks
+----------------------------------
+
+The bias now takes iref into a stack of four nfet_01v8 of W 2 um and L 20 um under a cascode of W 8 um and L 1.5 um. Every sink is a copy of that cell (64 for vbp, 16 each for vbc_core and vbc_ext), and the copies of one sink share their inner nodes. The cascode gates sit on vcas, the Vgs of a replica stack that carries 7/4 of iref through a PMOS mirror (4 and 7 unit PMOS) from a further copy of the reference stack. The block is fed by iref alone, so it has no zero-current state and needs no start-up circuit.
+
+The stack has a Vov near 0.3 V and a gm/Id of 6.5 /V at tt (5.9 to 6.9 over the corners). The kit's threshold mismatch of 3.356 mV um over the square root of the area, with its narrow-width factor, gives 0.57 mV for one device and about 0.29 mV for the stack, so the 1:64 ratio has a sigma of 0.19 %. A deck of the reference and the vbp sink alone gave 0.18 % over 16 seeds at tt. With the 64-unit PMOS diode (about 0.2 %), the full scale is expected to spread by about 0.28 %.
+
+The table gives the full scale from the schematic with estimated wire loads. The nominal rows come from ``signoff sim ... fullscale`` (build/sim_fullscale), the rows under mismatch from the 16 samples of ``signoff sim ... linearity --samples 16`` (build/sim_lin), where the full scale is the sum of the 63 unary cells and the four binary weights in each sample's cells.txt. Deviations are against the specification's 256 uA and 64 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - 10-bit full scale, single input device without cascodes (uA)
+     - 255.86
+     - 253.48
+     - 258.13
+   * - 10-bit full scale, cascoded stack (uA)
+     - 255.74
+     - 255.69
+     - 255.77
+   * - 8-bit full scale, cascoded stack (uA)
+     - 63.755
+     - 63.745
+     - 63.761
+   * - 10-bit full scale under mismatch, mean and sigma (uA)
+     - 256.24, 0.577 (0.225 %)
+     -
+     -
+   * - 10-bit full scale under mismatch, worst deviation
+     - +0.39 %
+     -
+     -
+   * - 8-bit full scale under mismatch, mean and sigma (uA)
+     - 63.863, 0.156 (0.244 %)
+     -
+     -
+   * - 8-bit full scale under mismatch, worst deviation
+     - -0.66 %
+     -
+     -
+
+The same 16 samples gave an INL of at most 0.817 LSB (10-bit) and a DNL of at most 0.330 LSB (8-bit). The single input device gave a sigma of 2.5 % in the same bench.
+
+Margins and other rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom bench reads each sink as its stack's top device and its cascode (build/sim_headroom). The least Vds - Vdsat is 85 mV for a stack and 83 mV for the vbp cascode, both at ss_1v70_0C, where vbp sits at 0.47 V. At tt the stacks keep 90 mV and the vbp cascode 206 mV. output_compliance reads 0.063, 0.053 and 0.070 LSB at tt, ss_1v70_0C and ff_1v90_70C (build/sim_compliance), and zero_code 0.0005 LSB at every corner (build/sim_zerocode). The bias draws about 0.7 uA more than before (the mirror and replica branches), so the 8-bit power rises by about 1.3 uW. The system bench was not run again.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing asked for one device of L 60 um. The kit's continuous models end at L 20.2 um, and ngspice stopped with "could not find a valid modelname". The long device is therefore four devices of L 20 um in series.
+
+With vcas taken from a replica at iref itself, the stacks kept only 8 mV over Vdsat at every corner. The cascode's source sits near 0.29 V, and body effect raises its Vgs by about 60 mV above the figure without it. Feeding the replica with 7/4 of iref raises vcas by about 80 mV, and the margins became 85 to 98 mV. A single PMOS pair of W 1.2 um and 2.4 um gave only 60 mV, because the output device runs at a lower Vsd and carries less than twice the current, so the mirror uses 4 and 7 unit devices.
+
+Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 times the 4 uA, but their Vdsat of 0.27 V left 45 mV of margin. Copies of the reference cell keep 85 mV and carry exactly 4 uA, at the cost of 64 more devices.
+
+iref now carries about 100 pF of stack gates, against 6.9 pF before, on a gm of about 1.6 uS. The pin therefore needs a few hundred microseconds to charge at power-up. The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates.
