@@ -154,8 +154,10 @@ Failures met on the way
 
 The first sizing asked for one device of L 60 um. The kit's continuous models end at L 20.2 um, and ngspice stopped with "could not find a valid modelname". The long device is therefore four devices of L 20 um in series.
 
-With vcas taken from a replica at iref itself, the stacks kept only 8 mV over Vdsat at every corner. The cascode's source sits near 0.29 V, and body effect raises its Vgs by about 60 mV above the figure without it. Feeding the replica with 7/4 of iref raises vcas by about 80 mV, and the margins became 85 to 98 mV. A single PMOS pair of W 1.2 um and 2.4 um gave only 60 mV, because the output device runs at a lower Vsd and carries less than twice the current, so the mirror uses 4 and 7 unit devices.
+With vcas taken from a replica at iref itself, the stacks kept only 8 mV over Vdsat at every corner. The cascode's source sits near 0.29 V, and body effect raises its Vgs by about 65 mV. Feeding the replica with 7/4 of iref raises vcas by about 80 mV, and the margins became 85 to 98 mV. A single PMOS pair of W 1.2 um and 2.4 um gave only 60 mV, because the output device runs at a lower Vsd and carries less than twice the current, so the mirror uses 4 and 7 unit devices.
 
 Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 times the 4 uA, but their Vdsat of 0.27 V left 45 mV of margin. Copies of the reference cell keep 85 mV and carry exactly 4 uA, at the cost of 64 more devices.
 
-iref now carries about 100 pF of stack gates, against 6.9 pF before, on a gm of about 1.6 uS. The pin therefore needs a few hundred microseconds to charge at power-up. The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates.
+iref now carries about 73 pF of stack gates, against 6.9 pF before, and the input's gm is 1.6 uS (620 kOhm at tt), so the reference pole sits at 3.1 kHz (an AC run of the bias alone). The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates. At power-up the pin must charge first. A transient of the bias alone, with vdd ramped from 0 in 10 us and 60 pF on vbp, brought iref within 77 uV of its operating point (0.05 % of the current) after 564, 543 and 601 us at tt, ss_1v70_0C and ff_1v90_70C, and vbp within 0.2 mV after 501, 483 and 532 us.
+
+The first of those runs fed iref from a fixed 250 nA while vdd started at 0. The operating point at time 0 then put iref at 1.3 kV, since nothing could sink the current, and the run never reached the bias point at tt and ss. The source in that run now rises with vdd, as a real reference does.
