@@ -126,9 +126,8 @@ N 320 320 360 320 {lab=vss}
 C {devices/lab_pin.sym} 360 320 0 1 {name=n19 sig_type=std_logic lab=vss}
 N 280 320 240 320 {lab=iref}
 C {devices/lab_pin.sym} 240 320 0 0 {name=n20 sig_type=std_logic lab=iref}
-T {MCIN cascode, W 8 um L 1.5 um, in weak inversion.
-Its Vgs sits about 0.3 V below the stack's, so the
-stack keeps its Vds near Vdsat + 90 mV.} 400 -240 0 0 0.25 0.25 {}
+T {MCIN cascode, W 8 um L 1.5 um, in weak inversion
+at 250 nA, so its Vdsat is only about 45 mV.} 400 -240 0 0 0.25 0.25 {}
 T {MNIN1 to MNIN4 reference stack, four W 2 um L 20 um in
 series, 160 um2 (11 times the single W 2 / L 7 device).
 At 250 nA it has a Vov near 0.3 V and a gm/Id of 6.5 /V
@@ -728,8 +727,8 @@ C {devices/lab_pin.sym} 1960 1220 0 1 {name=n119 sig_type=std_logic lab=vss}
 N 1880 1220 1840 1220 {lab=iref}
 C {devices/lab_pin.sym} 1840 1220 0 0 {name=n120 sig_type=std_logic lab=iref}
 T {MCE and MNE1 to MNE4, 16 copies, 4 uA for the vbc_ext
-replica. The cascode keeps the replica's step at a mode
-change off iref.} 2000 640 0 0 0.25 0.25 {}
+replica. The cascode takes the replica's 0.9 V step at a
+mode change, so iref moves by 0.3 mV instead of 1.2 mV.} 2000 640 0 0 0.25 0.25 {}
 C {ragscale_unit.sym} 720 -700 0 0 {name=XU[63:0]}
 N 720 -750 720 -770 {lab=vdd}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l17 sig_type=std_logic lab=vdd}
