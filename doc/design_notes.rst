@@ -147,7 +147,7 @@ The same 16 samples gave an INL of at most 0.817 LSB (10-bit) and a DNL of at mo
 Margins and other rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The headroom bench reads each sink as its stack's top device and its cascode (build/sim_headroom). The least Vds - Vdsat is 85 mV for a stack and 83 mV for the vbp cascode, both at ss_1v70_0C, where vbp sits at 0.47 V. At tt the stacks keep 90 mV and the vbp cascode 206 mV. output_compliance reads 0.063, 0.053 and 0.070 LSB at tt, ss_1v70_0C and ff_1v90_70C (build/sim_compliance), and zero_code 0.0005 LSB at every corner (build/sim_zerocode). The bias draws about 0.7 uA more than before (the mirror and replica branches), so the 8-bit power rises by about 1.3 uW. The system bench was not run again.
+The headroom bench reads each sink as its stack's top device and its cascode (build/sim_headroom). The least Vds - Vdsat is 85 mV for a stack and 83 mV for the vbp cascode, both at ss_1v70_0C, where vbp sits at 0.47 V. At tt the stacks keep 90 mV and the vbp cascode 206 mV. output_compliance reads 0.063, 0.053 and 0.070 LSB at tt, ss_1v70_0C and ff_1v90_70C (build/sim_compliance), and zero_code 0.0005 LSB at every corner (build/sim_zerocode). The bias draws about 0.7 uA more than before (the mirror and replica branches), so the 8-bit power rises by about 1.2 uW (24.94 uA from vdd at tt, against 24.25 uA). The system bench was not run again.
 
 The mode-change bench at tt (build/sim_modechange, whole circuit with its logic) met both own rows: recovery 2.64 us from 8-bit to 10-bit and 2.46 us back, and a vbc_core step of 4.48 and 4.34 mV. iref moved by at most 0.293 mV from 8-bit to 10-bit and 0.090 mV back, against about 1.2 mV with the single input device, and came back within 2 uV in 1.5 us. A core testbench with ext_on toggled showed the path. vbc_ext jumps by 0.88 V when the extension cascode gates join it, the overlap of the MCE cascodes lifts vcas by 10.6 mV, and the reference cascode passes that on to iref. The mode-change bench was not run at the other corners.
 
@@ -158,7 +158,7 @@ The first sizing asked for one device of L 60 um. The kit's continuous models en
 
 With vcas taken from a replica at iref itself, the stacks kept only 8 mV over Vdsat at every corner. The cascode's source sits near 0.29 V, and body effect raises its Vgs by about 65 mV. Feeding the replica with 7/4 of iref raises vcas by about 80 mV, and the margins became 85 to 98 mV. A single PMOS pair of W 1.2 um and 2.4 um gave only 60 mV, because the output device runs at a lower Vsd and carries less than twice the current, so the mirror uses 4 and 7 unit devices.
 
-Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 times the 4 uA, but their Vdsat of 0.27 V left 45 mV of margin. Copies of the reference cell keep 85 mV and carry exactly 4 uA, at the cost of 64 more devices.
+Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 times the 4 uA, but their Vdsat of 0.27 V left 45 mV of margin. Copies of the reference cell keep 85 mV and carry exactly 4 uA, at the cost of 144 more devices.
 
 iref now carries about 73 pF of stack gates, against 6.9 pF before, and the input's gm is 1.6 uS (620 kOhm at tt), so the reference pole sits at 3.1 kHz (an AC run of the bias alone). The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates. At power-up the pin must charge first. A transient of the bias alone, with vdd ramped from 0 in 10 us and 60 pF on vbp, brought iref within 77 uV of its operating point (0.05 % of the current) after 564, 543 and 601 us at tt, ss_1v70_0C and ff_1v90_70C, and vbp within 0.2 mV after 501, 483 and 532 us.
 
