@@ -147,7 +147,7 @@ The same 16 samples gave an INL of at most 0.817 LSB (10-bit) and a DNL of at mo
 Margins and other rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The headroom bench reads each sink as its stack's top device and its cascode (build/sim_headroom). The least Vds - Vdsat is 85 mV for a stack and 83 mV for the vbp cascode, both at ss_1v70_0C, where vbp sits at 0.47 V. At tt the stacks keep 90 mV and the vbp cascode 206 mV. output_compliance reads 0.063, 0.053 and 0.070 LSB at tt, ss_1v70_0C and ff_1v90_70C (build/sim_compliance), and zero_code 0.0005 LSB at every corner (build/sim_zerocode). The bias draws about 0.7 uA more than before (the mirror and replica branches), so the 8-bit power rises by about 1.2 uW (24.94 uA from vdd at tt, against 24.25 uA). The system bench was not run again.
+The headroom bench reads each sink as its stack's top device and its cascode (build/sim_headroom). The least Vds - Vdsat is 85 mV for a stack and 83 mV for the vbp cascode, both at ss_1v70_0C, where vbp sits at 0.47 V. At tt the stacks keep 90 mV and the vbp cascode 206 mV. output_compliance reads 0.063, 0.053 and 0.070 LSB at tt, ss_1v70_0C and ff_1v90_70C (build/sim_compliance), and zero_code 0.0005 LSB at every corner (build/sim_zerocode). The bias draws about 0.7 uA more than before (the mirror and replica branches), so the 8-bit power rises by about 1.2 uW (24.94 uA from vdd at tt in a run of the bias alone, against the 24.25 uA of the former design). The system bench was not run again.
 
 The mode-change bench at tt (build/sim_modechange, whole circuit with its logic) met both own rows: recovery 2.64 us from 8-bit to 10-bit and 2.46 us back, and a vbc_core step of 4.48 and 4.34 mV. iref moved by at most 0.293 mV from 8-bit to 10-bit and 0.090 mV back, against about 1.2 mV with the single input device, and came back within 2 uV in 1.5 us. A core testbench with ext_on toggled showed the path. vbc_ext jumps by 0.88 V when the extension cascode gates join it, the overlap of the MCE cascodes lifts vcas by 10.6 mV, and the reference cascode passes that on to iref. The mode-change bench was not run at the other corners.
 
