@@ -80,13 +80,13 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - C1
      - Full scale under mismatch and over the corners. One NMOS input device in weak inversion sets every current (2.5 % sigma at tt), and the 1:64 sinks have no cascode, so full scale moves by -0.8 % at ss_1v70_0C and +1.0 % at ff_1v90_70C.
      - serious
-     - Not fixed yet. The cascoded sinks and a larger input device come with the bias's next revision. Until then the function row misses at the outer corners and is listed in signoff/pending.
-     - fullscale bench at every corner, and the function row of the system bench, which now sees a gain error
+     - Every sink is a copy of the reference cell, a stack of four nfet_01v8 of W 2 um and L 20 um (11 times the former input area, gm/Id about 6.5 /V) under a wide-swing cascode whose gate comes from a replica stack. Full scale is 255.85 to 255.92 uA over the three corners on the extracted matrix, and its sigma under mismatch is 0.225 % at tt (16 samples), against 2.5 % before.
+     - own rows full_scale_10bit_mismatch and full_scale_8bit_mismatch (each of 16 samples within the specification's 3 % at every corner, from the linearity bench), fullscale at every corner, and the function rows
    * - C2
      - The iref pole and the coupling of the vbc_ext step into iref lengthen the mode-change recovery.
      - minor
-     - Not fixed yet. It comes with the cascoded sinks. The recovery is measured at 2.6 us at tt, inside its 5 us row.
-     - modechange bench at every corner
+     - The cascoded sinks keep the vbc_ext step away from the reference gates, and iref and vbc_ext carry wire loads of 300 um each. iref now moves by at most 0.29 mV at a mode change, against about 1.2 mV, although its own pole is at 3.1 kHz with the larger stack.
+     - modechange bench at every corner, which prints the iref excursion (iref_step_mv)
    * - C3
      - The four binary cascodes are all W/L 4/1.2 against their comment.
      - minor
