@@ -246,3 +246,43 @@ Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 tim
 iref now carries about 73 pF of stack gates, against 6.9 pF before, and the input's gm is 1.6 uS (620 kOhm at tt), so the reference pole sits at 3.1 kHz (an AC run of the bias alone). The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates. At power-up the pin must charge first. A transient of the bias alone, with vdd ramped from 0 in 10 us and 60 pF on vbp, brought iref within 77 uV of its operating point (0.05 % of the current) after 564, 543 and 601 us at tt, ss_1v70_0C and ff_1v90_70C, and vbp within 0.2 mV after 501, 483 and 532 us.
 
 The first of those runs fed iref from a fixed 250 nA while vdd started at 0. The operating point at time 0 then put iref at 1.3 kV, since nothing could sink the current, and the run never reached the bias point at tt and ss. The source in that run now rises with vdd, as a real reference does.
+
+Extracted array against the schematic bias
+------------------------------------------
+
+With the drawn matrix in every bench of the whole circuit, the 10-bit full scale at tt read 255.90 uA (fullscale bench, build/sim_f, extracted matrix) against 255.74 uA with the schematic matrix (build/sim_fs_sch). That 0.06 % is 0.6 LSB at full scale, past the 0.5 LSB of function_typical, which the system bench judges against code x 250 nA x the termination. The extracted units have the drawn W, L and drain areas but no nrd and nrs, so they carry no source and drain resistance, while the 64 units of the bias's vbp diode are schematic devices with 0.24 squares each. Giving the schematic unit nrd and nrs of 0 moved the full scale to 255.60 uA (build/sim_fs2), so the two descriptions of the same unit set the gain between them. Tuning that parameter to hit the nominal would only hide the mismatch, so the matrix's layout key stays out of the whole-circuit configuration until the bias's diode units are drawn with the array, and dnl_8bit, inl_10bit and settling remain schematic figures. The extracted array's own rows are in signoff/ragscale_matrix.toml.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs fullscale, compliance, zerocode and headroom, the linearity bench with two mismatch samples, and the matrix bench at three crossings outside the sign-off: ff_1v70_70C (fast and hot at the low supply, low R and C), ss_1v70_0C_low_rc (slow and cold with low passives) and ff_1v90_70C_high_rc (fast and hot with high passives). Slow and cold at 1.7 V with high passives is the sign-off corner ss_1v70_0C. The run before the cascoded bias was merged (build/crossings, extracted matrix, clamps in) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_1v70_70C
+     - ss_1v70_0C_low_rc
+     - ff_1v90_70C_high_rc
+   * - 10-bit full scale (uA)
+     - 256.16
+     - 253.65
+     - 258.26
+   * - output_compliance (LSB)
+     - 0.100
+     - 0.054
+     - 0.069
+   * - zero_code at 70 C (LSB)
+     - 0.00046
+     - 0.00046
+     - 0.00051
+   * - zero_code_outn at 70 C (LSB)
+     - 0.00047
+     - 0.00046
+     - 0.00051
+   * - headroom (mV)
+     - -477
+     - -177
+     - -456
+
+Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The full scale followed the uncascoded sinks of that bias, and the linearity and matrix steps of that run did not finish, because the target stopped at the first bench with a miss. The target now runs every step and reports any miss at the end. The crossings were not run again on the final circuit, and the whole-circuit transient benches were not run at the crossings.

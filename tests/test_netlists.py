@@ -48,10 +48,10 @@ def test_core_calls_match_their_definitions(tmp_path):
 def test_wire_loads_follow_planned_length():
     cells, binary = netlists.read_slot_map(SLOTMAP)
     core = netlists.core_netlist(cells, binary, "map")
-    # 100 um of driver input is 10 fF, and every slot output has the same 20 um stub
+    # 100 um of driver input is 10 fF, and the far corner slot has the longest drain run
     assert "cw_in_0 unary_on_0 vss 1e-14" in core
-    stubs = {line.split()[-1] for line in core.splitlines() if line.startswith("cw_src_")}
-    assert stubs == {"2e-15"}
+    assert netlists.source_length_um(0, 0) == pytest.approx(20 + 19.6 * 8 + 19.6 * 3.5)
+    assert netlists.source_length_um(7, 3) < netlists.source_length_um(0, 0)
 
 
 def write_map(tmp_path, rows):

@@ -10,17 +10,17 @@ UNARY_CELLS = 63
 CORE_CELLS = 15
 BINARY_WEIGHTS = (1, 2, 4, 8)
 
-# Wire loads. Each net that is not drawn carries 10 fF per 100 um of its
-# planned length. The matrix is drawn and extracted, with every slot's output
-# taken to its bottom edge on equal tracks, so only the stubs from that edge to
-# the switch row below and the bias routes to its left edge are estimated here.
+# Slot pitch and wire loads. Each net carries 10 fF per 100 um of its planned
+# length. The switches and drivers sit in one row below the matrix, so a slot's
+# cascode drain runs down its column and along the row. The whole-circuit
+# benches still simulate the matrix's schematic, so its nets are estimated too.
+SLOT_PITCH_UM = 19.6
 FARAD_PER_UM = 0.1e-15
 PLANNED_UM = {
     "driver_in": 100.0,
     "switch_gate": 30.0,
     "output_bus": 540.0,
-    "slot_stub": 20.0,
-    "bias_route": 100.0,
+    "cascode_gate": 1200.0,
     "ext_on": 100.0,
     "clamp_on": 1200.0,
     "reference": 300.0,
@@ -85,6 +85,11 @@ def read_slot_map(path):
         if group != expected:
             raise SlotMapError(f"{path}: cell {cell} is in group '{group}', expected '{expected}'")
     return cells, binary
+
+
+def source_length_um(row, column):
+    """Planned length of a slot's cascode drain to the switch row."""
+    return 20.0 + SLOT_PITCH_UM * (8 - row) + SLOT_PITCH_UM * abs(column - 3.5)
 
 
 def capacitor(name, net, length_um):
@@ -174,20 +179,21 @@ def core_netlist(cells, binary, source):
     # wire loads
     lines.append("* estimated wire loads, 10 fF per 100 um of planned length")
     for cell in range(UNARY_CELLS):
+        row, column, _ = cells[cell]
         lines.append(capacitor(f"in_{cell}", f"unary_on_{cell}", PLANNED_UM["driver_in"]))
         lines.append(capacitor(f"gp_{cell}", f"gate_p_{cell}", PLANNED_UM["switch_gate"]))
         lines.append(capacitor(f"gn_{cell}", f"gate_n_{cell}", PLANNED_UM["switch_gate"]))
-        lines.append(capacitor(f"src_{cell}", f"src_{cell}", PLANNED_UM["slot_stub"]))
+        lines.append(capacitor(f"src_{cell}", f"src_{cell}", source_length_um(row, column)))
     for bit, weight in enumerate(BINARY_WEIGHTS):
         lines.append(capacitor(f"in_b{weight}", f"binary_on_{bit}", PLANNED_UM["driver_in"]))
         lines.append(capacitor(f"gp_b{weight}", f"gate_p_b{weight}", PLANNED_UM["switch_gate"]))
         lines.append(capacitor(f"gn_b{weight}", f"gate_n_b{weight}", PLANNED_UM["switch_gate"]))
-        lines.append(capacitor(f"src_b{weight}", f"src_b{weight}", PLANNED_UM["slot_stub"]))
+        lines.append(capacitor(f"src_b{weight}", f"src_b{weight}", source_length_um(*binary)))
     lines.append(capacitor("outp", "outp", PLANNED_UM["output_bus"]))
     lines.append(capacitor("outn", "outn", PLANNED_UM["output_bus"]))
-    lines.append(capacitor("vbc_gate", "vbc_gate", PLANNED_UM["bias_route"]))
-    lines.append(capacitor("vbc_core", "vbc_core", PLANNED_UM["bias_route"]))
-    lines.append(capacitor("vbp", "vbp", PLANNED_UM["bias_route"]))
+    lines.append(capacitor("vbc_gate", "vbc_gate", PLANNED_UM["cascode_gate"]))
+    lines.append(capacitor("vbc_core", "vbc_core", PLANNED_UM["cascode_gate"]))
+    lines.append(capacitor("vbp", "vbp", PLANNED_UM["cascode_gate"]))
     lines.append(capacitor("ext_on", "ext_on", PLANNED_UM["ext_on"]))
     lines.append(capacitor("clamp_on", "clamp_on", PLANNED_UM["clamp_on"]))
     lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))
