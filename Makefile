@@ -22,7 +22,7 @@ build/spice/ragscale_core.spice build/spice/ragscale_matrix.spice &: tools/slotm
 	$(PYTHON) tools/netlists.py tools/slotmap.csv build/spice
 
 # Check that no subcircuit is defined in two cell files, because ngspice keeps the first
-cells: $(CELL_FILES) build/spice/ragscale_core.spice tools/cellcheck.py
+cells: $(CELL_FILES) build/spice/ragscale_core.spice build/lvs/ragscale_matrix.spice tools/cellcheck.py
 	$(PYTHON) tools/cellcheck.py $(CELL_FILES)
 
 # Draw the matrix in Magic from the slot map
@@ -52,6 +52,12 @@ build/cells/ragscale_bias.spice: build/xschem/ragscale_bias.spice build/xschem/r
 
 build/cells/ragscale_matrix.spice: build/xschem/ragscale_unit.spice spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice tools/cellfile.py
 	$(PYTHON) tools/cellfile.py $@ spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice
+
+# The matrix's own configuration reads one file with the unit in it, taken from
+# the same netlist as the unit's cell file.
+build/lvs/ragscale_matrix.spice: build/xschem/ragscale_unit.spice spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice tools/cellfile.py
+	$(PYTHON) tools/cellfile.py $@ build/xschem/ragscale_unit.spice:ragscale_unit \
+	    spice/ragscale_matrix_parts.spice build/spice/ragscale_matrix.spice
 
 # The logic's file carries the kit cells that it uses, taken from the kit at build time.
 build/cells/ragscale_logic.spice: build/logic/ragscale_logic.spice tools/cellfile.py

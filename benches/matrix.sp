@@ -1,5 +1,6 @@
 * ragscale matrix weights on the drawn array
 .include ../build/cells/ragscale_bias.spice
+.include ../build/cells/ragscale_unit.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -108,7 +108,7 @@ The first two mismatch samples of the linearity bench at tt gave a fitted LSB of
 Matrix layout
 -------------
 
-The current-source matrix is drawn by ``layout/ragscale_matrix.tcl``, a Magic script that reads the slot map and the binary slot's unit table. You build it with ``make layout``, which ``make cells`` runs, and Magic writes ``build/layout/ragscale_matrix.gds`` and its ``.mag`` files. Nothing of the layout is committed but the script. ``signoff/ragscale_matrix.toml`` holds it to DRC, LVS against ``build/cells/ragscale_matrix.spice`` and a capacitance-only extraction, and ``doc/plots/matrix_layout.png`` is drawn from the built GDS by ``make layout-plot``.
+The current-source matrix is drawn by ``layout/ragscale_matrix.tcl``, a Magic script that reads the slot map and the binary slot's unit table. You build it with ``make layout``, which ``make cells`` runs, and Magic writes ``build/layout/ragscale_matrix.gds`` and its ``.mag`` files. Nothing of the layout is committed but the script. ``signoff/ragscale_matrix.toml`` holds it to DRC, LVS against ``build/lvs/ragscale_matrix.spice`` (the matrix cell file with the unit added) and a capacitance-only extraction, and ``doc/plots/matrix_layout.png`` is drawn from the built GDS by ``make layout-plot``.
 
 Every unit is one cell placed by translation only, so the gate runs along x and the source lies below the drain everywhere. Each slot holds two rows of eight units with a band above them, which contains up to four lvt cascode sites and an n-well tap strip. A unary slot uses site 0, and the binary slot uses all four (weights 8, 4, 2 and 1). The ring of dummy units (66 along the top and the bottom, 16 down each side) has every terminal on vdd.
 
@@ -255,7 +255,7 @@ With the drawn matrix in every bench of the whole circuit, the 10-bit full scale
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs fullscale, compliance, zerocode and headroom, the linearity bench with two mismatch samples, and the matrix bench at three crossings outside the sign-off: ff_1v70_70C (fast and hot at the low supply, low R and C), ss_1v70_0C_low_rc (slow and cold with low passives) and ff_1v90_70C_high_rc (fast and hot with high passives). Slow and cold at 1.7 V with high passives is the sign-off corner ss_1v70_0C. The run before the cascoded bias was merged (build/crossings, extracted matrix, clamps in) gave these figures:
+``make crossings`` runs fullscale, compliance, zerocode and headroom, the linearity bench with two mismatch samples, and the matrix bench with its 16 samples at three crossings outside the sign-off: ff_1v70_70C (fast and hot at the low supply, low R and C), ss_1v70_0C_low_rc (slow and cold with low passives) and ff_1v90_70C_high_rc (fast and hot with high passives). Slow and cold at 1.7 V with high passives is the sign-off corner ss_1v70_0C. The run on the circuit as it now stands (run folders build/crossings/ragscale, build/crossings/linearity and build/crossings/matrix, schematic except the matrix bench, which runs the extracted array) gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -265,24 +265,38 @@ Crossings of the ranges
      - ss_1v70_0C_low_rc
      - ff_1v90_70C_high_rc
    * - 10-bit full scale (uA)
-     - 256.16
-     - 253.65
-     - 258.26
+     - 255.74
+     - 255.70
+     - 255.76
    * - output_compliance (LSB)
      - 0.100
-     - 0.054
-     - 0.069
+     - 0.053
+     - 0.070
    * - zero_code at 70 C (LSB)
      - 0.00046
      - 0.00046
-     - 0.00051
+     - 0.00052
    * - zero_code_outn at 70 C (LSB)
      - 0.00047
      - 0.00046
-     - 0.00051
+     - 0.00052
    * - headroom (mV)
      - -477
      - -177
      - -456
+   * - 10-bit INL, worst of 2 samples (LSB)
+     - 0.734
+     - 0.796
+     - 0.748
+   * - 8-bit DNL, worst of 2 samples (LSB)
+     - 0.193
+     - 0.211
+     - 0.193
+   * - matrix_weights, worst of 16 samples (LSB)
+     - 0.214
+     - 0.239
+     - 0.214
 
-Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The full scale followed the uncascoded sinks of that bias, and the linearity and matrix steps of that run did not finish, because the target stopped at the first bench with a miss. The target now runs every step and reports any miss at the end. The crossings were not run again on the final circuit, and the whole-circuit transient benches were not run at the crossings.
+Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The whole-circuit transient benches (system, settling and modechange) were not run at the crossings.
+
+While the crossings were first run, the matrix bench stopped with "unknown subckt ragscale_unit", because the unit had moved to a cell file of its own and the bench read the bias's file alone. The bench now reads both, and the matrix's own configuration reads a matrix netlist with the unit in it (build/lvs/ragscale_matrix.spice).
