@@ -127,22 +127,22 @@ The table gives the full scale from the schematic with estimated wire loads. The
      - 63.761
    * - 10-bit full scale under mismatch, mean and sigma (uA)
      - 256.24, 0.577 (0.225 %)
-     -
-     -
+     - 256.22, 0.605 (0.236 %)
+     - 256.24, 0.534 (0.209 %)
    * - 10-bit full scale under mismatch, worst deviation
      - +0.39 %
-     -
-     -
+     - -0.40 %
+     - +0.37 %
    * - 8-bit full scale under mismatch, mean and sigma (uA)
      - 63.863, 0.156 (0.244 %)
-     -
-     -
+     - 63.858, 0.163 (0.255 %)
+     - 63.862, 0.145 (0.227 %)
    * - 8-bit full scale under mismatch, worst deviation
      - -0.66 %
-     -
-     -
+     - -0.69 %
+     - -0.63 %
 
-The same 16 samples gave an INL of at most 0.817 LSB (10-bit) and a DNL of at most 0.330 LSB (8-bit). The single input device gave a sigma of 2.5 % in the same bench.
+The ss_1v70_0C and ff_1v90_70C samples come from build/sim_lin_ss and build/sim_lin_ff. Every sample lies within 0.7 % of the specification's value at every corner. The same samples gave an INL of at most 0.817, 0.853 and 0.764 LSB (10-bit) and a DNL of at most 0.330, 0.347 and 0.307 LSB (8-bit) at tt, ss_1v70_0C and ff_1v90_70C. The single input device gave a sigma of 2.5 % in the same bench at tt.
 
 Margins and other rows
 ~~~~~~~~~~~~~~~~~~~~~~
