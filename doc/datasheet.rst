@@ -140,8 +140,8 @@ Limitations
 
 The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row.
 
-The full-scale current spreads under mismatch by about 2.5 % (sigma) at tt, because one NMOS input device of the reference mirror sets every current. About one untrimmed part in four will miss the 3 % window, although the nominal figures meet it. The full scale also moves with the corner by about -0.8 % at ss_1v70_0C and +1.0 % at ff_1v90_70C, because the mirror's sinks have no cascode, so the whole-circuit error against the ideal output misses its 0.5 LSB row at those corners.
+After power-up, allow about 0.6 ms before you rely on the output. The reference pin carries the gates of the bias's long input stacks (about 73 pF), and iref came within 0.05 % of its operating point 543 to 601 us after a supply ramp in a run of the bias alone.
 
-In 8-bit mode at ff_1v90_70C, outn carries about 119 nA (0.47 LSB) of leakage from the 48 powered-down cells. outp is not affected.
+The full-scale current spreads under mismatch by about 0.23 % (sigma) at tt, so every one of the 16 fixed-seed samples stays inside the 3 % window. The gain is untrimmed, so the whole-circuit error against code x 250 nA is mostly this gain error at full scale.
 
-The figures will change once the matrix is drawn and extracted.
+The matrix is drawn, and its own configuration passes DRC, LVS and its rows on the extracted array. The whole-circuit figures here still come from its schematic with estimated wire loads, because with the extracted array the full scale reads 0.06 % higher than the bias's schematic units expect (the extracted units carry no source and drain resistance), which would put the whole-circuit error at full scale near 0.6 LSB at tt.
