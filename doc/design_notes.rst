@@ -93,7 +93,7 @@ The headroom bench at ss_1v70_0C put the on switch at -177 mV of Vsd - Vdsat wit
 
 Attempt 1, pfet_01v8_lvt of W 1.4 um and L 0.35 um, gate at vss: -177 mV at ss_1v70_0C. The cascode keeps 286 mV of margin in the same run, and output_compliance reads 0.054 LSB, so the cell's output resistance is not at risk. The planned fix is a driver whose on level sits about 0.3 V above vss, from a replica of the switch's threshold, which puts the switch source near 1.0 V in saturation and stays under the 1.2 V that the cascode allows. The row stays open.
 
-Attempt 2 pulled every on gate to a shared rail, on_level, held about 175 mV below vbc_core by a new cell (an lvt follower and a 178 kOhm res_high_po make the reference, an lvt pair drives an NMOS sink against a 2 uA pull-up, and 20 pF of MIM holds the rail). The cascode and the switch are both lvt and vbc_core comes from an lvt diode, so one threshold shift moves both limits together. The headroom bench met the row at every corner (106.0, 76.1 and 88.9 mV at tt, ss_1v70_0C and ff_1v90_70C, schematic), settling at tt read 19.9 ns and output_compliance stayed under 0.07 LSB. The rail's high-gain loop, though, made the DC sweep of the linearity bench fail its Newton continuation at every point, so each point fell back to gmin stepping. Two mismatch samples at tt took 14 min of CPU against 1 min 17 s without the rail (run folders build/sim_lin3 and build/sim_lin2). A copy of the deck with on_level held by a source converged from point to point again, and a larger itl2, a larger gmin and the sparse solver did not help. At 48 linearity runs this would put CI far over its time, so the rail was taken out and the row stays open. The design is kept on the branch driver. A next attempt needs a rail whose loop the DC sweep can follow, for example with a lower loop gain at DC.
+Attempt 2 pulled every on gate to a shared rail, on_level, held about 175 mV below vbc_core by a new cell (an lvt follower and a 178 kOhm res_high_po make the reference, an lvt pair drives an NMOS sink against a 2 uA pull-up, and 20 pF of MIM holds the rail). The cascode and the switch are both lvt and vbc_core comes from an lvt diode, so one threshold shift moves both limits together. The headroom bench met the row at every corner (106.0, 76.1 and 88.9 mV at tt, ss_1v70_0C and ff_1v90_70C, schematic), settling at tt read 19.9 ns and output_compliance stayed under 0.07 LSB. The rail's high-gain loop, though, made the DC sweep of the linearity bench fail its Newton continuation at every point, so each point fell back to gmin stepping. Two mismatch samples at tt took 14 min of CPU against 1 min 17 s without the rail (run folders build/sim_lin3 and build/sim_lin2). A copy of the deck with on_level held by a source converged from point to point again, and a larger itl2, a larger gmin and the sparse solver did not help. At 48 linearity runs this would put CI far over its time, so the rail was taken out and the row stays open. A next attempt needs a rail whose loop the DC sweep can follow, for example with a lower loop gain at DC.
 
 Extension gate settling against a high source impedance
 -------------------------------------------------------
