@@ -46,32 +46,39 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the matrix is not drawn yet. They come from one whole sign-off run, `.ci/run` on a clean clone of commit 782e481 with an empty HOME (build/signoff/ragscale/report.json of that clone). That run ended in SIGNOFF FAIL only because four rows that it met (settling, power_10bit, power_8bit, function_typical) were still on the pending list, which was corrected afterwards and not run again. Linearity figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 55630b5 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run ended in SIGNOFF FAIL for signoff/ragscale.toml, because the function row missed at ff_1v90_70C and was not on the pending list at that commit. It was added to the list afterwards, with its cause, and CI was not run again. Every other failure was on the list. signoff/ragscale_matrix.toml ended in SIGNOFF PASS.
+
+The whole-circuit benches simulate the matrix's schematic with estimated wire loads, so dnl_8bit, inl_10bit and settling are schematic figures, not figures of the extracted array (see matrix_in_system in signoff/pending). The matrix rows come from the extracted array. Linearity and full-scale mismatch figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dnl_8bit | at most 0.5 LSB | 0.341 | 0.359 | 0.316 | met |
-| inl_10bit | at most 1.5 LSB | 0.802 | 0.840 | 0.745 | met |
-| inl_10bit_stretch | at most 1.0 LSB | 0.802 | 0.840 | 0.745 | met (stretch) |
-| full_scale_10bit | 248.32 to 263.68 uA | 255.86 | 253.48 | 258.13 | met |
-| full_scale_8bit | 62.08 to 65.92 uA | 63.78 | 63.19 | 64.35 | met |
-| output_compliance | at most 0.5 LSB | 0.062 | 0.054 | 0.069 | met |
-| zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00051 | met |
-| settling | at most 150 ns | 24.8 | 26.6 | 24.3 | met |
-| power_10bit | at most 1.0 mW | 0.518 | | | met |
-| power_8bit | at most 0.3 mW | 0.171 | | | met |
-| power_8bit_stretch | at most 0.2 mW | 0.171 | | | met (stretch) |
-| function_typical | at most 0.5 LSB | 0.442 | | | met |
-| function | at most 0.5 LSB | 0.442 | 9.15 | 9.50 | missed at ss and ff, pending |
+| dnl_8bit (schematic) | at most 0.5 LSB | 0.289 | 0.303 | 0.268 | met |
+| inl_10bit (schematic) | at most 1.5 LSB | 0.780 | 0.815 | 0.729 | met |
+| inl_10bit_stretch | at most 1.0 LSB | 0.780 | 0.815 | 0.729 | met (stretch) |
+| full_scale_10bit | 248.32 to 263.68 uA | 255.74 | 255.70 | 255.77 | met |
+| full_scale_8bit | 62.08 to 65.92 uA | 63.75 | 63.74 | 63.76 | met |
+| full_scale_10bit_mismatch (own) | 248.32 to 263.68 uA | 255.03 to 257.08 | 254.95 to 257.09 | 255.12 to 257.02 | met |
+| full_scale_8bit_mismatch (own) | 62.08 to 65.92 uA | 63.57 to 64.05 | 63.55 to 64.05 | 63.59 to 64.03 | met |
+| output_compliance | at most 0.5 LSB | 0.063 | 0.053 | 0.070 | met |
+| zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
+| zero_code_outn (own, at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
+| settling (schematic) | at most 150 ns | 25.6 | 27.5 | 24.9 | met |
+| power_10bit | at most 1.0 mW | 0.519 | | | met |
+| power_8bit | at most 0.3 mW | 0.173 | | | met |
+| power_8bit_stretch | at most 0.2 mW | 0.173 | | | met (stretch) |
+| function_typical | at most 0.5 LSB | 0.101 | | | met |
+| function | at most 0.5 LSB | 0.101 | 0.309 | 0.840 | missed at ff, pending |
 | model_agreement | at most 0.2 LSB | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
 | flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
 | headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending |
-| cascode_excursion (own) | at most 50 mV | 0.18 | 0.58 | 0.07 | met |
-| modechange_recovery (own) | at most 5 us | 2.64 | 2.64 | 2.73 | met |
-| modechange_vbc_core (own) | at most 10 mV | 4.3 | 3.8 | 5.7 | met |
+| cascode_excursion (own) | at most 50 mV | 0.15 | 0.47 | 0.09 | met |
+| modechange_recovery (own) | at most 5 us | 2.64 | 2.67 | 2.71 | met |
+| modechange_vbc_core (own) | at most 10 mV | 4.4 | 4.7 | 5.6 | met |
+| matrix_weights (matrix, extracted) | at most 0.5 LSB | met at every corner | | | met |
+| matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | met, 16 samples | | | met |
 
-The function row judges each output against code x 250 nA x the termination. It misses at ss and ff because the full scale moves with the corner (-0.9 % and +0.9 % here), since the 1:64 NMOS sinks of the bias have no cascode. At tt the gain error is +0.04 %, which leaves the 0.44 LSB at full scale. The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Under mismatch the full-scale current spreads by about 2.5 % (sigma) at tt, set by the reference mirror's single input device, and outn carries 0.12 uA of leakage in 8-bit mode at ff. Each is described in doc/design_notes.rst, and the planted fault (the vbc diode drawn at the cascode's size) is caught by output_compliance at every corner, 8.3 to 10.0 LSB.
+The function row misses at ff in 8-bit mode on outn at code 0 (0.84 LSB low): the clamps hold the powered-down cells' cascode drains at vss, and at 70 C outn leaks back through their low-threshold switches, which still point toward outn. The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Each is described in doc/design_notes.rst. The planted circuit fault (the vbc diode drawn at the cascode's size) is caught by output_compliance, and the planted layout fault (the binary slot moved) by the layout test.
 
 ## Using it
 
@@ -89,20 +96,21 @@ make check
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and which says plainly what is not met or not built yet.
 
-While you work, run one bench at one corner, for example `signoff sim signoff/ragscale.toml fullscale --corner tt`.
+While you work, run one bench at one corner, for example `signoff sim signoff/ragscale.toml fullscale --corner tt`. `make crossings` runs the DC, linearity and matrix benches at the crossings of the specification's ranges, outside the sign-off, and `make layout-plot` redraws doc/plots/matrix_layout.png from the built layout.
 
 ## Benches
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells.
 
-The time of each bench, one ngspice thread a run, from the sign-off run named above, in which four runs shared the machine:
+The time of each bench, one ngspice thread a run, from the CI run named above, in which four runs shared the machine:
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| linearity | 16 samples x 3 corners | about 2 to 3.5 min |
-| fullscale, compliance, zerocode, headroom | 3 corners each | under 0.5 min |
-| system | 3 corners | 8 min at ss, 24 min at tt, 26 min at ff, both modes |
-| settling | 3 corners | 5 min at ss, 16 min at tt and ff |
-| modechange | 3 corners | 8 min at ss, 16 min at tt and ff, both directions |
+| linearity | 16 samples x 3 corners | 0.7 to 1.4 min |
+| fullscale, compliance, zerocode, headroom | 3 corners each | 0.4 to 1.7 min |
+| system | 3 corners | 7 min at ss, 20 min at tt and ff, both modes |
+| settling | 3 corners | 5 min at ss, 14 min at tt and ff |
+| modechange | 3 corners | 5 min at ss, 12 min at tt and ff, both directions |
+| matrix (own configuration) | 3 corners and 16 samples at tt | under 1 min, with DRC, LVS and extraction in about 30 s |
 
-A linearity run holds about 2.4 GB and a whole-circuit transient run about 3.9 to 4.1 GB, so the sign-off runs at most four runs at once, and the tests run before it. The sign-off took 77 minutes (4596 s for its rows) and the whole `.ci/run` about 82 minutes on 8 cores, against the 30 minutes that the plan aimed at. The transient benches took about 135 CPU-minutes and the linearity runs about 120, of about 260 in all, so a 2-core machine would not finish CI in 120 minutes. The transients run without KLU, and the DC sweeps skip the plain Newton start, because the simulator's HSPICE compatibility mode solves every DC point from scratch.
+A linearity run holds about 2.7 GB and a whole-circuit transient run about 4 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` took 47.6 minutes on 8 cores and 168 CPU-minutes (user and system time of the run): the transient benches about 116, the linearity runs about 41 and the DC benches about 9, so a 2-core machine would take about 85 minutes. The transients run without KLU. The linearity deck leaves ngspice's HSPICE compatibility mode after reading its netlist, because in that mode every DC point is solved from scratch.
