@@ -84,7 +84,9 @@ Leakage of the powered-down cells into outn
 
 At ff_1v90_70C in 8-bit mode at full scale, outn carried 118.6 nA (fullscale bench, outn8_na), against 1.3 nA at tt and 0.3 nA at ss_1v70_0C. The 48 extension cells are held toward outn with their cascode gates at vdd, and the low-threshold cascodes leak at the hot, fast corner, about 0.47 LSB on outn. Steering those cells toward neither output would have put about 36 nA on outp instead, so the leakage needed a path of its own.
 
-Each extension cell now has a clamp (ragscale_clamp, one NMOS of W 0.42 um and L 1 um) from its cascode drain to vss, driven by a new output of the extension gate that is high in 8-bit mode. The cascode drain then sits near vss, where neither switch can conduct, and the cascode's leakage goes to vss. The own row zero_code_outn holds outn at full-scale code in each mode at 70 C to at most 0.1 LSB. The zerocode bench (schematic, tt, ss_1v70_0C and ff_1v90_70C at 70 C, run folder build/sim_zerocode) reads 0.13 nA at ff_1v90_70C in 8-bit mode, 0.0005 LSB. In 10-bit mode the off clamps take nothing that the fullscale bench can see (the same 253.48, 255.86 and 258.13 uA as before, build/sim_fs).
+Each extension cell now has a clamp (ragscale_clamp, one NMOS of W 0.42 um and L 1 um) from its cascode drain to vss, driven by a new output of the extension gate that is high in 8-bit mode. The cascode drain then sits near vss, and the cascode's leakage goes to vss. The own row zero_code_outn holds outn at full-scale code in each mode at 70 C to at most 0.1 LSB. The zerocode bench (schematic, tt, ss_1v70_0C and ff_1v90_70C at 70 C, run folder build/sim_zerocode) reads 0.13 nA at ff_1v90_70C in 8-bit mode, 0.0005 LSB. In 10-bit mode the off clamps take nothing that the fullscale bench can see (the same 253.48, 255.86 and 258.13 uA as before, build/sim_fs).
+
+The clamps have a cost that the zerocode bench does not see. In the CI run of commit 55630b5 the system bench at ff_1v90_70C read outn 0.84 LSB low in 8-bit mode at code 0, where outn carries the whole 8-bit full scale. The drivers still turn each powered-down cell's switch toward outn, and with the cell's cascode drain clamped at vss, that low-threshold switch conducts backwards from outn (about 0.16 V) to vss below threshold, about 4 nA a cell at 70 C. The function row misses at ff for this reason and is listed as open. The fix is to turn both switches of a powered-down cell off in 8-bit mode, which needs a driver input of its own.
 
 The clamps have a cost that the zerocode bench does not see. In the CI run of commit 55630b5 the system bench at ff_1v90_70C read outn 0.84 LSB low in 8-bit mode at code 0, where outn carries the whole 8-bit full scale. The drivers still turn each powered-down cell's switch toward outn, and with the cell's cascode drain clamped at vss, that low-threshold switch conducts backwards from outn (about 0.16 V) to vss below threshold, about 4 nA a cell at 70 C. The function row misses at ff for this reason and is listed as open. The fix is to turn both switches of a powered-down cell off in 8-bit mode, which needs a driver input of its own.
 
