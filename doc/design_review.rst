@@ -90,18 +90,18 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - C3
      - The four binary cascodes are all W/L 4/1.2 against their comment.
      - minor
-     - Not fixed yet, about 0.025 LSB.
-     - linearity rows
+     - Kept, and the comment corrected. The matrix bench on the extracted array puts the unit drains of weights 8, 4, 2 and 1 at 57, 102, 140 and 174 mV below a unary slot's, and those weights carry 0.12 to 0.26 % more than their share, about 0.025 LSB in all. One cascode size keeps the drawn binary slot the same as a unary one.
+     - linearity rows, and matrix_weights on the extracted array in the matrix's own configuration
    * - C4
      - outn carries 118.6 nA from the 48 powered-down cells at ff_1v90_70C in 8-bit mode.
      - minor
-     - Not fixed yet. The figure is printed by the fullscale bench as outn8_na and stated in the datasheet.
-     - fullscale bench
+     - Each extension cell has a clamp NMOS from its cascode drain to vss, on in 8-bit mode, so the off cascode's leakage goes to vss. outn at 8-bit full scale is 0.13 nA at ff_1v90_70C and 70 C. The clamp lets outn leak back through the powered-down cells' switches at ff in 8-bit mode (0.84 LSB low at code 0), so the function row misses there until both switches of such a cell are turned off.
+     - own row zero_code_outn (at most 0.1 LSB at 70 C, both modes) at every corner, and the function row
    * - C5
      - ragscale_unit is defined in the bias and the matrix cell files.
      - minor
-     - Not fixed yet. ngspice warns and keeps the first copy, which is the same unit.
-     - none yet
+     - ragscale_unit has its own cell file, which the bias and the matrix call, and the bias's file keeps only ragscale_bias. The sign-off copies a called subcircuit into each caller's netlist, always from that one file.
+     - tools/cellcheck.py in every build, and its tests, which reject a subcircuit defined in two cell files
    * - V1
      - The system figure fitted a line through the end codes, so a swapped output or half the gain read as 0 LSB.
      - serious
@@ -130,7 +130,7 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - V6
      - Figures did not name their runs, make plots drew 2 samples, the crossings were neither run nor listed, and this document said the review was done by hand.
      - minor
-     - Figures name their runs, make plots draws the 16 samples, the crossings are listed in signoff/pending, and the wording is corrected.
+     - Figures name their runs by commit and folder, make plots draws the 16 samples, the crossings are run once outside CI (make crossings) and recorded in the design notes, the matrix and core netlists are committed in tools/ and held to a fresh build by the sign-off's rebuilt check, and the wording is corrected.
      - README, datasheet, signoff/pending
    * - S1
      - KLU made the whole-circuit transients six times slower, so they had been moved out of CI.
@@ -145,5 +145,5 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - S3
      - The linearity sweep cost about 260 Newton iterations a point.
      - serious
-     - The cause is the HSPICE compatibility mode, which solves each DC point from scratch. The sweeps skip the plain Newton start and take large gmin steps, about 120 iterations a point.
-     - the CPU table in the README
+     - The cause is the HSPICE compatibility mode, which solves each DC point from scratch through gmin stepping. The linearity deck leaves that mode once its netlist is read, so each point starts from the last. Every figure of two samples at tt was unchanged, and the bench's CPU time fell from 3 min 27 s to 1 min 17 s.
+     - the CPU table in the README: the whole CI took 168 CPU-minutes, the linearity runs about 41 of them
