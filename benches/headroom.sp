@@ -11,11 +11,11 @@ xload_n outn 0 front_end_load
 * copied here with its gate, source and drain held at the slot's node voltages.
 * The copies carry their own current from the holding sources, not the slot's.
 e_uc_g uc_g 0 xcore.vbp 0 1
-e_uc_d uc_d 0 xcore.xmatrix.xs_1_5.tail 0 1
+e_uc_d uc_d 0 xcore.xmatrix.xs_1_5_tail 0 1
 xrep_unit_core uc_d uc_g vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=7.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-e_ue_d ue_d 0 xcore.xmatrix.xs_1_6.tail 0 1
+e_ue_d ue_d 0 xcore.xmatrix.xs_1_6_tail 0 1
 xrep_unit_ext ue_d uc_g vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=7.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-e_ub_d ub_d 0 xcore.xmatrix.xs_4_4.tail1 0 1
+e_ub_d ub_d 0 xcore.xmatrix.xs_4_4_tail1 0 1
 xrep_unit_binary ub_d uc_g vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=7.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 e_cc_g cc_g 0 xcore.vbc_core 0 1
 e_cc_d cc_d 0 xcore.src_0 0 1
@@ -23,7 +23,7 @@ xrep_cascode_core cc_d cc_g uc_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.
 e_ce_g ce_g 0 xcore.vbc_gate 0 1
 e_ce_d ce_d 0 xcore.src_62 0 1
 xrep_cascode_ext ce_d ce_g ue_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-e_ub8_d ub8_d 0 xcore.xmatrix.xs_4_4.tail8 0 1
+e_ub8_d ub8_d 0 xcore.xmatrix.xs_4_4_tail8 0 1
 e_cb_d cb_d 0 xcore.src_b8 0 1
 xrep_cascode_binary cb_d cc_g ub8_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -39,22 +39,27 @@ let worst = 1
 * outp at 0.2 V
 alter vout dc=0.2
 op
-let margin = (v(vdd) - v(xcore.xmatrix.xs_1_5.tail) - abs(@m.xrep_unit_core.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+* stop if a probed slot node is not in the netlist, which would leave it floating
+if v(uc_d) < v(vdd) / 2 | v(ue_d) < v(vdd) / 2 | v(ub_d) < v(vdd) / 2 | v(ub8_d) < v(vdd) / 2
+  echo "headroom: a probed slot node sits below vdd / 2, so its name is not in the matrix netlist"
+  quit 1
+end
+let margin = (v(vdd) - v(xcore.xmatrix.xs_1_5_tail) - abs(@m.xrep_unit_core.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_core_0v2_mv = $&margin"
 set unit_core_0v2 = $&margin
-let margin = (v(vdd) - v(xcore.xmatrix.xs_1_6.tail) - abs(@m.xrep_unit_ext.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin = (v(vdd) - v(xcore.xmatrix.xs_1_6_tail) - abs(@m.xrep_unit_ext.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_ext_0v2_mv = $&margin"
 set unit_ext_0v2 = $&margin
-let margin = (v(vdd) - v(xcore.xmatrix.xs_4_4.tail1) - abs(@m.xrep_unit_binary.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin = (v(vdd) - v(xcore.xmatrix.xs_4_4_tail1) - abs(@m.xrep_unit_binary.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_binary_0v2_mv = $&margin"
 set unit_binary_0v2 = $&margin
-let margin = (v(xcore.xmatrix.xs_1_5.tail) - v(xcore.src_0) - abs(@m.xrep_cascode_core.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_1_5_tail) - v(xcore.src_0) - abs(@m.xrep_cascode_core.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_core_0v2_mv = $&margin"
 set cascode_core_0v2 = $&margin
-let margin = (v(xcore.xmatrix.xs_1_6.tail) - v(xcore.src_62) - abs(@m.xrep_cascode_ext.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_1_6_tail) - v(xcore.src_62) - abs(@m.xrep_cascode_ext.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_ext_0v2_mv = $&margin"
 set cascode_ext_0v2 = $&margin
-let margin = (v(xcore.xmatrix.xs_4_4.tail8) - v(xcore.src_b8) - abs(@m.xrep_cascode_binary.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_4_4_tail8) - v(xcore.src_b8) - abs(@m.xrep_cascode_binary.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_binary_0v2_mv = $&margin"
 set cascode_binary_0v2 = $&margin
 let margin = (abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -94,22 +99,22 @@ set bias_cascode_0v2 = $&margin
 * outp at 0.8 V
 alter vout dc=0.8
 op
-let margin = (v(vdd) - v(xcore.xmatrix.xs_1_5.tail) - abs(@m.xrep_unit_core.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin = (v(vdd) - v(xcore.xmatrix.xs_1_5_tail) - abs(@m.xrep_unit_core.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_core_0v8_mv = $&margin"
 set unit_core_0v8 = $&margin
-let margin = (v(vdd) - v(xcore.xmatrix.xs_1_6.tail) - abs(@m.xrep_unit_ext.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin = (v(vdd) - v(xcore.xmatrix.xs_1_6_tail) - abs(@m.xrep_unit_ext.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_ext_0v8_mv = $&margin"
 set unit_ext_0v8 = $&margin
-let margin = (v(vdd) - v(xcore.xmatrix.xs_4_4.tail1) - abs(@m.xrep_unit_binary.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin = (v(vdd) - v(xcore.xmatrix.xs_4_4_tail1) - abs(@m.xrep_unit_binary.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 echo "unit_binary_0v8_mv = $&margin"
 set unit_binary_0v8 = $&margin
-let margin = (v(xcore.xmatrix.xs_1_5.tail) - v(xcore.src_0) - abs(@m.xrep_cascode_core.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_1_5_tail) - v(xcore.src_0) - abs(@m.xrep_cascode_core.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_core_0v8_mv = $&margin"
 set cascode_core_0v8 = $&margin
-let margin = (v(xcore.xmatrix.xs_1_6.tail) - v(xcore.src_62) - abs(@m.xrep_cascode_ext.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_1_6_tail) - v(xcore.src_62) - abs(@m.xrep_cascode_ext.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_ext_0v8_mv = $&margin"
 set cascode_ext_0v8 = $&margin
-let margin = (v(xcore.xmatrix.xs_4_4.tail8) - v(xcore.src_b8) - abs(@m.xrep_cascode_binary.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin = (v(xcore.xmatrix.xs_4_4_tail8) - v(xcore.src_b8) - abs(@m.xrep_cascode_binary.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 echo "cascode_binary_0v8_mv = $&margin"
 set cascode_binary_0v8 = $&margin
 let margin = (abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xswitch_0.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000

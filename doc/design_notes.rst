@@ -254,7 +254,11 @@ The first of those runs fed iref from a fixed 250 nA while vdd started at 0. The
 Extracted array against the schematic bias
 ------------------------------------------
 
-With the drawn matrix in every bench of the whole circuit, the 10-bit full scale at tt read 255.90 uA (fullscale bench, build/sim_f, extracted matrix) against 255.74 uA with the schematic matrix (build/sim_fs_sch). That 0.06 % is 0.6 LSB at full scale, past the 0.5 LSB of function_typical, which the system bench judges against code x 250 nA x the termination. The extracted units have the drawn W, L and drain areas but no nrd and nrs, so they carry no source and drain resistance, while the 64 units of the bias's vbp diode are schematic devices with 0.24 squares each. Giving the schematic unit nrd and nrs of 0 moved the full scale to 255.60 uA (build/sim_fs2), so the two descriptions of the same unit set the gain between them. Tuning that parameter to hit the nominal would only hide the mismatch, so the matrix's layout key stays out of the whole-circuit configuration until the bias's diode units are drawn with the array, and dnl_8bit, inl_10bit and settling remain schematic figures. The extracted array's own rows are in signoff/ragscale_matrix.toml.
+With the drawn matrix in every bench of the whole circuit, the 10-bit full scale at tt read 255.90 uA (fullscale bench, build/sim_f, extracted matrix) against 255.74 uA with the schematic matrix (build/sim_fs_sch). That 0.06 % is 0.6 LSB at full scale, past the 0.5 LSB of function_typical, which the system bench judges against code x 250 nA x the termination.
+
+The cause is the source and drain resistance of the unit. The kit's pfet_01v8 has a diffusion sheet resistance of about 1.8 kOhm a square at W 1.2 um, and takes 0.14 / W squares (209 Ohm) when a device gives no nrd or nrs. The extracted units give none, while the schematic unit gave the symbol's 0.29 / W squares (433 Ohm). The 64 copies of the unit in the bias's vbp diode are schematic devices, so they set vbp with more degeneration than the drawn units that mirror it. Giving the schematic unit nrd and nrs of 0 swung the error the other way (255.60 uA extracted, build/sim_fs2), and in a bench of the matrix alone at the same vbp each extracted slot carried 3.997 uA against 3.999 uA on the schematic (build/sim_mx_x and build/sim_mx_s). Single devices at the same bias confirmed it: with no nrd and nrs a unit carries 249.85 nA, with nrd and nrs of 0 it carries 249.99 nA.
+
+The schematic unit now takes the model's own 0.14 / W squares, exactly what the extracted units get, so the bias's copies and the drawn units are the same device. Schematic and extracted arrays then agree: 255.74 uA at tt in both (build/sim_mis_sch and build/sim_mis), and 249.96 nA for the mean cell of the matrix bench in both. The matrix's layout key is in the whole-circuit configuration, so every bench of the whole circuit simulates the extracted array, and its estimated wire loads now cover only the routes outside the drawn matrix. Drawing the bias's 64 diode units inside the dummy ring would put them under the same extraction and the same gradients as well, and is left for the full layout.
 
 Crossings of the ranges
 -----------------------

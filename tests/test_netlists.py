@@ -50,8 +50,9 @@ def test_wire_loads_follow_planned_length():
     core = netlists.core_netlist(cells, binary, "map")
     # 100 um of driver input is 10 fF, and the far corner slot has the longest drain run
     assert "cw_in_0 unary_on_0 vss 1e-14" in core
-    assert netlists.source_length_um(0, 0) == pytest.approx(20 + 19.6 * 8 + 19.6 * 3.5)
+    assert netlists.source_length_um(0, 0) == pytest.approx(20 + 19.6 * 3.5)
     assert netlists.source_length_um(7, 3) < netlists.source_length_um(0, 0)
+    assert netlists.source_length_um(0, 3) == netlists.source_length_um(7, 3)
 
 
 def write_map(tmp_path, rows):

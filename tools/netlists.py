@@ -10,17 +10,20 @@ UNARY_CELLS = 63
 CORE_CELLS = 15
 BINARY_WEIGHTS = (1, 2, 4, 8)
 
-# Slot pitch and wire loads. Each net carries 10 fF per 100 um of its planned
-# length. The switches and drivers sit in one row below the matrix, so a slot's
-# cascode drain runs down its column and along the row. The whole-circuit
-# benches still simulate the matrix's schematic, so its nets are estimated too.
+# Slot pitch and wire loads. Each net outside the drawn matrix carries 10 fF per
+# 100 um of its planned length. The matrix itself comes extracted, with every
+# output on a full-height track to its lower edge, so a slot's cascode drain is
+# estimated only from that edge to the switch row below and along the row.
+# clamp_on and the output buses run the length of the switch row, and iref,
+# vbc_ext and the three matrix gates join the bias and the extension gate
+# beside the matrix.
 SLOT_PITCH_UM = 19.6
 FARAD_PER_UM = 0.1e-15
 PLANNED_UM = {
     "driver_in": 100.0,
     "switch_gate": 30.0,
     "output_bus": 540.0,
-    "cascode_gate": 1200.0,
+    "bias_link": 100.0,
     "ext_on": 100.0,
     "clamp_on": 1200.0,
     "reference": 300.0,
@@ -88,8 +91,8 @@ def read_slot_map(path):
 
 
 def source_length_um(row, column):
-    """Planned length of a slot's cascode drain to the switch row."""
-    return 20.0 + SLOT_PITCH_UM * (8 - row) + SLOT_PITCH_UM * abs(column - 3.5)
+    """Planned length of a slot's cascode drain from the matrix edge to its switch."""
+    return 20.0 + SLOT_PITCH_UM * abs(column - 3.5)
 
 
 def capacitor(name, net, length_um):
@@ -191,9 +194,9 @@ def core_netlist(cells, binary, source):
         lines.append(capacitor(f"src_b{weight}", f"src_b{weight}", source_length_um(*binary)))
     lines.append(capacitor("outp", "outp", PLANNED_UM["output_bus"]))
     lines.append(capacitor("outn", "outn", PLANNED_UM["output_bus"]))
-    lines.append(capacitor("vbc_gate", "vbc_gate", PLANNED_UM["cascode_gate"]))
-    lines.append(capacitor("vbc_core", "vbc_core", PLANNED_UM["cascode_gate"]))
-    lines.append(capacitor("vbp", "vbp", PLANNED_UM["cascode_gate"]))
+    lines.append(capacitor("vbc_gate", "vbc_gate", PLANNED_UM["bias_link"]))
+    lines.append(capacitor("vbc_core", "vbc_core", PLANNED_UM["bias_link"]))
+    lines.append(capacitor("vbp", "vbp", PLANNED_UM["bias_link"]))
     lines.append(capacitor("ext_on", "ext_on", PLANNED_UM["ext_on"]))
     lines.append(capacitor("clamp_on", "clamp_on", PLANNED_UM["clamp_on"]))
     lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))

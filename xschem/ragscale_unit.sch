@@ -8,7 +8,11 @@ T {ragscale unit current cell} 40 -560 0 0 0.5 0.5 {}
 T {M1 PMOS, W 1.2 um, L 7.2 um.
 The long channel keeps the 1156 array
 cells matched, and W and L stay inside
-one model bin (W 1 to 3 um, L 4 to 8 um).} 520 -320 0 0 0.25 0.25 {}
+one model bin (W 1 to 3 um, L 4 to 8 um).
+nrd and nrs are the kit model's own default
+(0.14 / W squares), which the extracted units
+take, so the bias's 64 copies and the drawn
+units are one device.} 520 -320 0 0 0.25 0.25 {}
 N 320 -290 320 -310 {lab=vdd}
 N 320 -230 320 -210 {lab=drain}
 N 320 -260 440 -260 {lab=vdd}
@@ -25,8 +29,8 @@ ad=0.348
 as=0.348
 pd=2.98
 ps=2.98
-nrd=0.2417
-nrs=0.2417
+nrd=0.11667
+nrs=0.11667
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
