@@ -24,6 +24,7 @@ PLANNED_UM = {
     "ext_on": 100.0,
     "clamp_on": 1200.0,
     "reference": 300.0,
+    "on_level": 600.0,
 }
 
 
@@ -150,6 +151,11 @@ def core_netlist(cells, binary, source):
     lines.append("xgate ext_on vbc_ext vbc_gate clamp_on vdd vss ragscale_gate")
     lines.append("")
 
+    # on level of the switch gates
+    lines.append("* on level of the switch gates")
+    lines.append("xonlevel vbp vbc_core on_level vdd vss ragscale_onlevel")
+    lines.append("")
+
     # matrix
     lines.append("* matrix")
     words = (["xmatrix"] + [f"src_{k}" for k in range(UNARY_CELLS)]
@@ -161,12 +167,12 @@ def core_netlist(cells, binary, source):
     # drivers and switches
     lines.append("* unary drivers and switches")
     for cell in range(UNARY_CELLS):
-        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} vdd vss ragscale_driver")
+        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} on_level vdd vss ragscale_driver")
         lines.append(f"xswitch_{cell} src_{cell} gate_p_{cell} gate_n_{cell} outp outn vdd ragscale_switch")
     lines.append("")
     lines.append("* binary drivers and switches")
     for bit, weight in enumerate(BINARY_WEIGHTS):
-        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} vdd vss ragscale_driver")
+        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} on_level vdd vss ragscale_driver")
         lines.append(f"xswitch_b{weight} src_b{weight} gate_p_b{weight} gate_n_b{weight} outp outn vdd ragscale_switch")
     lines.append("")
 
@@ -198,6 +204,7 @@ def core_netlist(cells, binary, source):
     lines.append(capacitor("clamp_on", "clamp_on", PLANNED_UM["clamp_on"]))
     lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))
     lines.append(capacitor("vbc_ext", "vbc_ext", PLANNED_UM["reference"]))
+    lines.append(capacitor("on_level", "on_level", PLANNED_UM["on_level"]))
     lines.append(".ends ragscale_core")
     return "\n".join(lines) + "\n"
 

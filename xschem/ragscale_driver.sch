@@ -14,8 +14,11 @@ A gate can rise only once the delayed copy of
 the other gate is low, so the switches are never
 off together.} 1200 -1060 0 0 0.25 0.25 {}
 T {M5* to M8*: W 0.42 um, L 0.5 um. The long channel slows the feedback,
-so the falling gate is below 0.15 V at least 350 ps before the other
-gate leaves 0.15 V.} 260 -440 0 0 0.25 0.25 {}
+so the falling gate is near its low level well before the other gate
+leaves it.
+Every NMOS after the input inverters pulls to on_level, not vss, so an
+on gate sits at on_level and no delay inverter sees an input above its
+own source. Their bodies stay on vss.} 260 -440 0 0 0.25 0.25 {}
 T {Wire loads, 10 fF per 100 um of planned route} 340 20 0 0 0.25 0.25 {}
 T {wire load
 15 um} 360 230 0 0 0.25 0.25 {}
@@ -58,10 +61,10 @@ N 1180 -860 1140 -860 {lab=d_buf}
 N 1220 -760 1340 -760 {lab=vdd}
 N 1180 -760 1140 -760 {lab=n_delayed}
 N 1220 -830 1220 -790 {lab=nor_p_stack}
-N 1220 -590 1220 -570 {lab=vss}
+N 1220 -590 1220 -570 {lab=on_level}
 N 1220 -620 1340 -620 {lab=vss}
 N 1180 -620 1140 -620 {lab=d_buf}
-N 1600 -590 1600 -570 {lab=vss}
+N 1600 -590 1600 -570 {lab=on_level}
 N 1600 -620 1720 -620 {lab=vss}
 N 1560 -620 1520 -620 {lab=n_delayed}
 N 1220 -730 1220 -650 {lab=gate_p}
@@ -74,10 +77,10 @@ N 1880 -860 1840 -860 {lab=d_bar}
 N 1920 -760 2040 -760 {lab=vdd}
 N 1880 -760 1840 -760 {lab=p_delayed}
 N 1920 -830 1920 -790 {lab=nor_n_stack}
-N 1920 -590 1920 -570 {lab=vss}
+N 1920 -590 1920 -570 {lab=on_level}
 N 1920 -620 2040 -620 {lab=vss}
 N 1880 -620 1840 -620 {lab=d_bar}
-N 2300 -590 2300 -570 {lab=vss}
+N 2300 -590 2300 -570 {lab=on_level}
 N 2300 -620 2420 -620 {lab=vss}
 N 2260 -620 2220 -620 {lab=p_delayed}
 N 1920 -730 1920 -650 {lab=gate_n}
@@ -86,7 +89,7 @@ N 2300 -690 2300 -650 {lab=gate_n}
 N 2300 -690 2380 -690 {lab=gate_n}
 N 360 -350 360 -370 {lab=vdd}
 N 360 -320 480 -320 {lab=vdd}
-N 360 -170 360 -150 {lab=vss}
+N 360 -170 360 -150 {lab=on_level}
 N 360 -200 480 -200 {lab=vss}
 N 360 -290 360 -230 {lab=p_delayed_bar}
 N 320 -320 300 -320 {lab=gate_p}
@@ -96,7 +99,7 @@ N 300 -260 240 -260 {lab=gate_p}
 N 360 -260 640 -260 {lab=p_delayed_bar}
 N 700 -350 700 -370 {lab=vdd}
 N 700 -320 820 -320 {lab=vdd}
-N 700 -170 700 -150 {lab=vss}
+N 700 -170 700 -150 {lab=on_level}
 N 700 -200 820 -200 {lab=vss}
 N 700 -290 700 -230 {lab=p_delayed}
 N 660 -320 640 -320 {lab=p_delayed_bar}
@@ -105,7 +108,7 @@ N 640 -320 640 -200 {lab=p_delayed_bar}
 N 700 -260 780 -260 {lab=p_delayed}
 N 1220 -350 1220 -370 {lab=vdd}
 N 1220 -320 1340 -320 {lab=vdd}
-N 1220 -170 1220 -150 {lab=vss}
+N 1220 -170 1220 -150 {lab=on_level}
 N 1220 -200 1340 -200 {lab=vss}
 N 1220 -290 1220 -230 {lab=n_delayed_bar}
 N 1180 -320 1160 -320 {lab=gate_n}
@@ -115,7 +118,7 @@ N 1160 -260 1100 -260 {lab=gate_n}
 N 1220 -260 1500 -260 {lab=n_delayed_bar}
 N 1560 -350 1560 -370 {lab=vdd}
 N 1560 -320 1680 -320 {lab=vdd}
-N 1560 -170 1560 -150 {lab=vss}
+N 1560 -170 1560 -150 {lab=on_level}
 N 1560 -200 1680 -200 {lab=vss}
 N 1560 -290 1560 -230 {lab=n_delayed}
 N 1520 -320 1500 -320 {lab=n_delayed_bar}
@@ -141,8 +144,9 @@ N 1880 190 1880 210 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=d}
 C {devices/opin.sym} 40 -1020 0 0 {name=p2 lab=gate_p}
 C {devices/opin.sym} 40 -980 0 0 {name=p3 lab=gate_n}
-C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=vdd}
-C {devices/iopin.sym} 40 -900 0 1 {name=p5 lab=vss}
+C {devices/ipin.sym} 40 -940 0 0 {name=p6 lab=on_level}
+C {devices/iopin.sym} 40 -900 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} 40 -860 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -760 0 0 {name=M1P
 W=1
 L=0.15
@@ -265,7 +269,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1340 -620 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -620 0 0 {name=l20 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -620 0 0 {name=M3NB
@@ -283,7 +287,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1720 -620 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -620 0 0 {name=l23 sig_type=std_logic lab=n_delayed}
 C {devices/lab_pin.sym} 1680 -690 0 1 {name=l24 sig_type=std_logic lab=gate_p}
@@ -338,7 +342,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 2040 -620 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -620 0 0 {name=l33 sig_type=std_logic lab=d_bar}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -620 0 0 {name=M4NB
@@ -356,7 +360,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 2420 -620 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -620 0 0 {name=l36 sig_type=std_logic lab=p_delayed}
 C {devices/lab_pin.sym} 2380 -690 0 1 {name=l37 sig_type=std_logic lab=gate_n}
@@ -392,7 +396,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -260 0 0 {name=l42 sig_type=std_logic lab=gate_p}
 C {devices/lab_wire.sym} 620 -260 0 0 {name=l43 sig_type=std_logic lab=p_delayed_bar}
@@ -428,7 +432,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -260 0 1 {name=l48 sig_type=std_logic lab=p_delayed}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=M7P
@@ -463,7 +467,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1340 -200 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -260 0 0 {name=l53 sig_type=std_logic lab=gate_n}
 C {devices/lab_wire.sym} 1480 -260 0 0 {name=l54 sig_type=std_logic lab=n_delayed_bar}
@@ -499,7 +503,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=on_level}
 C {devices/lab_pin.sym} 1680 -200 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -260 0 1 {name=l59 sig_type=std_logic lab=n_delayed}
 C {devices/capa.sym} 340 160 0 0 {name=Cwire_d_bar
