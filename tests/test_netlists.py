@@ -45,6 +45,18 @@ def test_core_calls_match_their_definitions(tmp_path):
     assert joined.count("ragscale_switch\n") == 67
 
 
+def test_every_driver_pulls_to_the_one_on_level():
+    cells, binary = netlists.read_slot_map(SLOTMAP)
+    core = netlists.core_netlist(cells, binary, "map")
+    assert core.count("\nxonlevel vbp vbc_core on_level vdd vss ragscale_onlevel\n") == 1
+    drivers = [line.split() for line in core.splitlines() if line.startswith("xdriver_")]
+    assert len(drivers) == 67
+    for words in drivers:
+        assert words[4:] == ["on_level", "vdd", "vss", "ragscale_driver"], f"driver call {words}"
+        assert words[2].startswith("gate_p_") and words[3].startswith("gate_n_"), f"driver call {words}"
+    assert "cw_on_level on_level vss 6e-14" in core
+
+
 def test_wire_loads_follow_planned_length():
     cells, binary = netlists.read_slot_map(SLOTMAP)
     core = netlists.core_netlist(cells, binary, "map")
