@@ -146,6 +146,8 @@ The headroom row is met at every corner and is now set by the bias's vbp sink. T
 
 The linearity bench with two mismatch samples at tt took 183 s of CPU (build/sim_lin, schematic). A copy of the circuit without the rail (commit 98044f3), run beside it on the same machine, took 122 s. The rail therefore costs about 50 % more CPU in the DC sweep, against about 11 times for the loop of attempt 2. Of the 88 points of each sample, 13 and 14 fell back to gmin stepping, against 13 and 7 without the rail, and every converged point takes more iterations, because all the drivers now share one node. Every row of the bench held (inl10_lsb 0.3451 and 0.5007, dnl8_lsb 0.1755 and 0.1224). If CI time becomes tight, the rail's impedance is the place to look.
 
+The other rows held on the schematic. The settling bench at tt (build/sim_settle, whole circuit with its logic) read settle_ns 24.6 ns and cascode_excursion_mv 6.2 mV, against 24 to 27 ns and under 0.6 mV with the gates at vss. The cascode node of an on cell now follows the rail, and a major carry, with five gates falling, is expected to lift the rail by about 5.5 mV (74 mV for 67 gates), which matches the excursion. output_compliance read 0.050, 0.066 and 0.041 LSB at tt, ss_1v70_0C and ff_1v90_70C, the 10-bit full scale 255.69, 255.65 and 255.73 uA, and zero_code and zero_code_outn at most 0.00052 LSB (build/sim_dc). The full scale is about 0.02 % lower than before, because the cascode drains now sit higher. The settling bench was not run at the other corners.
+
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
 
