@@ -157,7 +157,7 @@ A unity-gain buffer between the chain and the rail (an NMOS diode at 0.5 uA and 
 
 With the pull-downs on the rail, the driver's delay at ss_1v70_0C rose from 2.1 ns to 3.5 ns, past the 3 ns limit of its own testbench, because the delay inverters and the NOR pull-ups see on_level as their low input. Both switches still overlap (the falling gate reaches the conduction level 1.26 to 1.49 ns before the other gate leaves it), and the crossing sits 2.5 to 5.0 mV above on_level. The delay is listed as a known miss in the project tests. A wider NOR pull-up would fix it and is left for the next revision of the driver.
 
-The rail testbench first ramped the supply from zero while iref came from a fixed 250 nA, so the operating point at time 0 put iref at 1.3 kV and the transient stopped. The start-up is now a testbench of its own (``tests/blocks/onlevel_startup.cir``), with a reference that rises with the supply and 60 pF on vbp. At tt the rail came within 5.3 mV of its operating point after 400 us and within 2 uV after 800 us, following the bias.
+The rail testbench first ramped the supply from zero while iref came from a fixed 250 nA, so the operating point at time 0 put iref at 1.3 kV and the transient stopped. The start-up is now a testbench of its own (``tests/blocks/onlevel_startup.cir``), with a reference that rises with the supply and 60 pF on vbp. The rail follows the bias. It came within 5.3, 4.0 and 8.1 mV of its operating point after 400 us and within 6 uV after 800 us at tt, ss_1v70_0C and ff_1v90_70C.
 
 Extension gate settling against a high source impedance
 -------------------------------------------------------
