@@ -14,8 +14,8 @@ A gate can rise only once the delayed copy of
 the other gate is low, so the switches are never
 off together.} 1200 -1060 0 0 0.25 0.25 {}
 T {M5* to M8*: W 0.42 um, L 0.5 um. The long channel slows the feedback,
-so the falling gate is near its low level well before the other gate
-leaves it.
+so the falling gate is within 0.15 V of on_level at least 1.2 ns before
+the other gate leaves that level.
 Every NMOS after the input inverters pulls to on_level, not vss, so an
 on gate sits at on_level and no delay inverter sees an input above its
 own source. Their bodies stay on vss.} 260 -440 0 0 0.25 0.25 {}
