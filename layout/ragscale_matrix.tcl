@@ -295,6 +295,7 @@ foreach record $slots {
 
         # tail: met2 segments in both unit rows, a met3 strap up to the source
         set strap [expr {$x - 1.5}]
+        lappend straps($row) $strap
         set lowest [expr {$y0 + [lindex $unit_row_y 0] + [lindex $tail_lines $site]}]
         foreach unit_row {0 1} {
             set line [expr {$y0 + [lindex $unit_row_y $unit_row] + [lindex $tail_lines $site]}]
@@ -313,6 +314,26 @@ foreach record $slots {
         rect m2 [expr {$x + 1.45}] [expr {$yc + 1.2}] [expr {$x + 1.75}] [expr {$bar + 0.19}]
         via2 [expr {$x + 1.6}] $bar
     }
+}
+
+# vdd shield (met3) over the units of every slot row
+# The output tracks run on met4 over the units' poly, which is vbp, and each
+# track's swing would couple about 2 fF into vbp, whose 64-unit diode takes some
+# 200 ns to restore it. A plane tied to the inner vdd spines takes that charge
+# instead. It stays clear of the output bars of the band below and breaks
+# around the tail straps.
+set shield_bottom 1.8
+set shield_top 16.0
+set shield_gap 0.6
+for {set row 0} {$row < $rows} {incr row} {
+    set y1 [expr {$row * $slot_pitch + $shield_bottom}]
+    set y2 [expr {$row * $slot_pitch + $shield_top}]
+    set x [expr {[lindex $left_spines 1] - 0.3}]
+    foreach strap [lsort -real $straps($row)] {
+        rect m3 $x $y1 [expr {$strap - $shield_gap}] $y2
+        set x [expr {$strap + $shield_gap}]
+    }
+    rect m3 $x $y1 [expr {$array_width + [lindex $right_spines 1] + 0.3}] $y2
 }
 
 # Cascode gate lines across every band
