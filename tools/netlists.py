@@ -23,6 +23,7 @@ PLANNED_UM = {
     "cascode_gate": 1200.0,
     "ext_on": 100.0,
     "clamp_on": 1200.0,
+    "switch_enable": 1200.0,
     "reference": 300.0,
 }
 
@@ -147,7 +148,7 @@ def core_netlist(cells, binary, source):
     # bias and extension gate
     lines.append("* bias and extension gate")
     lines.append("xbias iref vbp vbc_core vbc_ext vdd vss ragscale_bias")
-    lines.append("xgate ext_on vbc_ext vbc_gate clamp_on vdd vss ragscale_gate")
+    lines.append("xgate ext_on vbc_ext vbc_gate clamp_on switch_enable vdd vss ragscale_gate")
     lines.append("")
 
     # matrix
@@ -159,14 +160,18 @@ def core_netlist(cells, binary, source):
     lines.append("")
 
     # drivers and switches
+    # An extension cell's driver turns both switches off in 8-bit mode, so that
+    # neither output leaks into the node that its clamp holds.
     lines.append("* unary drivers and switches")
     for cell in range(UNARY_CELLS):
-        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} vdd vss ragscale_driver")
+        enable = "vdd" if cell < CORE_CELLS else "switch_enable"
+        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} {enable} vdd vss ragscale_driver")
         lines.append(f"xswitch_{cell} src_{cell} gate_p_{cell} gate_n_{cell} outp outn vdd ragscale_switch")
     lines.append("")
     lines.append("* binary drivers and switches")
     for bit, weight in enumerate(BINARY_WEIGHTS):
-        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} vdd vss ragscale_driver")
+        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} vdd vdd vss "
+                     "ragscale_driver")
         lines.append(f"xswitch_b{weight} src_b{weight} gate_p_b{weight} gate_n_b{weight} outp outn vdd ragscale_switch")
     lines.append("")
 
@@ -196,6 +201,7 @@ def core_netlist(cells, binary, source):
     lines.append(capacitor("vbp", "vbp", PLANNED_UM["cascode_gate"]))
     lines.append(capacitor("ext_on", "ext_on", PLANNED_UM["ext_on"]))
     lines.append(capacitor("clamp_on", "clamp_on", PLANNED_UM["clamp_on"]))
+    lines.append(capacitor("switch_enable", "switch_enable", PLANNED_UM["switch_enable"]))
     lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))
     lines.append(capacitor("vbc_ext", "vbc_ext", PLANNED_UM["reference"]))
     lines.append(".ends ragscale_core")

@@ -220,10 +220,69 @@ N 2980 490 2980 470 {lab=nor_join_stack}
 N 2980 550 2980 570 {lab=vss}
 N 3200 490 3200 470 {lab=nor_pull_stack}
 N 3200 550 3200 570 {lab=vss}
+N 3720 -1530 3720 -1550 {lab=vdd}
+N 3720 -1470 3720 -1450 {lab=clamp_released}
+N 3720 -1500 3840 -1500 {lab=vdd}
+N 3680 -1500 3640 -1500 {lab=clamp_on}
+N 3720 -1410 3720 -1430 {lab=clamp_released}
+N 3720 -1350 3720 -1330 {lab=vss}
+N 3720 -1380 3840 -1380 {lab=vss}
+N 3680 -1380 3640 -1380 {lab=clamp_on}
+N 4020 -1530 4020 -1550 {lab=vdd}
+N 4020 -1470 4020 -1450 {lab=release_delay}
+N 4020 -1500 4140 -1500 {lab=vdd}
+N 3980 -1500 3940 -1500 {lab=clamp_released}
+N 4020 -1410 4020 -1430 {lab=release_delay}
+N 4020 -1350 4020 -1330 {lab=vss}
+N 4020 -1380 4140 -1380 {lab=vss}
+N 3980 -1380 3940 -1380 {lab=clamp_released}
+N 4320 -1530 4320 -1550 {lab=vdd}
+N 4320 -1470 4320 -1450 {lab=release_delayed}
+N 4320 -1500 4440 -1500 {lab=vdd}
+N 4280 -1500 4240 -1500 {lab=release_delay}
+N 4320 -1410 4320 -1430 {lab=release_delayed}
+N 4320 -1350 4320 -1330 {lab=vss}
+N 4320 -1380 4440 -1380 {lab=vss}
+N 4280 -1380 4240 -1380 {lab=release_delay}
+N 4620 -1530 4620 -1550 {lab=vdd}
+N 4620 -1470 4620 -1450 {lab=enable_bar}
+N 4620 -1500 4740 -1500 {lab=vdd}
+N 4580 -1500 4540 -1500 {lab=ext_on}
+N 4920 -1530 4920 -1550 {lab=vdd}
+N 4920 -1470 4920 -1450 {lab=enable_bar}
+N 4920 -1500 5040 -1500 {lab=vdd}
+N 4880 -1500 4840 -1500 {lab=release_delayed}
+N 4620 -1410 4620 -1430 {lab=enable_bar}
+N 4620 -1350 4620 -1330 {lab=nand_stack}
+N 4620 -1380 4740 -1380 {lab=vss}
+N 4580 -1380 4540 -1380 {lab=ext_on}
+N 4620 -1250 4620 -1270 {lab=nand_stack}
+N 4620 -1190 4620 -1170 {lab=vss}
+N 4620 -1220 4740 -1220 {lab=vss}
+N 4580 -1220 4540 -1220 {lab=release_delayed}
+N 5220 -1530 5220 -1550 {lab=vdd}
+N 5220 -1470 5220 -1450 {lab=switch_enable}
+N 5220 -1500 5340 -1500 {lab=vdd}
+N 5180 -1500 5140 -1500 {lab=enable_bar}
+N 5220 -1410 5220 -1430 {lab=switch_enable}
+N 5220 -1350 5220 -1330 {lab=vss}
+N 5220 -1380 5340 -1380 {lab=vss}
+N 5180 -1380 5140 -1380 {lab=enable_bar}
+N 3700 -1130 3700 -1150 {lab=clamp_released}
+N 3700 -1070 3700 -1050 {lab=vss}
+N 3920 -1130 3920 -1150 {lab=release_delay}
+N 3920 -1070 3920 -1050 {lab=vss}
+N 4140 -1130 4140 -1150 {lab=release_delayed}
+N 4140 -1070 4140 -1050 {lab=vss}
+N 4360 -1130 4360 -1150 {lab=nand_stack}
+N 4360 -1070 4360 -1050 {lab=vss}
+N 4580 -1130 4580 -1150 {lab=enable_bar}
+N 4580 -1070 4580 -1050 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=ext_on}
 C {devices/iopin.sym} 40 -1020 0 1 {name=p2 lab=vbc_ext}
 C {devices/iopin.sym} 40 -980 0 1 {name=p3 lab=vbc_gate}
 C {devices/opin.sym} 40 -860 0 0 {name=p6 lab=clamp_on}
+C {devices/opin.sym} 40 -820 0 0 {name=p7 lab=switch_enable}
 C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=vdd}
 C {devices/iopin.sym} 40 -900 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -760 0 0 {name=M1P
@@ -895,3 +954,274 @@ C {devices/lab_pin.sym} 3420 -970 0 1 {name=l204 sig_type=std_logic lab=clamp_on
 C {devices/lab_pin.sym} 3420 -910 0 1 {name=l205 sig_type=std_logic lab=clamp_on}
 C {devices/lab_pin.sym} 3420 -850 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3420 -880 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -1500 0 0 {name=M17P
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 -1550 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3720 -1450 0 1 {name=l302 sig_type=std_logic lab=clamp_released}
+C {devices/lab_pin.sym} 3840 -1500 0 1 {name=l303 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3640 -1500 0 0 {name=l304 sig_type=std_logic lab=clamp_on}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -1380 0 0 {name=M17N
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 -1430 0 1 {name=l305 sig_type=std_logic lab=clamp_released}
+C {devices/lab_pin.sym} 3720 -1330 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3840 -1380 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3640 -1380 0 0 {name=l308 sig_type=std_logic lab=clamp_on}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -1500 0 0 {name=M18P
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -1550 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 -1450 0 1 {name=l310 sig_type=std_logic lab=release_delay}
+C {devices/lab_pin.sym} 4140 -1500 0 1 {name=l311 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3940 -1500 0 0 {name=l312 sig_type=std_logic lab=clamp_released}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -1380 0 0 {name=M18N
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -1430 0 1 {name=l313 sig_type=std_logic lab=release_delay}
+C {devices/lab_pin.sym} 4020 -1330 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4140 -1380 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3940 -1380 0 0 {name=l316 sig_type=std_logic lab=clamp_released}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -1500 0 0 {name=M19P
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -1550 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4320 -1450 0 1 {name=l318 sig_type=std_logic lab=release_delayed}
+C {devices/lab_pin.sym} 4440 -1500 0 1 {name=l319 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4240 -1500 0 0 {name=l320 sig_type=std_logic lab=release_delay}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -1380 0 0 {name=M19N
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -1430 0 1 {name=l321 sig_type=std_logic lab=release_delayed}
+C {devices/lab_pin.sym} 4320 -1330 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4440 -1380 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4240 -1380 0 0 {name=l324 sig_type=std_logic lab=release_delay}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -1500 0 0 {name=M20PA
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 -1550 0 1 {name=l325 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4620 -1450 0 1 {name=l326 sig_type=std_logic lab=enable_bar}
+C {devices/lab_pin.sym} 4740 -1500 0 1 {name=l327 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4540 -1500 0 0 {name=l328 sig_type=std_logic lab=ext_on}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -1500 0 0 {name=M20PB
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4920 -1550 0 1 {name=l329 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4920 -1450 0 1 {name=l330 sig_type=std_logic lab=enable_bar}
+C {devices/lab_pin.sym} 5040 -1500 0 1 {name=l331 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4840 -1500 0 0 {name=l332 sig_type=std_logic lab=release_delayed}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -1380 0 0 {name=M20NA
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 -1430 0 1 {name=l333 sig_type=std_logic lab=enable_bar}
+C {devices/lab_pin.sym} 4620 -1330 0 1 {name=l334 sig_type=std_logic lab=nand_stack}
+C {devices/lab_pin.sym} 4740 -1380 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4540 -1380 0 0 {name=l336 sig_type=std_logic lab=ext_on}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -1220 0 0 {name=M20NB
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 -1270 0 1 {name=l337 sig_type=std_logic lab=nand_stack}
+C {devices/lab_pin.sym} 4620 -1170 0 1 {name=l338 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4740 -1220 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4540 -1220 0 0 {name=l340 sig_type=std_logic lab=release_delayed}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -1500 0 0 {name=M21P
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5220 -1550 0 1 {name=l341 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5220 -1450 0 1 {name=l342 sig_type=std_logic lab=switch_enable}
+C {devices/lab_pin.sym} 5340 -1500 0 1 {name=l343 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5140 -1500 0 0 {name=l344 sig_type=std_logic lab=enable_bar}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -1380 0 0 {name=M21N
+W=10.4
+L=0.15
+nf=1
+mult=1
+ad=3.016
+as=3.016
+pd=21.38
+ps=21.38
+nrd=0.0279
+nrs=0.0279
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5220 -1430 0 1 {name=l345 sig_type=std_logic lab=switch_enable}
+C {devices/lab_pin.sym} 5220 -1330 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5340 -1380 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5140 -1380 0 0 {name=l348 sig_type=std_logic lab=enable_bar}
+C {devices/capa.sym} 3700 -1100 0 0 {name=Cwire_clamp_released
+m=1
+value=1f}
+C {devices/lab_pin.sym} 3700 -1150 0 1 {name=l349 sig_type=std_logic lab=clamp_released}
+C {devices/lab_pin.sym} 3700 -1050 0 1 {name=l350 sig_type=std_logic lab=vss}
+T {wire load
+10 um} 3720 -1030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 3920 -1100 0 0 {name=Cwire_release_delay
+m=1
+value=1f}
+C {devices/lab_pin.sym} 3920 -1150 0 1 {name=l351 sig_type=std_logic lab=release_delay}
+C {devices/lab_pin.sym} 3920 -1050 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {wire load
+10 um} 3940 -1030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 4140 -1100 0 0 {name=Cwire_release_delayed
+m=1
+value=1.5f}
+C {devices/lab_pin.sym} 4140 -1150 0 1 {name=l353 sig_type=std_logic lab=release_delayed}
+C {devices/lab_pin.sym} 4140 -1050 0 1 {name=l354 sig_type=std_logic lab=vss}
+T {wire load
+15 um} 4160 -1030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 4360 -1100 0 0 {name=Cwire_nand_stack
+m=1
+value=0.5f}
+C {devices/lab_pin.sym} 4360 -1150 0 1 {name=l355 sig_type=std_logic lab=nand_stack}
+C {devices/lab_pin.sym} 4360 -1050 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {wire load
+5 um} 4380 -1030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 4580 -1100 0 0 {name=Cwire_enable_bar
+m=1
+value=1.5f}
+C {devices/lab_pin.sym} 4580 -1150 0 1 {name=l357 sig_type=std_logic lab=enable_bar}
+C {devices/lab_pin.sym} 4580 -1050 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {wire load
+15 um} 4600 -1030 0 0 0.25 0.25 {}
+T {switch_enable: high releases the extension cells' drivers. It falls
+with ext_on through M20PA and M21N, ahead of clamp_on, so the switches
+are off before the clamps conduct. It rises only once clamp_on has
+fallen below the low threshold of M17 and the delay of M18 and M19,
+so no switch reaches a node that a clamp still holds.
+M21N W 10.4 um, as a kit inv_16, drives the 48 driver enables
+(about 0.5 pF with wire) below 0.2 V in about 0.4 ns. M17P is long
+and weak to put the release threshold near 0.5 V.} 3600 -1900 0 0 0.25 0.25 {}

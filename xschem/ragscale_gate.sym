@@ -15,18 +15,21 @@ L 4 -100 -20 -80 -20 {}
 L 4 -100 20 -80 20 {}
 L 4 100 0 80 0 {}
 L 4 100 30 80 30 {}
+L 4 100 -30 80 -30 {}
 L 4 0 -70 0 -50 {}
 L 4 0 70 0 50 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=ext_on dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbc_ext dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=vbc_gate dir=inout}
 B 5 97.5 27.5 102.5 32.5 {name=clamp_on dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=switch_enable dir=out}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
 B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
 T {ext_on} -75 -26 0 0 0.15 0.15 {}
 T {vbc_ext} -75 14 0 0 0.15 0.15 {}
 T {vbc_gate} 75 -6 0 1 0.15 0.15 {}
 T {clamp_on} 75 24 0 1 0.15 0.15 {}
+T {switch_enable} 75 -36 0 1 0.15 0.15 {}
 T {vdd} 5 -45 0 0 0.15 0.15 {}
 T {vss} 5 33 0 0 0.15 0.15 {}
 T {@symname} -80 -95 0 0 0.2 0.2 {}
