@@ -34,8 +34,8 @@ PORTS = {
     "ragscale_unit": ["drain", "vbp", "vdd"],
     "ragscale_term": ["out", "vss"],
     "ragscale_switch": ["src", "gate_p", "gate_n", "outp", "outn", "vdd"],
-    "ragscale_driver": ["d", "gate_p", "gate_n", "vdd", "vss"],
-    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "vdd", "vss"],
+    "ragscale_driver": ["d", "gate_p", "gate_n", "enable", "vdd", "vss"],
+    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "switch_enable", "vdd", "vss"],
     "ragscale_clamp": ["node", "clamp_on", "vss"],
 }
 
@@ -52,10 +52,13 @@ FIGURES = {
     "term": ["r_ohm", "r_small_ohm", "v_full_v", "f3db_mhz"],
     "switch": ["src_16u_d0v2_v", "src_16u_d0v8_v", "src_250n_d0v2_v", "src_250n_d0v8_v", "leak_pa"],
     "driver": ["gap_rise_ps", "gap_fall_ps", "cross_rise_v", "cross_fall_v", "delay_rise_ns",
-               "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v"],
+               "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v", "off_drop_mv",
+               "enable_off_ns", "enable_on_ns", "enable_on_p_min_v", "cin_enable_ff",
+               "leak_disabled_pa", "leak_enabled_pa"],
     "gate": ["leak_0v3_pa", "leak_0v6_pa", "leak_1v0_pa", "ron_0v3_kohm", "ron_0v6_kohm", "ron_1v0_kohm",
              "bias_load_0v3_pa", "bias_load_0v6_pa", "bias_load_1v0_pa", "bbm_on_ps", "bbm_off_ps",
-             "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns"],
+             "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns", "enable_low_mv", "enable_high_drop_mv",
+             "order_on_ps", "order_off_ps"],
 }
 
 
@@ -86,8 +89,16 @@ LIMITS = [
     Limit("driver", "delay_rise_ns", ("ss",), high=3.0),
     Limit("driver", "delay_fall_ns", ("ss",), high=3.0),
     Limit("driver", "cin_ratio", PVT, high=1.0),
+    Limit("driver", "off_drop_mv", PVT, high=50.0),
+    Limit("driver", "enable_off_ns", PVT, high=1.0),
+    Limit("driver", "enable_on_ns", PVT, high=3.0),
+    Limit("driver", "leak_disabled_pa", ("ff",), high=10.0, magnitude=True),
     Limit("gate", "bbm_on_ps", PVT, low=0.0),
     Limit("gate", "bbm_off_ps", PVT, low=0.0),
+    Limit("gate", "order_on_ps", PVT, low=0.0),
+    Limit("gate", "order_off_ps", PVT, low=0.0),
+    Limit("gate", "enable_low_mv", PVT, high=10.0, magnitude=True),
+    Limit("gate", "enable_high_drop_mv", PVT, high=10.0, magnitude=True),
     Limit("gate", "settle_on_ns", PVT, high=1000.0,
           miss="known miss: the 100 kOhm source of this test and 3 pF give at least 1.5 us "
                "whatever the cell does; the cell settles in 50 to 82 ns from a stiff source"),

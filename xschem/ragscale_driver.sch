@@ -621,9 +621,9 @@ C {devices/lab_pin.sym} 2100 110 0 1 {name=l213 sig_type=std_logic lab=nor_foot}
 C {devices/lab_pin.sym} 2100 210 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {wire load
 20 um} 2120 230 0 0 0.25 0.25 {}
-T {M9 enable foot, W 4 um: four times one pull-down, so the
-falling gate is about 25 ps later at every corner. A wider foot
-loads the enable line enough that the switches turn off after
-the clamps start at ff.
-M10P, M11P: W 1 um, they hold both gates at vdd while the
-enable is low and turn the switches off within 0.5 ns.} 2600 -1100 0 0 0.25 0.25 {}
+T {M9 enable foot, shared by both NOR pull-downs, W 4 um. Only one
+gate falls at a time, and four times the width of one pull-down keeps
+the falling gate within 25 ps of its time without the foot at every
+corner. W 8 um would gain only 12 ps for twice the enable load.
+M10P, M11P: W 1 um. They hold both gates at vdd while the enable
+is low and take the on gate past vdd/2 within 0.35 ns.} 2600 -1100 0 0 0.25 0.25 {}

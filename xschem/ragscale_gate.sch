@@ -1069,16 +1069,16 @@ C {devices/lab_pin.sym} 4320 -1330 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4440 -1380 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4240 -1380 0 0 {name=l324 sig_type=std_logic lab=release_delay}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -1500 0 0 {name=M20PA
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -1164,16 +1164,16 @@ C {devices/lab_pin.sym} 5220 -1450 0 1 {name=l342 sig_type=std_logic lab=switch_
 C {devices/lab_pin.sym} 5340 -1500 0 1 {name=l343 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5140 -1500 0 0 {name=l344 sig_type=std_logic lab=enable_bar}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -1380 0 0 {name=M21N
-W=10.4
+W=15.6
 L=0.15
 nf=1
 mult=1
-ad=3.016
-as=3.016
-pd=21.38
-ps=21.38
-nrd=0.0279
-nrs=0.0279
+ad=4.524
+as=4.524
+pd=31.78
+ps=31.78
+nrd=0.0186
+nrs=0.0186
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1217,11 +1217,12 @@ C {devices/lab_pin.sym} 4580 -1150 0 1 {name=l357 sig_type=std_logic lab=enable_
 C {devices/lab_pin.sym} 4580 -1050 0 1 {name=l358 sig_type=std_logic lab=vss}
 T {wire load
 15 um} 4600 -1030 0 0 0.25 0.25 {}
-T {switch_enable: high releases the extension cells' drivers. It falls
-with ext_on through M20PA and M21N, ahead of clamp_on, so the switches
-are off before the clamps conduct. It rises only once clamp_on has
-fallen below the low threshold of M17 and the delay of M18 and M19,
-so no switch reaches a node that a clamp still holds.
-M21N W 10.4 um, as a kit inv_16, drives the 48 driver enables
-(about 0.5 pF with wire) below 0.2 V in about 0.4 ns. M17P is long
-and weak to put the release threshold near 0.5 V.} 3600 -1900 0 0 0.25 0.25 {}
+T {switch_enable releases the drivers of the extension cells. It falls
+with ext_on through M20PA and M21N, so the switches are off before
+clamp_on reaches 0.2 V. It rises only after clamp_on has fallen below
+the low threshold of M17 and through the delay of M18 and M19, so no
+switch turns on into a node that a clamp still holds.
+M21N W 15.6 um, the NMOS of a kit inv_24, pulls the 48 driver enables
+(about 0.52 pF with wire) below 0.2 V in about 0.3 ns, and M20PA of
+W 4 um lifts its gate fast. M21P and the stack only set the slow rise.
+M17P is long and weak to put the release threshold near 0.5 V.} 3600 -1900 0 0 0.25 0.25 {}

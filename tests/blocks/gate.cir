@@ -2,6 +2,9 @@ ragscale_gate bias gate bench
 .lib @KIT_LIB@ @CORNER@
 .include @STDCELLS@
 .include @NETLIST_DIR@/ragscale_gate.spice
+.include @NETLIST_DIR@/ragscale_driver.spice
+.include @NETLIST_DIR@/ragscale_switch.spice
+.include @NETLIST_DIR@/ragscale_clamp.spice
 .temp @TEMP@
 .param supply=@VDD@
 
@@ -14,31 +17,43 @@ xbuf a 0 0 vdd vdd ext_on sky130_fd_sc_hd__buf_1
 * hold the bias at 0.6 V through 100 kOhm and load vbc_gate with 48 cascode gates and wire
 vbias bias 0 0.6
 rbias bias vbc_ext 100k
-xdut ext_on vbc_ext vbc_gate clamp_on vdd 0 ragscale_gate
+xdut ext_on vbc_ext vbc_gate clamp_on switch_enable vdd 0 ragscale_gate
 cclamp clamp_on 0 0.3p
 cgates vbc_gate 0 3p
 cwire vbc_gate 0 100f
 
+* load switch_enable with one extension cell and its clamp, and the other 47
+* driver enables (cin_enable_ff of the driver bench, 8.4 fF at ff) with 1200 um of wire
+xdriver 0 gate_p gate_n switch_enable vdd 0 ragscale_driver
+cwire_p gate_p 0 3f
+cwire_n gate_n 0 3f
+rcell vdd src 200k
+xclamp src clamp_on 0 ragscale_clamp
+vout_p outp 0 0.18
+vout_n outn 0 0.54
+xswitch src gate_p gate_n outp outn vdd ragscale_switch
+cenable switch_enable 0 0.52p
+
 * repeat on a stiff 0.6 V bias to separate the cell from the bias impedance
 vstiff stiff_ext 0 0.6
-xstiff ext_on stiff_ext stiff_gate clamp_stiff vdd 0 ragscale_gate
+xstiff ext_on stiff_ext stiff_gate clamp_stiff enable_stiff vdd 0 ragscale_gate
 cstiff stiff_gate 0 3.1p
 
 * hold a gate off with its bias on a source for leakage
 xbuf_off 0 0 0 vdd vdd ext_off sky130_fd_sc_hd__buf_1
 vleak leak_ext 0 0.3
-xoff ext_off leak_ext leak_gate clamp_off vdd 0 ragscale_gate
+xoff ext_off leak_ext leak_gate clamp_off enable_off vdd 0 ragscale_gate
 cleak leak_gate 0 3.1p
 
 * hold a gate on and draw 100 nA through it for on resistance
 xbuf_on vdd 0 0 vdd vdd ext_held sky130_fd_sc_hd__buf_1
 vpass pass_ext 0 0.3
-xon ext_held pass_ext pass_gate clamp_pass vdd 0 ragscale_gate
+xon ext_held pass_ext pass_gate clamp_pass enable_pass vdd 0 ragscale_gate
 idraw pass_gate 0 100n
 
 * hold a gate on with nothing drawn for the current it puts into the bias
 vheld held_ext 0 0.3
-xheld ext_held held_ext held_gate clamp_held vdd 0 ragscale_gate
+xheld ext_held held_ext held_gate clamp_held enable_held vdd 0 ragscale_gate
 cheld held_gate 0 3.1p
 
 .control
@@ -72,6 +87,10 @@ echo leak_1v0_pa = $&leak
 echo ron_1v0_kohm = $&ron
 let load = i(vheld) * 1e12
 echo bias_load_1v0_pa = $&load
+let enable_low = v(enable_off) * 1e3
+let enable_high = (@VDD@ - v(enable_held)) * 1e3
+echo enable_low_mv = $&enable_low
+echo enable_high_drop_mv = $&enable_high
 
 * Conduction thresholds are 0.2 V inside each device's rail, well below
 * its threshold voltage, so the margins are conservative.
@@ -88,6 +107,17 @@ let bbm_on = ((n_on + p_on - abs(n_on - p_on)) / 2 - pull_off) * 1e12
 let bbm_off = (pull_on - (n_off + p_off + abs(n_off - p_off)) / 2) * 1e12
 echo bbm_on_ps = $&bbm_on
 echo bbm_off_ps = $&bbm_off
+
+* The switch is off once its gate is above vdd/2, at least 0.1 V above its
+* source less a low-Vt threshold, and the clamp is taken to conduct from 0.2 V.
+meas tran clamp_released when v(clamp_on)=0.2 fall=1
+meas tran enable_up when v(switch_enable)=0.2 rise=1
+meas tran clamp_holds when v(clamp_on)=0.2 rise=1
+meas tran switch_off when v(gate_n)=@VDD@/2 rise=1
+let order_on = (enable_up - clamp_released) * 1e12
+let order_off = (clamp_holds - switch_off) * 1e12
+echo order_on_ps = $&order_on
+echo order_off_ps = $&order_off
 
 * measure settling after the long enable pulse
 tran 1n 6.5u 0 5n
