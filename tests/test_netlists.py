@@ -45,6 +45,23 @@ def test_core_calls_match_their_definitions(tmp_path):
     assert joined.count("ragscale_switch\n") == 67
 
 
+def test_extension_drivers_take_the_switch_enable():
+    cells, binary = netlists.read_slot_map(SLOTMAP)
+    core = netlists.core_netlist(cells, binary, "map")
+    joined = re.sub(r"\n\+ ", " ", core)
+    assert "xgate ext_on vbc_ext vbc_gate clamp_on switch_enable vdd vss ragscale_gate" in joined
+    enables = {}
+    for match in re.finditer(r"^xdriver_(b?\d+) \S+ \S+ \S+ (\S+) vdd vss ragscale_driver$", joined, re.M):
+        enables[match.group(1)] = match.group(2)
+    assert len(enables) == 67
+    for cell in range(63):
+        expected = "vdd" if cell < 15 else "switch_enable"
+        assert enables[str(cell)] == expected, f"driver {cell} enable is {enables[str(cell)]}"
+    for weight in (1, 2, 4, 8):
+        assert enables[f"b{weight}"] == "vdd"
+    assert "cw_switch_enable switch_enable vss 1.2e-13" in core
+
+
 def test_wire_loads_follow_planned_length():
     cells, binary = netlists.read_slot_map(SLOTMAP)
     core = netlists.core_netlist(cells, binary, "map")
