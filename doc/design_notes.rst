@@ -304,3 +304,69 @@ Crossings of the ranges
 Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The whole-circuit transient benches (system, settling and modechange) were not run at the crossings.
 
 While the crossings were first run, the matrix bench stopped with "unknown subckt ragscale_unit", because the unit had moved to a cell file of its own and the bench read the bias's file alone. The bench now reads both, and the matrix's own configuration reads a matrix netlist with the unit in it (build/lvs/ragscale_matrix.spice).
+
+Both switches off in a powered-down cell
+----------------------------------------
+
+In 8-bit mode the extension cells' drivers now turn both switches off. Each driver has an input, enable, and while it is low both gates sit at vdd. The NOR pull-downs of both gates share one foot, M9 (W 4 um), between their sources and vss, and two PMOS of W 1 um (M10P and M11P) pull the gates up. While enable is high the cell behaves as before and has the same single DC state. The 15 core cells and the four binary weights tie enable to vdd. The 48 extension drivers take switch_enable, a new output of ragscale_gate, which carries 1200 um of estimated wire.
+
+Note that the foot sits between the pull-down sources and vss. A rail that sets the on level of the switch gates must therefore feed the source of M9, and the four pull-down sources stay on the foot.
+
+switch_enable falls with ext_on and rises only after the clamps have let go. A NAND of ext_on and a delayed copy of the clamps' release drives an output inverter whose NMOS (W 15.6 um) matches a kit inv_24. The release is sensed by an inverter on clamp_on with a long, weak PMOS, so its threshold sits near 0.5 V, and two long-channel inverters follow it. On the way into 8-bit mode the switches are therefore off before the clamps conduct. On the way back no switch turns on while a clamp still holds its node. When the enable rises, both gates of a cell fall for about 0.5 ns, until the delayed copy of the gate that must stay off catches up, so the cell feeds both outputs for that time. This happens after the clamp has let go, and the mode-change row covers it.
+
+The block testbenches (schematic) give these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - d edge to the falling gate at 0.15 V, without and with the foot (ps)
+     - 264, 287
+     - 319, 344
+     - 227, 249
+   * - driver delay, without and with the foot (ns)
+     - 1.61, 1.65
+     - 2.12, 2.17
+     - 1.30, 1.33
+   * - gap between the gates at 0.15 V, without and with the foot (ps)
+     - 481, 478
+     - 670, 670
+     - 363, 358
+   * - lowest gate with enable low and d switching, below vdd (mV)
+     - 12.6
+     - 11.5
+     - 13.6
+   * - backward leak from 0.18 V into a node at vss, enable high (pA)
+     - 55
+     - 3.6
+     - 9144
+   * - the same with enable low (pA)
+     - 3.6
+     - 3.4
+     - 3.8
+   * - enable charge of one driver, as a capacitance (fF)
+     - 8.0
+     - 7.6
+     - 8.4
+   * - switch_enable at 0.2 V after clamp_on falls through 0.2 V (ps)
+     - 1074
+     - 1841
+     - 587
+   * - clamp_on at 0.2 V after the on gate rises through vdd/2 (ps)
+     - 145
+     - 257
+     - 90
+
+The last two rows come from the gate's testbench, which loads switch_enable with one driver, its switch and clamp, and 0.52 pF for the other 47 enables and the wire. The extension gate's own break-before-make figures are unchanged (570, 780 and 440 ps on, 480, 674 and 362 ps off). The figures without the foot come from the driver testbench at commit 98044f3.
+
+The whole-circuit system bench at ff_1v90_70C (build/sim_system_ff, schematic) reads error_lsb 0.1091 LSB, from outn in 10-bit mode at code 149. In 8-bit mode outn at code 0 is 0.046 LSB off, against 0.84 LSB before, and outp 0.046 LSB. Power is 0.562 mW in 10-bit mode and 0.193 mW in 8-bit mode. This run used the first sizing of the enable buffer (output NMOS W 10.4 um, NAND PMOS W 2 um). The system bench starts each mode from its own operating point, so the buffer's sizes do not enter its figures.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first foot sat between each gate and its pull-downs. It delayed the falling gate by 56 ps at tt with W 2 um and gained nothing at W 4 um, because the node under it rests near vdd less a threshold and has to be discharged with the gate. Moved under the pull-downs, where that node rests at vss, a shared foot of W 4 um costs 23 ps.
+
+In a copy of the gate's testbench, a foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went back to W 4 um, which halves the load on switch_enable, the pull-ups grew to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um, which gives the margins in the table.

@@ -100,12 +100,14 @@ meas tran cycle_p_min min v(gate_p_cycle) from=12n to=24n
 meas tran q_enable integ i(venable) from=1.9n to=6n
 
 * print the figures
+let gate_fall = (p_below - d_rise) * 1e12
 let gap_rise = (n_above - p_below) * 1e12
 let gap_fall = (p_above - n_below) * 1e12
 let delay_rise = ((p_done + n_done + abs(p_done - n_done)) / 2 - d_rise) * 1e9
 let delay_fall = ((n_low + p_high + abs(n_low - p_high)) / 2 - d_fall) * 1e9
 let cin = abs(q_dut) / @VDD@ * 1e15
 let cin_ref = abs(q_ref) / @VDD@ * 1e15
+echo gate_fall_ps = $&gate_fall
 echo gap_rise_ps = $&gap_rise
 echo gap_fall_ps = $&gap_fall
 echo cross_rise_v = $&cross_up
