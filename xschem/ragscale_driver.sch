@@ -58,10 +58,10 @@ N 1180 -860 1140 -860 {lab=d_buf}
 N 1220 -760 1340 -760 {lab=vdd}
 N 1180 -760 1140 -760 {lab=n_delayed}
 N 1220 -830 1220 -790 {lab=nor_p_stack}
-N 1220 -590 1220 -570 {lab=nor_foot}
+N 1220 -590 1220 -570 {lab=nor_p_foot}
 N 1220 -620 1340 -620 {lab=vss}
 N 1180 -620 1140 -620 {lab=d_buf}
-N 1600 -590 1600 -570 {lab=nor_foot}
+N 1600 -590 1600 -570 {lab=nor_p_foot}
 N 1600 -620 1720 -620 {lab=vss}
 N 1560 -620 1520 -620 {lab=n_delayed}
 N 1220 -730 1220 -650 {lab=gate_p}
@@ -74,10 +74,10 @@ N 1880 -860 1840 -860 {lab=d_bar}
 N 1920 -760 2040 -760 {lab=vdd}
 N 1880 -760 1840 -760 {lab=p_delayed}
 N 1920 -830 1920 -790 {lab=nor_n_stack}
-N 1920 -590 1920 -570 {lab=nor_foot}
+N 1920 -590 1920 -570 {lab=nor_n_foot}
 N 1920 -620 2040 -620 {lab=vss}
 N 1880 -620 1840 -620 {lab=d_bar}
-N 2300 -590 2300 -570 {lab=nor_foot}
+N 2300 -590 2300 -570 {lab=nor_n_foot}
 N 2300 -620 2420 -620 {lab=vss}
 N 2260 -620 2220 -620 {lab=p_delayed}
 N 1920 -730 1920 -650 {lab=gate_n}
@@ -138,7 +138,7 @@ N 1660 130 1660 110 {lab=nor_p_stack}
 N 1660 190 1660 210 {lab=vss}
 N 1880 130 1880 110 {lab=nor_n_stack}
 N 1880 190 1880 210 {lab=vss}
-N 2720 -650 2720 -670 {lab=nor_foot}
+N 2720 -650 2720 -670 {lab=nor_p_foot}
 N 2720 -590 2720 -570 {lab=vss}
 N 2720 -620 2840 -620 {lab=vss}
 N 2680 -620 2640 -620 {lab=enable}
@@ -150,8 +150,14 @@ N 3020 -890 3020 -910 {lab=vdd}
 N 3020 -830 3020 -810 {lab=gate_n}
 N 3020 -860 3140 -860 {lab=vdd}
 N 2980 -860 2940 -860 {lab=enable}
-N 2100 130 2100 110 {lab=nor_foot}
+N 2100 130 2100 110 {lab=nor_p_foot}
 N 2100 190 2100 210 {lab=vss}
+N 3320 -650 3320 -670 {lab=nor_n_foot}
+N 3320 -590 3320 -570 {lab=vss}
+N 3320 -620 3440 -620 {lab=vss}
+N 3280 -620 3240 -620 {lab=enable}
+N 2320 130 2320 110 {lab=nor_n_foot}
+N 2320 190 2320 210 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=d}
 C {devices/opin.sym} 40 -1020 0 0 {name=p2 lab=gate_p}
 C {devices/opin.sym} 40 -980 0 0 {name=p3 lab=gate_n}
@@ -280,7 +286,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=nor_foot}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 sig_type=std_logic lab=nor_p_foot}
 C {devices/lab_pin.sym} 1340 -620 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -620 0 0 {name=l20 sig_type=std_logic lab=d_buf}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -620 0 0 {name=M3NB
@@ -298,7 +304,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=nor_foot}
+C {devices/lab_pin.sym} 1600 -570 0 1 {name=l21 sig_type=std_logic lab=nor_p_foot}
 C {devices/lab_pin.sym} 1720 -620 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -620 0 0 {name=l23 sig_type=std_logic lab=n_delayed}
 C {devices/lab_pin.sym} 1680 -690 0 1 {name=l24 sig_type=std_logic lab=gate_p}
@@ -353,7 +359,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=nor_foot}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=l31 sig_type=std_logic lab=nor_n_foot}
 C {devices/lab_pin.sym} 2040 -620 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 -620 0 0 {name=l33 sig_type=std_logic lab=d_bar}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -620 0 0 {name=M4NB
@@ -371,7 +377,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=nor_foot}
+C {devices/lab_pin.sym} 2300 -570 0 1 {name=l34 sig_type=std_logic lab=nor_n_foot}
 C {devices/lab_pin.sym} 2420 -620 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -620 0 0 {name=l36 sig_type=std_logic lab=p_delayed}
 C {devices/lab_pin.sym} 2380 -690 0 1 {name=l37 sig_type=std_logic lab=gate_n}
@@ -557,7 +563,7 @@ m=1
 value=0.5f}
 C {devices/lab_pin.sym} 1880 110 0 1 {name=l74 sig_type=std_logic lab=nor_n_stack}
 C {devices/lab_pin.sym} 1880 210 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -620 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -620 0 0 {name=M9A
 W=4
 L=0.15
 nf=1
@@ -572,7 +578,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -670 0 1 {name=l201 sig_type=std_logic lab=nor_foot}
+C {devices/lab_pin.sym} 2720 -670 0 1 {name=l201 sig_type=std_logic lab=nor_p_foot}
 C {devices/lab_pin.sym} 2720 -570 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2840 -620 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 -620 0 0 {name=l204 sig_type=std_logic lab=enable}
@@ -614,16 +620,43 @@ C {devices/lab_pin.sym} 3020 -910 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 -810 0 1 {name=l210 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 3140 -860 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2940 -860 0 0 {name=l212 sig_type=std_logic lab=enable}
-C {devices/capa.sym} 2100 160 0 0 {name=Cwire_nor_foot
+C {devices/capa.sym} 2100 160 0 0 {name=Cwire_nor_p_foot
 m=1
-value=2f}
-C {devices/lab_pin.sym} 2100 110 0 1 {name=l213 sig_type=std_logic lab=nor_foot}
+value=1f}
+C {devices/lab_pin.sym} 2100 110 0 1 {name=l213 sig_type=std_logic lab=nor_p_foot}
 C {devices/lab_pin.sym} 2100 210 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {wire load
-20 um} 2120 230 0 0 0.25 0.25 {}
-T {M9 enable foot, shared by both NOR pull-downs, W 4 um. Only one
-gate falls at a time, and four times the width of one pull-down keeps
-the falling gate within 25 ps of its time without the foot at every
-corner. W 8 um would gain only 12 ps for twice the enable load.
+10 um} 2120 230 0 0 0.25 0.25 {}
+T {M9A, M9B enable feet, W 4 um, four times one pull-down, so the
+falling gate is within 25 ps of its time without a foot at every
+corner. Each NOR has its own foot. A shared one lifts the gate that
+is held low while the other falls, and the cascode node of a
+switching cell then rose by 4 mV against 0.15 mV.
 M10P, M11P: W 1 um. They hold both gates at vdd while the enable
 is low and take the on gate past vdd/2 within 0.35 ns.} 2600 -1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -620 0 0 {name=M9B
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -670 0 1 {name=l261 sig_type=std_logic lab=nor_n_foot}
+C {devices/lab_pin.sym} 3320 -570 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3440 -620 0 1 {name=l263 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3240 -620 0 0 {name=l264 sig_type=std_logic lab=enable}
+C {devices/capa.sym} 2320 160 0 0 {name=Cwire_nor_n_foot
+m=1
+value=1f}
+C {devices/lab_pin.sym} 2320 110 0 1 {name=l265 sig_type=std_logic lab=nor_n_foot}
+C {devices/lab_pin.sym} 2320 210 0 1 {name=l266 sig_type=std_logic lab=vss}
+T {wire load
+10 um} 2340 230 0 0 0.25 0.25 {}

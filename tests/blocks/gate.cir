@@ -23,7 +23,7 @@ cgates vbc_gate 0 3p
 cwire vbc_gate 0 100f
 
 * load switch_enable with one extension cell and its clamp, and the other 47
-* driver enables (cin_enable_ff of the driver bench, 8.4 fF at ff) with 1200 um of wire
+* driver enables (cin_enable_ff of the driver bench, 14.4 fF at ff) with 1200 um of wire
 xdriver 0 gate_p gate_n switch_enable vdd 0 ragscale_driver
 cwire_p gate_p 0 3f
 cwire_n gate_n 0 3f
@@ -32,7 +32,7 @@ xclamp src clamp_on 0 ragscale_clamp
 vout_p outp 0 0.18
 vout_n outn 0 0.54
 xswitch src gate_p gate_n outp outn vdd ragscale_switch
-cenable switch_enable 0 0.52p
+cenable switch_enable 0 0.8p
 
 * repeat on a stiff 0.6 V bias to separate the cell from the bias impedance
 vstiff stiff_ext 0 0.6
