@@ -308,11 +308,11 @@ While the crossings were first run, the matrix bench stopped with "unknown subck
 Both switches off in a powered-down cell
 ----------------------------------------
 
-In 8-bit mode the extension cells' drivers now turn both switches off. Each driver has an input, enable, and while it is low both gates sit at vdd. The NOR pull-downs of both gates share one foot, M9 (W 4 um), between their sources and vss, and two PMOS of W 1 um (M10P and M11P) pull the gates up. While enable is high the cell behaves as before and has the same single DC state. The 15 core cells and the four binary weights tie enable to vdd. The 48 extension drivers take switch_enable, a new output of ragscale_gate, which carries 1200 um of estimated wire.
+In 8-bit mode the extension cells' drivers now turn both switches off. Each driver has an input, enable, and while it is low both gates sit at vdd. The pull-downs of each NOR have their own foot (M9A and M9B, W 4 um) between their sources and vss, and two PMOS of W 1 um (M10P and M11P) pull the gates up. While enable is high the cell behaves as before and has the same single DC state. The 15 core cells and the four binary weights tie enable to vdd. The 48 extension drivers take switch_enable, a new output of ragscale_gate, which carries 1200 um of estimated wire.
 
-Note that the foot sits between the pull-down sources and vss. A rail that sets the on level of the switch gates must therefore feed the source of M9, and the four pull-down sources stay on the foot.
+Note that the feet sit between the pull-down sources and vss. A rail that sets the on level of the switch gates must therefore feed the sources of M9A and M9B, and the four pull-down sources stay on the feet.
 
-switch_enable falls with ext_on and rises only after the clamps have let go. A NAND of ext_on and a delayed copy of the clamps' release drives an output inverter whose NMOS (W 15.6 um) matches a kit inv_24. The release is sensed by an inverter on clamp_on with a long, weak PMOS, so its threshold sits near 0.5 V, and two long-channel inverters follow it. On the way into 8-bit mode the switches are therefore off before the clamps conduct. On the way back no switch turns on while a clamp still holds its node. When the enable rises, both gates of a cell fall for about 0.5 ns, until the delayed copy of the gate that must stay off catches up, so the cell feeds both outputs for that time. This happens after the clamp has let go, and the mode-change row covers it.
+switch_enable falls with ext_on and rises only after the clamps have let go. A NAND of ext_on and a delayed copy of the clamps' release drives an output inverter whose NMOS (W 15.6 um) matches a kit inv_24. The release is sensed by an inverter on clamp_on with a long, weak PMOS, so its threshold sits near 0.5 V, and two long-channel inverters follow it. On the way into 8-bit mode the switches are therefore off before the clamps conduct. On the way back no switch turns on while a clamp still holds its node. When the enable rises, both gates of a cell fall for about 0.5 ns, until the delayed copy of the gate that must stay off catches up, so the cell feeds both outputs for that time. This happens after the clamp has let go, and in the mode-change bench outp moves by at most 1.4 mV (2 LSB) at that moment.
 
 The block testbenches (schematic) give these figures:
 
@@ -323,18 +323,22 @@ The block testbenches (schematic) give these figures:
      - tt
      - ss_1v70_0C
      - ff_1v90_70C
-   * - d edge to the falling gate at 0.15 V, without and with the foot (ps)
+   * - d edge to the falling gate at 0.15 V, without and with the feet (ps)
      - 264, 287
      - 319, 344
      - 227, 249
-   * - driver delay, without and with the foot (ns)
+   * - driver delay, without and with the feet (ns)
      - 1.61, 1.65
      - 2.12, 2.17
      - 1.30, 1.33
-   * - gap between the gates at 0.15 V, without and with the foot (ps)
+   * - gap between the gates at 0.15 V, without and with the feet (ps)
      - 481, 478
      - 670, 670
      - 363, 358
+   * - highest cascode node at 16 uA, without and with the feet (V)
+     - 0.982, 0.982
+     - 1.029, 1.030
+     - 0.956, 0.956
    * - lowest gate with enable low and d switching, below vdd (mV)
      - 12.6
      - 11.5
@@ -348,25 +352,51 @@ The block testbenches (schematic) give these figures:
      - 3.4
      - 3.8
    * - enable charge of one driver, as a capacitance (fF)
-     - 8.0
-     - 7.6
-     - 8.4
+     - 13.7
+     - 13.1
+     - 14.4
    * - switch_enable at 0.2 V after clamp_on falls through 0.2 V (ps)
-     - 1074
-     - 1841
-     - 587
+     - 1247
+     - 2080
+     - 727
    * - clamp_on at 0.2 V after the on gate rises through vdd/2 (ps)
-     - 145
-     - 257
-     - 90
+     - 101
+     - 206
+     - 50
 
-The last two rows come from the gate's testbench, which loads switch_enable with one driver, its switch and clamp, and 0.52 pF for the other 47 enables and the wire. The extension gate's own break-before-make figures are unchanged (570, 780 and 440 ps on, 480, 674 and 362 ps off). The figures without the foot come from the driver testbench at commit 98044f3.
+The last two rows come from the gate's testbench, which loads switch_enable with one driver, its switch and clamp, and 0.8 pF for the other 47 enables and the wire. The extension gate's own break-before-make figures are unchanged (570, 780 and 440 ps on, 480, 674 and 362 ps off). The figures without the feet come from the driver testbench at commit 98044f3.
 
-The whole-circuit system bench at ff_1v90_70C (build/sim_system_ff, schematic) reads error_lsb 0.1091 LSB, from outn in 10-bit mode at code 149. In 8-bit mode outn at code 0 is 0.046 LSB off, against 0.84 LSB before, and outp 0.046 LSB. Power is 0.562 mW in 10-bit mode and 0.193 mW in 8-bit mode. This run used the first sizing of the enable buffer (output NMOS W 10.4 um, NAND PMOS W 2 um). The system bench starts each mode from its own operating point, so the buffer's sizes do not enter its figures.
+The whole-circuit benches (schematic) were run on two versions of the change. The first (commit 70a157d) had one foot shared by both NORs and an enable buffer with an output NMOS of W 10.4 um and a NAND PMOS of W 2 um. The second (commit 4c399ad) had the shared foot and the final buffer. The runs gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, version
+     - Figures
+     - Run folder
+   * - system, ff_1v90_70C, 70a157d
+     - error_lsb 0.1091 (outn in 10-bit mode at code 149), outn in 8-bit mode at code 0 0.046 LSB (0.84 LSB before), power 0.562 and 0.193 mW
+     - build/sim_system_ff
+   * - zerocode at 70 C, tt, ss_1v70_0C and ff_1v90_70C, 4c399ad
+     - zero_code and zero_code_outn 0.00049, 0.00046 and 0.00052 LSB
+     - build/sim_zerocode
+   * - modechange, tt, 4c399ad
+     - recovery 2.64 us up and 2.46 us back, vbc_core step 4.39 and 4.34 mV (2.64, 2.46, 4.48 and 4.34 before)
+     - build/sim_modechange
+   * - linearity, tt, 2 samples, 4c399ad
+     - INL 0.541 LSB, 8-bit DNL 0.186 LSB, 25 of 176 sweep points fell back to gmin stepping, 1 min 18 s and 1 min 32 s of wall time a sample on the shared machine
+     - build/sim_lin
+   * - settling, tt, 4c399ad
+     - settle_ns 25.6, cascode_excursion 4.00 mV (0.15 mV in the project's results table)
+     - build/sim_settling
+
+The system bench starts each mode from its own operating point, so the buffer's sizes and the feet do not enter its figures.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The first foot sat between each gate and its pull-downs. It delayed the falling gate by 56 ps at tt with W 2 um and gained nothing at W 4 um, because the node under it rests near vdd less a threshold and has to be discharged with the gate. Moved under the pull-downs, where that node rests at vss, a shared foot of W 4 um costs 23 ps.
+The first foot sat between each gate and its pull-downs. It delayed the falling gate by 56 ps at tt with W 2 um and gained nothing at W 4 um, because the node under it rests near vdd less a threshold and has to be discharged with the gate. Under the pull-downs, where the foot's node rests at vss, W 4 um costs 23 ps.
 
-In a copy of the gate's testbench, a foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went back to W 4 um, which halves the load on switch_enable, the pull-ups grew to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um, which gives the margins in the table.
+In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
+
+With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, and the cascode node is back to its former height at every corner.
