@@ -1223,6 +1223,6 @@ clamp_on reaches 0.2 V. It rises only after clamp_on has fallen below
 the low threshold of M17 and through the delay of M18 and M19, so no
 switch turns on into a node that a clamp still holds.
 M21N W 15.6 um, the NMOS of a kit inv_24, pulls the 48 driver enables
-(about 0.52 pF with wire) below 0.2 V in about 0.3 ns, and M20PA of
-W 4 um lifts its gate fast. M21P and the stack only set the slow rise.
+(about 0.8 pF with wire) below 0.2 V within 0.4 ns of ext_on, and
+M20PA of W 4 um lifts its gate fast. M21P and the stack only set the slow rise.
 M17P is long and weak to put the release threshold near 0.5 V.} 3600 -1900 0 0 0.25 0.25 {}
