@@ -366,7 +366,7 @@ The block testbenches (schematic) give these figures:
 
 The last two rows come from the gate's testbench, which loads switch_enable with one driver, its switch and clamp, and 0.8 pF for the other 47 enables and the wire. The extension gate's own break-before-make figures are unchanged (570, 780 and 440 ps on, 480, 674 and 362 ps off). The figures without the feet come from the driver testbench at commit 98044f3.
 
-The whole-circuit benches (schematic) were run on two versions of the change. The first (commit 70a157d) had one foot shared by both NORs and an enable buffer with an output NMOS of W 10.4 um and a NAND PMOS of W 2 um. The second (commit 4c399ad) had the shared foot and the final buffer. The runs gave these figures:
+The whole-circuit benches (schematic) were run on three versions of the change. The first (commit 70a157d) had one foot shared by both NORs and an enable buffer with an output NMOS of W 10.4 um and a NAND PMOS of W 2 um. The second (commit 4c399ad) had the shared foot and the final buffer, and the third (commit 705fe1b) is the circuit as it stands. The runs gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +389,9 @@ The whole-circuit benches (schematic) were run on two versions of the change. Th
    * - settling, tt, 4c399ad
      - settle_ns 25.6, cascode_excursion 4.00 mV (0.15 mV in the project's results table)
      - build/sim_settling
+   * - settling, tt, 705fe1b
+     - settle_ns 25.5, cascode_excursion 0.32 mV, worst at the 8-bit step from 127 to 128 (0.09 mV at most in 10-bit mode)
+     - build/sim_settling2
 
 The system bench starts each mode from its own operating point, so the buffer's sizes and the feet do not enter its figures.
 
@@ -399,4 +402,4 @@ The first foot sat between each gate and its pull-downs. It delayed the falling 
 
 In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
 
-With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, and the cascode node is back to its former height at every corner.
+With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2).
