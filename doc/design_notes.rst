@@ -383,9 +383,15 @@ The whole-circuit benches (schematic) were run on three versions of the change. 
    * - modechange, tt, 4c399ad
      - recovery 2.64 us up and 2.46 us back, vbc_core step 4.39 and 4.34 mV (2.64, 2.46, 4.48 and 4.34 before)
      - build/sim_modechange
+   * - modechange, tt, 705fe1b
+     - recovery 2.64 us up and 2.46 us back, vbc_core step 4.39 and 4.32 mV
+     - build/sim_modechange2
    * - linearity, tt, 2 samples, 4c399ad
      - INL 0.541 LSB, 8-bit DNL 0.186 LSB, 25 of 176 sweep points fell back to gmin stepping, 1 min 18 s and 1 min 32 s of wall time a sample on the shared machine
      - build/sim_lin
+   * - linearity, tt, 2 samples, 705fe1b
+     - INL 0.540 LSB, 8-bit DNL 0.186 LSB, 23 of 176 sweep points fell back to gmin stepping, 1 min 22 s and 1 min 25 s of wall time a sample
+     - build/sim_lin2
    * - settling, tt, 4c399ad
      - settle_ns 25.6, cascode_excursion 4.00 mV (0.15 mV in the project's results table)
      - build/sim_settling
