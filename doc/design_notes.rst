@@ -399,7 +399,7 @@ The whole-circuit benches (schematic) were run on three versions of the change. 
      - settle_ns 25.5, cascode_excursion 0.32 mV, worst at the 8-bit step from 127 to 128 (0.09 mV at most in 10-bit mode)
      - build/sim_settling2
 
-The system bench starts each mode from its own operating point, so the buffer's sizes and the feet do not enter its figures.
+The system bench starts each mode from its own operating point, so the buffer's sizes and the feet do not enter its figures. The same linearity bench on the circuit without the enable (commit 98044f3, run folder build/sim_lin_base of an export of that commit) fell back to gmin stepping at 20 of 176 points and took 1 min 19 s and 1 min 1 s a sample, so the sweep still runs from point to point. Its INL of 0.780 LSB and 8-bit DNL of 0.205 LSB are not comparable with the figures above, because the added devices move the fixed seeds' draws onto other devices.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
