@@ -408,4 +408,4 @@ The first foot sat between each gate and its pull-downs. It delayed the falling 
 
 In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
 
-With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2).
+With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2). The same bench on the circuit without the enable (commit 98044f3, build/sim_settling_base of an export of that commit) reads 0.146 mV, 0.15 mV at the 8-bit step from 127 to 128 against 0.32 mV now, and 0.07 mV at most in 10-bit mode against 0.09 mV. The cause of the remaining rise in 8-bit mode was not found. It stays far inside the own row's 50 mV, and settle_ns is unchanged (25.59 ns without the enable, 25.52 ns with it).
