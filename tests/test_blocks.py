@@ -37,9 +37,9 @@ PORTS = {
     "ragscale_unit": ["drain", "vbp", "vdd"],
     "ragscale_term": ["out", "vss"],
     "ragscale_switch": ["src", "gate_p", "gate_n", "outp", "outn", "vdd"],
-    "ragscale_driver": ["d", "gate_p", "gate_n", "on_level", "vdd", "vss"],
+    "ragscale_driver": ["d", "gate_p", "gate_n", "on_level", "enable", "vdd", "vss"],
     "ragscale_onlevel": ["vbp", "vbc_core", "on_level", "vdd", "vss"],
-    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "vdd", "vss"],
+    "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "switch_enable", "vdd", "vss"],
     "ragscale_clamp": ["node", "clamp_on", "vss"],
 }
 
@@ -57,16 +57,18 @@ FIGURES = {
     "unit": ["vsg_v", "copy_error_pct", "rout_mohm"],
     "term": ["r_ohm", "r_small_ohm", "v_full_v", "f3db_mhz"],
     "switch": ["src_16u_d0v2_v", "src_16u_d0v8_v", "src_250n_d0v2_v", "src_250n_d0v8_v", "leak_pa"],
-    "driver": ["on_level_v", "gap_rise_ps", "gap_fall_ps", "cross_rise_v", "cross_fall_v", "delay_rise_ns",
-               "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v", "src_rise_mv",
-               "on_level_bump_mv"],
+    "driver": ["on_level_v", "gate_fall_ps", "gap_rise_ps", "gap_fall_ps", "cross_rise_v", "cross_fall_v",
+               "delay_rise_ns", "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v",
+               "src_rise_mv", "on_level_bump_mv", "off_drop_mv", "enable_off_ns", "enable_on_ns",
+               "enable_on_p_min_v", "cin_enable_ff", "leak_disabled_pa", "leak_enabled_pa"],
     "onlevel": ["on_level_v", "below_vbc_core_mv", "supply_ua", "bump_rise_mv", "bump_fall_mv",
                 "left_100ns_mv", "left_200ns_mv", "left_1us_mv", "left_fall_200ns_mv", "src_rise_mv"],
     "onlevel_startup": ["on_level_v", "startup_50us_mv", "startup_400us_mv", "startup_800us_mv",
                         "startup_1200us_mv"],
     "gate": ["leak_0v3_pa", "leak_0v6_pa", "leak_1v0_pa", "ron_0v3_kohm", "ron_0v6_kohm", "ron_1v0_kohm",
              "bias_load_0v3_pa", "bias_load_0v6_pa", "bias_load_1v0_pa", "bbm_on_ps", "bbm_off_ps",
-             "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns"],
+             "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns", "enable_low_mv", "enable_high_drop_mv",
+             "order_on_ps", "order_off_ps"],
 }
 
 
@@ -110,8 +112,22 @@ LIMITS = [
     Limit("onlevel", "bump_rise_mv", PVT, high=85.0),
     Limit("onlevel", "left_1us_mv", PVT, high=50.0),
     Limit("onlevel_startup", "startup_800us_mv", PVT, high=1.0, magnitude=True),
+    Limit("driver", "gate_fall_ps", ("ss",), high=375.0,
+          miss="known miss: with its pull-downs on the on level, whose gate drive is vdd less the rail, "
+               "the falling gate reaches its conduction level later; the limit was set on the circuit "
+               "whose pull-downs went to vss"),
+    Limit("driver", "off_drop_mv", PVT, high=50.0),
+    Limit("driver", "enable_off_ns", PVT, high=1.0),
+    Limit("driver", "enable_on_ns", PVT, high=3.0,
+          miss="known miss: 3.16 ns at ss, for the same cause as delay_rise_ns, since the gate that the "
+               "enable releases is pulled down to the on level"),
+    Limit("driver", "leak_disabled_pa", ("ff",), high=10.0, magnitude=True),
     Limit("gate", "bbm_on_ps", PVT, low=0.0),
     Limit("gate", "bbm_off_ps", PVT, low=0.0),
+    Limit("gate", "order_on_ps", PVT, low=0.0),
+    Limit("gate", "order_off_ps", PVT, low=0.0),
+    Limit("gate", "enable_low_mv", PVT, high=10.0, magnitude=True),
+    Limit("gate", "enable_high_drop_mv", PVT, high=10.0, magnitude=True),
     Limit("gate", "settle_on_ns", PVT, high=1000.0,
           miss="known miss: the 100 kOhm source of this test and 3 pF give at least 1.5 us "
                "whatever the cell does; the cell settles in 50 to 82 ns from a stiff source"),
@@ -377,10 +393,11 @@ def test_driver_uses_plain_devices(netlists):
 def test_driver_pulls_to_the_on_level(netlists):
     path, lines = read_netlist("ragscale_driver")
     input_stage = {"XM1N", "XM2N"}
+    nor_feet = {"XM3NA": "nor_p_foot", "XM3NB": "nor_p_foot", "XM4NA": "nor_n_foot", "XM4NB": "nor_n_foot"}
     nmos = [(name, nodes) for name, nodes, _ in elements(lines) if nodes[-1] == "sky130_fd_pr__nfet_01v8"]
-    assert len(nmos) == 10, f"{path}: expected 10 NMOS, found {len(nmos)}"
+    assert len(nmos) == 12, f"{path}: expected 12 NMOS, found {len(nmos)}"
     for name, (drain, gate, source, body, _) in nmos:
-        expected = "vss" if name in input_stage else "on_level"
+        expected = "vss" if name in input_stage else nor_feet.get(name, "on_level")
         assert source == expected, f"{path}: {name} has its source on {source}, expected {expected}"
         assert body == "vss", f"{path}: {name} has its body on {body}"
 

@@ -17,10 +17,15 @@ xbias iref vbp vbc_core vbc_ext vdd 0 ragscale_bias
 xon vbp vbc_core on_level vdd 0 ragscale_onlevel
 cwire_on on_level 0 60f
 
+* the other drivers pull to a rail of their own, so the first one's rail
+* sees only its own gate
+xon_aux vbp vbc_core on_level_aux vdd 0 ragscale_onlevel
+cwire_on_aux on_level_aux 0 60f
+
 * drive d from a 200 ps edge through 1 kOhm
 vin in 0 pulse(0 {supply} 2n 200p 200p 10n 40n)
 rin in d 1k
-xdut d gate_p gate_n on_level vdd 0 ragscale_driver
+xdut d gate_p gate_n on_level vdd vdd 0 ragscale_driver
 
 * load each gate with one switch and 20 fF of wire
 cwire_p gate_p 0 20f
@@ -28,6 +33,32 @@ cwire_n gate_n 0 20f
 isrc 0 src 16u
 vout out 0 0.8
 xsw src gate_p gate_n out out vdd ragscale_switch
+
+* hold a second driver's enable low through a kit buffer, with d switching
+xbuf_low 0 0 0 vdd vdd enable_low sky130_fd_sc_hd__buf_1
+voff off_source 0 pulse(0 {supply} 2n 200p 200p 10n 40n)
+roff off_source d_off 1k
+xoff d_off gate_p_off gate_n_off on_level_aux enable_low vdd 0 ragscale_driver
+cwire_p_off gate_p_off 0 20f
+cwire_n_off gate_n_off 0 20f
+vout_off out_off 0 0.8
+xsw_off out_off gate_p_off gate_n_off out_off out_off vdd ragscale_switch
+
+* take the enable of a third driver low and high again, d low
+venable enable_source 0 pulse({supply} 0 2n 200p 200p 10n 40n)
+renable enable_source enable 1k
+xcycle 0 gate_p_cycle gate_n_cycle on_level_aux enable vdd 0 ragscale_driver
+cwire_p_cycle gate_p_cycle 0 20f
+cwire_n_cycle gate_n_cycle 0 20f
+
+* hold a clamped node at vss under an output at 0.18 V, as in 8-bit mode at code 0,
+* with the enable low and then high for the switch leakage
+vclamped clamped 0 0
+vlow_out low_out 0 0.18
+xbuf_leak enable_leak_source 0 0 vdd vdd enable_leak sky130_fd_sc_hd__buf_1
+venable_leak enable_leak_source 0 0
+xleak 0 gate_p_leak gate_n_leak on_level_aux enable_leak vdd 0 ragscale_driver
+xsw_leak clamped gate_p_leak gate_n_leak low_out low_out vdd ragscale_switch
 
 * drive two kit inv_1 inputs the same way as the load limit
 vref inref 0 pulse(0 {supply} 2n 200p 200p 10n 40n)
@@ -37,6 +68,16 @@ xinv2 dref 0 0 vdd vdd y2 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+
+* measure the switch leakage into the clamped node, enable low then high
+op
+let leak = i(vclamped) * 1e12
+echo leak_disabled_pa = $&leak
+alter venable_leak dc=@VDD@
+op
+let leak = i(vclamped) * 1e12
+echo leak_enabled_pa = $&leak
+
 tran 2p 24n 0 10p
 
 * read the on level before the first edge
@@ -70,7 +111,23 @@ meas tran src_max max v(src) from=1.9n to=24n
 meas tran src_settled find v(src) at=11.9n
 meas tran low_max max v(on_level) from=1.9n to=24n
 
+* check that the disabled driver holds both gates high
+meas tran off_p_min min v(gate_p_off) from=0.5n to=24n
+meas tran off_n_min min v(gate_n_off) from=0.5n to=24n
+
+* time the enable edges and integrate the enable charge
+meas tran enable_fall when v(enable)=@VDD@/2 fall=1
+meas tran cycle_off when v(gate_n_cycle)=@VDD@/2 rise=1
+meas tran enable_rise when v(enable)=@VDD@/2 rise=1
+meas tran low_aux find v(on_level_aux) at=1.9n
+let aux_10 = low_aux + 0.1 * (@VDD@ - low_aux)
+meas tran cycle_n_back when v(gate_n_cycle)=$&aux_10 fall=1
+meas tran cycle_p_back when v(gate_p_cycle)=0.9*@VDD@ rise=1 from=12n
+meas tran cycle_p_min min v(gate_p_cycle) from=12n to=24n
+meas tran q_enable integ i(venable) from=1.9n to=6n
+
 * print the figures
+let gate_fall = (p_below - d_rise) * 1e12
 let gap_rise = (n_above - p_below) * 1e12
 let gap_fall = (p_above - n_below) * 1e12
 let delay_rise = ((p_done + n_done + abs(p_done - n_done)) / 2 - d_rise) * 1e9
@@ -82,6 +139,7 @@ let cross_fall = cross_down - low
 let src_rise = (src_max - src_settled) * 1000
 let low_bump = (low_max - low) * 1000
 echo on_level_v = $&low
+echo gate_fall_ps = $&gate_fall
 echo gap_rise_ps = $&gap_rise
 echo gap_fall_ps = $&gap_fall
 echo cross_rise_v = $&cross_rise
@@ -95,5 +153,14 @@ echo cin_ratio = $&cin_ratio
 echo src_max_v = $&src_max
 echo src_rise_mv = $&src_rise
 echo on_level_bump_mv = $&low_bump
+let off_drop = (@VDD@ - (off_p_min + off_n_min - abs(off_p_min - off_n_min)) / 2) * 1e3
+let off_time = (cycle_off - enable_fall) * 1e9
+let on_time = ((cycle_n_back + cycle_p_back + abs(cycle_n_back - cycle_p_back)) / 2 - enable_rise) * 1e9
+let cin_enable = abs(q_enable) / @VDD@ * 1e15
+echo off_drop_mv = $&off_drop
+echo enable_off_ns = $&off_time
+echo enable_on_ns = $&on_time
+echo enable_on_p_min_v = $&cycle_p_min
+echo cin_enable_ff = $&cin_enable
 .endc
 .end
