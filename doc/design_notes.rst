@@ -86,9 +86,7 @@ At ff_1v90_70C in 8-bit mode at full scale, outn carried 118.6 nA (fullscale ben
 
 Each extension cell now has a clamp (ragscale_clamp, one NMOS of W 0.42 um and L 1 um) from its cascode drain to vss, driven by a new output of the extension gate that is high in 8-bit mode. The cascode drain then sits near vss, and the cascode's leakage goes to vss. The own row zero_code_outn holds outn at full-scale code in each mode at 70 C to at most 0.1 LSB. The zerocode bench (schematic, tt, ss_1v70_0C and ff_1v90_70C at 70 C, run folder build/sim_zerocode) reads 0.13 nA at ff_1v90_70C in 8-bit mode, 0.0005 LSB. In 10-bit mode the off clamps take nothing that the fullscale bench can see (the same 253.48, 255.86 and 258.13 uA as before, build/sim_fs).
 
-The clamps have a cost that the zerocode bench does not see. In the CI run of commit 55630b5 the system bench at ff_1v90_70C read outn 0.84 LSB low in 8-bit mode at code 0, where outn carries the whole 8-bit full scale. The drivers still turn each powered-down cell's switch toward outn, and with the cell's cascode drain clamped at vss, that low-threshold switch conducts backwards from outn (about 0.16 V) to vss below threshold, about 4 nA a cell at 70 C. The function row misses at ff for this reason and is listed as open. The fix is to turn both switches of a powered-down cell off in 8-bit mode, which needs a driver input of its own.
-
-The clamps have a cost that the zerocode bench does not see. In the CI run of commit 55630b5 the system bench at ff_1v90_70C read outn 0.84 LSB low in 8-bit mode at code 0, where outn carries the whole 8-bit full scale. The drivers still turn each powered-down cell's switch toward outn, and with the cell's cascode drain clamped at vss, that low-threshold switch conducts backwards from outn (about 0.16 V) to vss below threshold, about 4 nA a cell at 70 C. The function row misses at ff for this reason and is listed as open. The fix is to turn both switches of a powered-down cell off in 8-bit mode, which needs a driver input of its own.
+The clamps have a cost that the zerocode bench does not see. In the CI run of commit 55630b5 the system bench at ff_1v90_70C read outn 0.84 LSB low in 8-bit mode at code 0, where outn carries the whole 8-bit full scale. The drivers still turn each powered-down cell's switch toward outn, and with the cell's cascode drain clamped at vss, that low-threshold switch conducts backwards from outn (about 0.16 V) to vss below threshold, about 4 nA a cell at 70 C. The fix, a driver enable that turns both switches of a powered-down cell off, is described under "Both switches off in a powered-down cell".
 
 On switch in triode at the top of the output range
 --------------------------------------------------
@@ -99,65 +97,9 @@ Attempt 1, pfet_01v8_lvt of W 1.4 um and L 0.35 um, gate at vss: -177 mV at ss_1
 
 Attempt 2 pulled every on gate to a shared rail, on_level, held about 175 mV below vbc_core by a new cell (an lvt follower and a 178 kOhm res_high_po make the reference, an lvt pair drives an NMOS sink against a 2 uA pull-up, and 20 pF of MIM holds the rail). The cascode and the switch are both lvt and vbc_core comes from an lvt diode, so one threshold shift moves both limits together. The headroom bench met the row at every corner (106.0, 76.1 and 88.9 mV at tt, ss_1v70_0C and ff_1v90_70C, schematic), settling at tt read 19.9 ns and output_compliance stayed under 0.07 LSB. The rail's high-gain loop, though, made the DC sweep of the linearity bench fail its Newton continuation at every point, so each point fell back to gmin stepping. Two mismatch samples at tt took 14 min of CPU against 1 min 17 s without the rail (run folders build/sim_lin3 and build/sim_lin2). A copy of the deck with on_level held by a source converged from point to point again, and a larger itl2, a larger gmin and the sparse solver did not help. At 48 linearity runs this would put CI far over its time, so the rail was taken out and the row stays open. A next attempt needs a rail whose loop the DC sweep can follow, for example with a lower loop gain at DC.
 
-Open on-level rail of the switch gates
---------------------------------------
+Attempt 3 made the rail with no loop at all. One open chain fed from vbp (32 array units, 8 uA) lifted vbc_core by the Vsg of an lvt follower, dropped about 160 mV across 41 kOhm of res_high_po_0p35, and came back down through an lvt diode at the same current. A 1:16 NMOS mirror sank the foot, 20 pF of MIM held it, and the NOR pull-downs and delay inverters of every driver had their sources on it. The headroom row was met at every corner (90.1, 83.1 and 97.8 mV at tt, ss_1v70_0C and ff_1v90_70C, schematic), and the linearity sweep kept its continuation at about 1.5 times the CPU of a rail at vss.
 
-Attempt 3 puts every on switch gate on a shared rail, on_level, about 165 mV below vbc_core, and closes no loop to do it. The rail cell, ragscale_onlevel, is one open chain fed from the array's vbp. An lvt follower (MF) lifts vbc_core by one Vsg, a res_high_po of about 41 kOhm drops the step at 4 uA, and an lvt diode (MG) at the same current comes back down by the same Vsg. The rail is the foot of the chain, sunk by a 1:16 NMOS mirror and held by 20 pF of MIM (eight cap_mim_m3_1 of 35 um square). MF and MG sit in wells on their own sources, so their Vsg cancel. The cascode and the switch are lvt and vbc_core comes from an lvt diode, so the rail moves with both thresholds and with the supply. In each driver, the eight NMOS after the input inverters (the NOR pull-downs and the four delay inverters) have their sources on the rail, so an on gate sits at on_level and no delay inverter sees a low input above its own source. The bodies stay on vss.
-
-The rail cell draws 8.27 uA at tt, so the 8-bit power is expected to rise from 0.171 mW to about 0.186 mW. The system bench was not run, so this figure is an estimate. The cell takes its currents from vbp and has no state of its own without them, so it needs no start-up circuit.
-
-The headroom row is met at every corner and is now set by the bias's vbp sink. The table gives the figures from the schematic. The headroom rows come from ``signoff sim ... headroom`` (run folders build/sim_headroom_tt, build/sim_headroom_ss_1v70_0C and build/sim_headroom_ff_1v90_70C), the rail rows from the rail testbench of the project tests, which toggles all 67 drivers together (``tests/blocks/onlevel.cir``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_1v70_0C
-     - ff_1v90_70C
-   * - on_level (V)
-     - 0.513
-     - 0.339
-     - 0.691
-   * - step below vbc_core (mV)
-     - 163.0
-     - 144.7
-     - 182.3
-   * - least switch Vsd - Vdsat at outp 0.8 V (mV)
-     - 113.2
-     - 85.5
-     - 121.1
-   * - least cascode Vsd - Vdsat at outp 0.8 V (mV)
-     - 102.1
-     - 93.5
-     - 97.9
-   * - headroom.margin_mv
-     - 90.1
-     - 83.1
-     - 97.8
-   * - rail bump, 67 gates falling together (mV)
-     - 74.2
-     - 80.8
-     - 72.5
-   * - rail left 1 us later (mV)
-     - 41.0
-     - 42.8
-     - 40.3
-
-The linearity bench with two mismatch samples at tt took 183 s of CPU (build/sim_lin, schematic). A copy of the circuit without the rail (commit 98044f3), run beside it on the same machine, took 122 s. The rail therefore costs about 50 % more CPU in the DC sweep, against about 11 times for the loop of attempt 2. Of the 88 points of each sample, 13 and 14 fell back to gmin stepping, against 13 and 7 without the rail, and every converged point takes more iterations, because all the drivers now share one node. Every row of the bench held (inl10_lsb 0.3451 and 0.5007, dnl8_lsb 0.1755 and 0.1224). If CI time becomes tight, the rail's impedance is the place to look.
-
-The other rows held on the schematic. The settling bench at tt (build/sim_settle, whole circuit with its logic) read settle_ns 24.6 ns and cascode_excursion_mv 6.2 mV, against 24 to 27 ns and under 0.6 mV with the gates at vss. The cascode node of an on cell now follows the rail, and a major carry, with five gates falling, is expected to lift the rail by about 5.5 mV (74 mV for 67 gates), which matches the excursion. output_compliance read 0.050, 0.066 and 0.041 LSB at tt, ss_1v70_0C and ff_1v90_70C, the 10-bit full scale 255.69, 255.65 and 255.73 uA, and zero_code and zero_code_outn at most 0.00052 LSB (build/sim_dc). The full scale is about 0.02 % lower than before, because the cascode drains now sit higher. The settling bench was not run at the other corners.
-
-Failures met on the way
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The first chain ran at 2 uA with follower and diode of W 4 um and L 2 um. They sat in moderate inversion (1/gm about 64 kOhm each), and with 80 kOhm of R1 the rail had about 200 kOhm behind it, so the bump of 67 falling gates took about 5 us to decay. Doubling the current and widening both devices to W 16 um and L 1 um gave about 80 kOhm and 1.7 us. The DC sweep was about as slow in both.
-
-A unity-gain buffer between the chain and the rail (an NMOS diode at 0.5 uA and an NMOS follower at 4 uA, 1/gm about 10 kOhm) was tried to make the rail stiffer for the DC sweep. It made the sweep slower instead. On a copy of the 10-bit sweep of tt sample 1, it took 171 s of CPU with 32 points in gmin stepping, against 67 s and 12 points for the plain chain, because the follower cuts off when a Newton step lifts the rail. A 15 kOhm resistor from the rail to an ideal source took 40 s and 4 points, and an ideal source on the rail 29 s and 2 points, so only a nearly stiff rail would bring the sweep back to the cost of a rail at vss. The buffer was not kept.
-
-With the pull-downs on the rail, the driver's delay at ss_1v70_0C rose from 2.1 ns to 3.5 ns, past the 3 ns limit of its own testbench, because the delay inverters and the NOR pull-ups see on_level as their low input. Both switches still overlap (the falling gate reaches the conduction level 1.26 to 1.49 ns before the other gate leaves it), and the crossing sits 2.5 to 5.0 mV above on_level. The delay is listed as a known miss in the project tests. A wider NOR pull-up would fix it and is left for the next revision of the driver.
-
-The rail testbench first ramped the supply from zero while iref came from a fixed 250 nA, so the operating point at time 0 put iref at 1.3 kV and the transient stopped. The start-up is now a testbench of its own (``tests/blocks/onlevel_startup.cir``), with a reference that rises with the supply and 60 pF on vbp. The rail follows the bias. It came within 5.3, 4.0 and 8.1 mV of its operating point after 400 us and within 6 uV after 800 us at tt, ss_1v70_0C and ff_1v90_70C.
+The whole-circuit system bench then showed what the block benches had not. The rail has about 80 kOhm behind it, and every cell that changes side lets one gate fall into it. At tt, with the extracted matrix and the vbp shield, each rising code step lifted on_level by 10 to 13 mV and the rail fell back with a time constant of about 1.7 us. The rail climbed from 513 mV to 574 mV over the eight codes of the 10-bit sequence (a copy of the deck of build/sim_sys_x3, rerun in 10-bit mode with on_level, vbp, the cascode drains and a slot tail saved). The cascode drains rode up by 50 mV with it, the slot tails by 3 mV through the cascodes' finite gain, and vbp by up to 0.17 mV through its coupling to both. The settled outputs then fell short in proportion to the code, and function_typical read 0.87 LSB at tt (build/sim_sys_x3), against 0.5. The rail's level depends on the code history, and at full switching activity its mean current of about 1.5 uA would lift it by some 100 mV, past the cascode's margin. The rail was taken out again. A rail for the switch gates must sink the falling gates' charge through a few kOhm at most and recover within a fraction of the 200 ns clock period, which an open chain of a few uA cannot do. The row stays open after three attempts.
 
 Extension gate settling against a high source impedance
 -------------------------------------------------------
@@ -319,6 +261,13 @@ With the drawn matrix in every bench of the whole circuit, the 10-bit full scale
 The cause is the source and drain resistance of the unit. The kit's pfet_01v8 has a diffusion sheet resistance of about 1.8 kOhm a square at W 1.2 um, and takes 0.14 / W squares (209 Ohm) when a device gives no nrd or nrs. The extracted units give none, while the schematic unit gave the symbol's 0.29 / W squares (433 Ohm). The 64 copies of the unit in the bias's vbp diode are schematic devices, so they set vbp with more degeneration than the drawn units that mirror it. Giving the schematic unit nrd and nrs of 0 swung the error the other way (255.60 uA extracted, build/sim_fs2), and in a bench of the matrix alone at the same vbp each extracted slot carried 3.997 uA against 3.999 uA on the schematic (build/sim_mx_x and build/sim_mx_s). Single devices at the same bias confirmed it: with no nrd and nrs a unit carries 249.85 nA, with nrd and nrs of 0 it carries 249.99 nA.
 
 The schematic unit now takes the model's own 0.14 / W squares, exactly what the extracted units get, so the bias's copies and the drawn units are the same device. Schematic and extracted arrays then agree: 255.74 uA at tt in both (build/sim_mis_sch and build/sim_mis), and 249.96 nA for the mean cell of the matrix bench in both. The matrix's layout key is in the whole-circuit configuration, so every bench of the whole circuit simulates the extracted array, and its estimated wire loads now cover only the routes outside the drawn matrix. Drawing the bias's 64 diode units inside the dummy ring would put them under the same extraction and the same gradients as well, and is left for the full layout.
+
+Output tracks coupling into vbp
+-------------------------------
+
+The first system run on the extracted array (build/sim_sys_x, tt) read function_typical 1.62 LSB, against 0.10 on the schematic. After every rising code step outp crept upward for longer than the 200 ns code period, and at code 1023 it ended 1.1 mV short. The extraction gave each output track about 2 fF to vbp, 138 fF in all, mostly where the met4 tracks run over the units' poly. The on switch is in triode at the top of the range, so its cascode drain follows the output it steers to, and a code step swings the drains of the switching cells by up to 0.6 V. That charge lifts vbp by about 0.1 mV, which is some 0.1 % of every unit's current, and the 64-unit diode of the bias takes about 200 ns to restore it. A copy of the deck with the 67 track-to-vbp capacitors removed ended at 715.98 mV at code 1023, against 716.0 mV ideal and 714.90 mV with them (10-bit mode only).
+
+The matrix now has a met3 plane on vdd over the units of every slot row, tied to the inner vdd spines, broken around the tail straps and kept clear of the output bars of the band below. It brings the tracks' coupling to vbp down to 34 fF (``signoff extract``, build/extracted/ragscale_matrix.spice). The first plane started 1.6 um above the slot row and failed the wide-metal spacing rule (met3.3d, 0.4 um for metal over 3 um) against the binary slot's highest output bar, so it starts at 1.8 um.
 
 Crossings of the ranges
 -----------------------

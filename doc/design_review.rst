@@ -95,8 +95,8 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
    * - C4
      - outn carries 118.6 nA from the 48 powered-down cells at ff_1v90_70C in 8-bit mode.
      - minor
-     - Each extension cell has a clamp NMOS from its cascode drain to vss, on in 8-bit mode, so the off cascode's leakage goes to vss. outn at 8-bit full scale is 0.13 nA at ff_1v90_70C and 70 C. The clamp lets outn leak back through the powered-down cells' switches at ff in 8-bit mode (0.84 LSB low at code 0), so the function row misses there until both switches of such a cell are turned off.
-     - own row zero_code_outn (at most 0.1 LSB at 70 C, both modes) at every corner, and the function row
+     - Each extension cell has a clamp NMOS from its cascode drain to vss, on in 8-bit mode, so the off cascode's leakage goes to vss. outn at 8-bit full scale is 0.13 nA at ff_1v90_70C and 70 C. The clamp let outn leak back through the powered-down cells' switches at ff in 8-bit mode (0.84 LSB low at code 0). Each extension driver now has an enable from the extension gate that holds both switch gates at vdd in 8-bit mode, and rises only after the clamps let go. The system bench at ff_1v90_70C on the schematic then read 0.11 LSB.
+     - own row zero_code_outn (at most 0.1 LSB at 70 C, both modes) at every corner, the function row, and the driver testbench (both gates high with the enable low, every corner)
    * - C5
      - ragscale_unit is defined in the bias and the matrix cell files.
      - minor

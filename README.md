@@ -13,16 +13,16 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
  ragscale_driver x67 --> ragscale_switch x67 --> outp, outn --> ragscale_term x2 (+ 3 pF front end)
                                ^ slot outputs (63 unary, 4 binary), ragscale_clamp x48 on the extension cells
  iref --> ragscale_bias --vbp, vbc_core--------------------------------> ragscale_matrix (drawn)
-                      \--vbc_ext--> ragscale_gate (ext_on) --vbc_gate, clamp_on--^
+                      \--vbc_ext--> ragscale_gate (ext_on) --vbc_gate, clamp_on, switch_enable--^
 ```
 
 | Block | Form | Content |
 |---|---|---|
 | ragscale_unit | xschem | one LSB source, pfet_01v8 of 1.2 um by 7.2 um, in a cell file of its own that the bias and the matrix call |
-| ragscale_matrix | SPICE, drawn in Magic | 8 x 8 slots of 16 units, one pfet_01v8_lvt cascode per slot and per binary weight, dummy ring; the top level is written from the slot map, and layout/ragscale_matrix.tcl draws it from the same map |
+| ragscale_matrix | SPICE, drawn in Magic | 8 x 8 slots of 16 units, one pfet_01v8_lvt cascode per slot and per binary weight, dummy ring, a met3 vdd shield over the units; the top level is written from the slot map, and layout/ragscale_matrix.tcl draws it from the same map. The whole-circuit benches simulate it extracted |
 | ragscale_bias | xschem | 1:64 NMOS mirror from iref, 64-unit cascoded PMOS diode for vbp, vbc_core diode and its vbc_ext replica |
-| ragscale_gate | xschem | joins the extension cascode gates to vbc_ext while ext_on is high and ties them to vdd while it is low, break before make, and drives the clamps |
-| ragscale_driver | xschem | one register output in, two switch gates out, crossing low |
+| ragscale_gate | xschem | joins the extension cascode gates to vbc_ext while ext_on is high and ties them to vdd while it is low, break before make, drives the clamps, and enables the extension drivers only after the clamps have let go |
+| ragscale_driver | xschem | one register output in, two switch gates out, crossing low; an enable input holds both gates high in a powered-down cell |
 | ragscale_switch | xschem | pfet_01v8_lvt pair |
 | ragscale_clamp | xschem | one NMOS that holds a powered-down cell's cascode drain at vss in 8-bit mode |
 | ragscale_term | xschem | 2.8 kOhm of res_high_po_1p41 to vss |
