@@ -269,6 +269,10 @@ The first system run on the extracted array (build/sim_sys_x, tt) read function_
 
 The matrix now has a met3 plane on vdd over the units of every slot row, tied to the inner vdd spines, broken around the tail straps and kept clear of the output bars of the band below. It brings the tracks' coupling to vbp down to 34 fF (``signoff extract``, build/extracted/ragscale_matrix.spice). The first plane started 1.6 um above the slot row and failed the wide-metal spacing rule (met3.3d, 0.4 um for metal over 3 um) against the binary slot's highest output bar, so it starts at 1.8 um.
 
+The shield did not bring the whole-circuit error down. With it and the driver enable, the system bench at tt read function_typical 2.36 LSB (build/sim_sys_x4). A copy of its deck rerun in 10-bit mode with the bias nodes saved showed vbp 0.33 mV low after the first code step and 0.42 mV high after the last, recovering over some hundreds of ns, while vbc_core, vbc_gate and vbc_ext moved by 1 to 5 mV. A second copy with 5 pF added from vbc_core and vbc_gate to vdd held those two within 1 mV but left vbp and the outputs as they were, so the cascode gates are not the path. The tracks' remaining 34 fF and the slot tails' 0.74 pF to vbp, with the tails moving by a few mV through the cascodes' finite gain, account for only some 0.1 mV by hand, so the path that moves vbp by 0.4 mV is not found yet. The settling bench at tt refused the extracted circuit's major-carry steps (outp stepped +0.375 LSB at 511 to 512, build/sim_set_x4), and function_typical, function, settling and cascode_excursion are listed as open. A saturated switch on a stiff on level would keep the cascode drains still and remove the swing that starts all of this.
+
+The mode-change bench at tt read a vbc_core kick of 48.6 mV on the extracted array against 4.4 mV on the schematic (build/sim_mc_x4), against 10 mV. The drawn vbc_core and vbc_gate lines run side by side, 0.14 um apart, across every cascode band, 175 fF in all, and vbc_gate swings by about 1.1 V at a mode change. Recovery stayed within its row (2.92 us). Moving the two gate lines apart, with a vdd line between them, is the layout fix, and the row is listed as open until then.
+
 Crossings of the ranges
 -----------------------
 

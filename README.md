@@ -46,39 +46,39 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 55630b5 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run ended in SIGNOFF FAIL for signoff/ragscale.toml, because the function row missed at ff_1v90_70C and was not on the pending list at that commit. It was added to the list afterwards, with its cause, and CI was not run again. Every other failure was on the list. signoff/ragscale_matrix.toml ended in SIGNOFF PASS.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit be0c835 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run had passed its tests (312 passed, 3 listed misses), the rebuilt check and every DC and linearity bench when this README was written, and was still in its whole-circuit transient benches, so its verdict is not seen here. Where it had not yet given a transient figure, the figure comes from a single-bench run at tt on the same circuit (commit 3fb0378), named beside it.
 
-The whole-circuit benches simulate the matrix's schematic with estimated wire loads, so dnl_8bit, inl_10bit and settling are schematic figures, not figures of the extracted array (see matrix_in_system in signoff/pending). The matrix rows come from the extracted array. Linearity and full-scale mismatch figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
+The drawn matrix is extracted (capacitance only) in every whole-circuit bench, so dnl_8bit, inl_10bit, settling and every other figure of signoff/ragscale.toml come from the extracted array with the other blocks on their schematics. Linearity and full-scale mismatch figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dnl_8bit (schematic) | at most 0.5 LSB | 0.289 | 0.303 | 0.268 | met |
-| inl_10bit (schematic) | at most 1.5 LSB | 0.780 | 0.815 | 0.729 | met |
-| inl_10bit_stretch | at most 1.0 LSB | 0.780 | 0.815 | 0.729 | met (stretch) |
+| dnl_8bit (extracted array) | at most 0.5 LSB | 0.285 | 0.299 | 0.265 | met |
+| inl_10bit (extracted array) | at most 1.5 LSB | 0.770 | 0.801 | 0.719 | met |
+| inl_10bit_stretch | at most 1.0 LSB | 0.770 | 0.801 | 0.719 | met (stretch) |
 | full_scale_10bit | 248.32 to 263.68 uA | 255.74 | 255.70 | 255.77 | met |
 | full_scale_8bit | 62.08 to 65.92 uA | 63.75 | 63.74 | 63.76 | met |
-| full_scale_10bit_mismatch (own) | 248.32 to 263.68 uA | 255.03 to 257.08 | 254.95 to 257.09 | 255.12 to 257.02 | met |
-| full_scale_8bit_mismatch (own) | 62.08 to 65.92 uA | 63.57 to 64.05 | 63.55 to 64.05 | 63.59 to 64.03 | met |
+| full_scale_10bit_mismatch (own) | 248.32 to 263.68 uA | 254.75 to 256.96 | 254.66 to 256.98 | 254.86 to 256.89 | met |
+| full_scale_8bit_mismatch (own) | 62.08 to 65.92 uA | 63.52 to 64.11 | 63.49 to 64.12 | 63.54 to 64.10 | met |
 | output_compliance | at most 0.5 LSB | 0.063 | 0.053 | 0.070 | met |
 | zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
 | zero_code_outn (own, at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
-| settling (schematic) | at most 150 ns | 25.6 | 27.5 | 24.9 | met |
-| power_10bit | at most 1.0 mW | 0.519 | | | met |
-| power_8bit | at most 0.3 mW | 0.173 | | | met |
+| settling (extracted array) | at most 150 ns | not measured | | not measured | missed, pending: the post refuses the major-carry steps (outp +0.28 LSB at 511 to 512 at tt, +0.38 at ff, CI run) |
+| cascode_excursion (own) | at most 50 mV | not measured | | not measured | missed, pending: from the same post as settling |
+| power_10bit | at most 1.0 mW | 0.520 (build/sim_sys_x4) | | | met |
+| power_8bit | at most 0.3 mW | 0.173 (build/sim_sys_x4) | | | met |
 | power_8bit_stretch | at most 0.2 mW | 0.173 | | | met (stretch) |
-| function_typical | at most 0.5 LSB | 0.101 | | | met |
-| function | at most 0.5 LSB | 0.101 | 0.309 | 0.840 | missed at ff, pending |
+| function_typical | at most 0.5 LSB | 2.36 (build/sim_sys_x4) | | | missed, pending |
+| function | at most 0.5 LSB | 2.36 (build/sim_sys_x4) | | | missed, pending |
+| modechange_recovery (own) | at most 5 us | 2.92 (build/sim_mc_x4) | | | met at tt |
+| modechange_vbc_core (own) | at most 10 mV | 48.6 (build/sim_mc_x4) | | | missed, pending |
 | model_agreement | at most 0.2 LSB | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
 | flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
-| headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending |
-| cascode_excursion (own) | at most 50 mV | 0.15 | 0.47 | 0.09 | met |
-| modechange_recovery (own) | at most 5 us | 2.64 | 2.67 | 2.71 | met |
-| modechange_vbc_core (own) | at most 10 mV | 4.4 | 4.7 | 5.6 | met |
+| headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending after three attempts |
 | matrix_weights (matrix, extracted) | at most 0.5 LSB | met at every corner | | | met |
 | matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | met, 16 samples | | | met |
 
-The function row misses at ff in 8-bit mode on outn at code 0 (0.84 LSB low): the clamps hold the powered-down cells' cascode drains at vss, and at 70 C outn leaks back through their low-threshold switches, which still point toward outn. The headroom row fails because the on switch is in triode at outp 0.8 V at every corner. The cascode above it stays saturated, so output_compliance holds. Each is described in doc/design_notes.rst. The planted circuit fault (the vbc diode drawn at the cascode's size) is caught by output_compliance, and the planted layout fault (the binary slot moved) by the layout test.
+The whole-circuit error, settling and the vbc_core kick miss on the extracted array. The on switch is in triode at the top of the range, so a cell's cascode drain follows the output that it steers to, and a code step swings those drains by up to 0.6 V. The drawn array couples that swing into vbp, which moves by up to 0.4 mV and recovers over some hundreds of ns, so the outputs are still short of code x 250 nA at the end of a 200 ns code. A met3 vdd shield over the units cut the output tracks' coupling to vbp from 138 to 34 fF, but not the error, and the rest of the path is not found yet. At a mode change, vbc_gate swings by about 1.1 V beside the vbc_core line, 175 fF apart. The 8-bit leak of outn at ff is fixed by a driver enable that holds both switches of a powered-down cell off (0.11 LSB at ff on the schematic). Each is described in doc/design_notes.rst. The headroom row fails because the on switch is in triode at outp 0.8 V at every corner; three attempts at an on level for the switch gates are recorded in doc/design_notes.rst. The planted circuit fault (the vbc diode drawn at the cascode's size) is caught by output_compliance, and the planted layout fault (the binary slot moved) by the layout test.
 
 ## Using it
 
@@ -102,7 +102,7 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells.
 
-The time of each bench, one ngspice thread a run, from the CI run named above, in which four runs shared the machine:
+The time of each bench, one ngspice thread a run, from the CI run of commit 55630b5, which simulated the matrix's schematic and in which four runs shared the machine. On the extracted array with the driver enable, a linearity run took 1.6 min of CPU at tt (build/sim_lin_x4) and the system bench at tt 32 min of wall time beside two other runs (build/sim_sys_x4), so the CI time of this circuit is longer than the table shows and was not measured whole:
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
@@ -113,4 +113,4 @@ The time of each bench, one ngspice thread a run, from the CI run named above, i
 | modechange | 3 corners | 5 min at ss, 12 min at tt and ff, both directions |
 | matrix (own configuration) | 3 corners and 16 samples at tt | under 1 min, with DRC, LVS and extraction in about 30 s |
 
-A linearity run holds about 2.7 GB and a whole-circuit transient run about 4 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` took 47.6 minutes on 8 cores and 168 CPU-minutes (user and system time of the run): the transient benches about 116, the linearity runs about 41 and the DC benches about 9, so a 2-core machine would take about 85 minutes. The transients run without KLU. The linearity deck leaves ngspice's HSPICE compatibility mode after reading its netlist, because in that mode every DC point is solved from scratch.
+A linearity run holds about 2.7 GB and a whole-circuit transient run about 4 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit 55630b5 took 47.6 minutes on 8 cores and 168 CPU-minutes (user and system time of the run): the transient benches about 116, the linearity runs about 41 and the DC benches about 9, so a 2-core machine would take about 85 minutes. The transients run without KLU. The linearity deck leaves ngspice's HSPICE compatibility mode after reading its netlist, because in that mode every DC point is solved from scratch.
