@@ -68,9 +68,9 @@ The drawn matrix is extracted (capacitance only) in every whole-circuit bench, s
 | power_8bit | at most 0.3 mW | 0.173 (build/sim_sys_x4) | | | met |
 | power_8bit_stretch | at most 0.2 mW | 0.173 | | | met (stretch) |
 | function_typical | at most 0.5 LSB | 2.36 (build/sim_sys_x4) | | | missed, pending |
-| function | at most 0.5 LSB | 2.36 (build/sim_sys_x4) | | | missed, pending |
-| modechange_recovery (own) | at most 5 us | 2.92 (build/sim_mc_x4) | | | met at tt |
-| modechange_vbc_core (own) | at most 10 mV | 48.6 (build/sim_mc_x4) | | | missed, pending |
+| function | at most 0.5 LSB | 2.36 (build/sim_sys_x4) | | 2.52 (CI run) | missed, pending |
+| modechange_recovery (own) | at most 5 us | 2.92 (build/sim_mc_x4) | | 3.00 (CI run) | met at tt and ff |
+| modechange_vbc_core (own) | at most 10 mV | 48.6 (build/sim_mc_x4) | | 50.3 (CI run) | missed, pending |
 | model_agreement | at most 0.2 LSB | | | | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
 | flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
