@@ -94,27 +94,27 @@ Every figure comes from one whole sign-off run (``.ci/run`` on a clean clone of 
    * - Whole-circuit error against code x 250 nA (LSB)
      - 2.36
      - 
-     - 
+     - 2.52
      - 0.5
    * - 10-bit power (mW)
      - 0.520
      - 
-     - 
+     - 0.562
      - 1.0 at tt
    * - 8-bit power (mW)
      - 0.173
      - 
-     - 
+     - 0.193
      - 0.3 at tt (stretch 0.2)
    * - Mode-change recovery (us)
      - 2.92
      - 
-     - 
+     - 3.00
      - 5 (own)
    * - vbc_core kick at a mode change (mV)
      - 48.6
      - 
-     - 
+     - 50.3
      - 10 (own)
    * - Output resistance at full scale (MOhm)
      - 38.2
@@ -122,7 +122,7 @@ Every figure comes from one whole sign-off run (``.ci/run`` on a clean clone of 
      - 34.4
      - -
 
-The DC and linearity figures come from the CI run. That run had not finished its whole-circuit transient benches when this datasheet was written, so the whole-circuit error, power and mode-change figures come from single-bench runs at tt on the same circuit (build/sim_sys_x4 and build/sim_mc_x4, commit 3fb0378), and the settling figures from the CI run's settling bench at tt and ff, whose post refused the major-carry steps. The error, the settling and the vbc_core kick miss on the extracted array (see Limitations). The power limits hold at tt only.
+The DC and linearity figures come from the CI run. That run had not finished its whole-circuit transient benches when this datasheet was written, so the whole-circuit error, power and mode-change figures at tt come from single-bench runs on the same circuit (build/sim_sys_x4 and build/sim_mc_x4, commit 3fb0378, extracted matrix), those at ff from the CI run's system and mode-change benches, the ss column was not seen, and the settling figures from the CI run's settling bench at tt and ff, whose post refused the major-carry steps. The error, the settling and the vbc_core kick miss on the extracted array (see Limitations). The power limits hold at tt only.
 
 Curves
 ------
