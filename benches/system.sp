@@ -72,12 +72,12 @@ set wr_vecnames
 
 * 10-bit mode
 tran 5n 1.7u
-wrdata system10.txt v(outp) v(outn) i(vdd) v(clk) v(replica)
+wrdata system10.txt v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)
 
 * 8-bit mode, from its own operating point
 alter vmode dc=0
 tran 5n 1.7u
-wrdata system8.txt v(outp) v(outn) i(vdd) v(clk) v(replica)
+wrdata system8.txt v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)
 quit
 .endc
 .end

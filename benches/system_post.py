@@ -19,7 +19,7 @@ REPLICA_A = 100e-6
 CODES = {10: [0, 149, 298, 447, 579, 732, 870, 1023],
          8: [0, 149, 42, 179, 76, 214, 105, 255]}
 FULL_SCALE = {10: 1023, 8: 255}
-VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)"]
+VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore.vbp)"]
 POWER_WINDOW = (100e-9, 1700e-9)
 
 
@@ -49,6 +49,11 @@ def analyse(path, mode, vdd):
         error_p, code_p = worst((outp - ideal_p) / lsb, codes)
         error_n, code_n = worst((outn - ideal_n) / lsb, codes)
         supply = waveform.settled_value(time, vectors["i(vdd)"], *POWER_WINDOW)
+
+        # take vbp at the end of each code against the operating point
+        vbp = vectors["v(xdut.xcore.vbp)"]
+        drift = np.array([waveform.settled_value(time, vbp, *window(k)) - vbp[0] for k in range(len(codes))])
+        drift_uv, drift_code = worst(drift * 1e6, codes)
     except waveform.WaveformError as error:
         raise waveform.WaveformError(f"{path}: {error}") from None
     return {
@@ -57,6 +62,8 @@ def analyse(path, mode, vdd):
         "error_p": error_p, "code_p": code_p,
         "error_n": error_n, "code_n": code_n,
         "power_mw": -supply * vdd * 1e3,
+        "vbp_op": float(vbp[0]), "drift_uv": drift * 1e6,
+        "drift_worst_uv": drift_uv, "drift_code": drift_code,
     }
 
 
@@ -79,6 +86,7 @@ def main():
 
     # report each mode, then the worst of all
     largest = 0.0
+    drift_largest = 0.0
     for mode, result in results.items():
         print(f"# mode {mode}: termination {result['resistance']:.1f} Ohm, LSB {result['lsb'] * 1e3:.4f} mV")
         for name, values in (("outp", result["outp"]), ("outn", result["outn"])):
@@ -89,8 +97,14 @@ def main():
         print(f"# mode {mode} worst outn error at code {result['code_n']}")
         print(f"error{mode}_outn_lsb = {result['error_n']:.4f}")
         print(f"power{mode}_mw = {result['power_mw']:.4f}")
+        drifts = ", ".join(f"{code}: {value:.2f} uV" for code, value in zip(CODES[mode], result["drift_uv"]))
+        print(f"# mode {mode} vbp {result['vbp_op'] * 1e3:.3f} mV at the operating point, drift at the end of each code: {drifts}")
+        print(f"# mode {mode} largest vbp drift at code {result['drift_code']}")
+        print(f"vbp_drift{mode}_uv = {result['drift_worst_uv']:.3f}")
         largest = max(largest, abs(result["error_p"]), abs(result["error_n"]))
+        drift_largest = max(drift_largest, abs(result["drift_worst_uv"]))
     print(f"error_lsb = {largest:.4f}")
+    print(f"vbp_drift_uv = {drift_largest:.3f}")
     return 0
 
 

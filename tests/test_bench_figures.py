@@ -19,6 +19,7 @@ VDD = 1.8
 TERMINATION = 2800.0
 LSB_V = 250e-9 * TERMINATION
 REPLICA_V = 100e-6 * TERMINATION
+VBP_V = 0.52
 
 
 def write_wrdata(path, time, columns):
@@ -76,20 +77,24 @@ def system_levels(mode, outp_error=None, outn_error=None, gain=1.0, swap=False, 
     return (outn, outp) if swap else (outp, outn)
 
 
-def system_file(path, mode, supply=-300e-6, flat=False, **levels):
+def system_file(path, mode, supply=-300e-6, flat=False, vbp_drift=None, **levels):
     time = np.arange(0, 1700e-9, 1e-9)
     outp_levels, outn_levels = system_levels(mode, **levels)
     outp = np.zeros_like(time)
     outn = np.zeros_like(time)
+    vbp = np.full_like(time, VBP_V)
+    codes = system_post.CODES[mode]
     for index in range(len(outp_levels)):
         start = 100e-9 + index * 200e-9
         outp[time >= start] = outp_levels[index]
         outn[time >= start] = outn_levels[index]
+        vbp[time >= start] = VBP_V + (vbp_drift or {}).get(codes[index], 0.0) * 1e-6
     if flat:
         outp[:] = outp_levels[0]
     return write_wrdata(path, time, {"v(outp)": outp, "v(outn)": outn,
                                      "i(vdd)": np.full_like(time, supply), "v(clk)": clock(time),
-                                     "v(replica)": np.full_like(time, REPLICA_V)})
+                                     "v(replica)": np.full_like(time, REPLICA_V),
+                                     "v(xdut.xcore.vbp)": vbp})
 
 
 def system_run(directory, mode10=None, mode8=None):
@@ -191,6 +196,44 @@ def test_system_half_gain_reads_negative(tmp_path, monkeypatch, capsys):
     assert found["error10_outn_lsb"] == pytest.approx(-511.5, rel=1e-4)
     assert "# mode 10 worst outp error at code 1023" in out
     assert "# mode 10 worst outn error at code 0" in out
+
+
+@pytest.mark.parametrize("drift, worst", [(30.0, 30.0), (-40.0, 40.0)])
+def test_system_vbp_drift(tmp_path, monkeypatch, capsys, drift, worst):
+    system_run(tmp_path, mode10={"vbp_drift": {447: drift}})
+    status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["vbp_drift10_uv"] == pytest.approx(drift, abs=0.01)
+    assert found["vbp_drift8_uv"] == pytest.approx(0.0, abs=0.01)
+    assert found["vbp_drift_uv"] == pytest.approx(worst, abs=0.01)
+    assert "# mode 10 largest vbp drift at code 447" in out
+    assert "# mode 10 vbp 520.000 mV at the operating point" in out
+
+
+@pytest.mark.parametrize("drift10, drift8, worst", [
+    ({149: 12.0, 870: -20.0}, {42: 15.0}, 20.0),
+    ({149: -20.0, 870: 12.0}, {42: 26.0}, 26.0),
+])
+def test_system_vbp_drift_worst_either_way(tmp_path, monkeypatch, capsys, drift10, drift8, worst):
+    system_run(tmp_path, mode10={"vbp_drift": drift10}, mode8={"vbp_drift": drift8})
+    status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["vbp_drift10_uv"] == pytest.approx(-20.0, abs=0.01)
+    assert found["vbp_drift8_uv"] == pytest.approx(drift8[42], abs=0.01)
+    assert found["vbp_drift_uv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_system_file_without_vbp_fails(tmp_path, monkeypatch, capsys):
+    system_run(tmp_path)
+    path = tmp_path / "system8.txt"
+    lines = [line.rsplit(" ", 1)[0] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    status, out, err = run_main(system_post, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert str(path) in err
+    assert "vbp_drift_uv" not in out
 
 
 def test_system_missing_file_fails(tmp_path, monkeypatch, capsys):
