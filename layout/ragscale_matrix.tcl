@@ -21,8 +21,14 @@ set vbp_line 2.0
 set vdd_line 2.8
 set tail_lines {3.6 4.4 5.2 6.0}
 
-# Cascode-band met2 lines, above the cascode gate's lower edge
-set gate_lines {vbc_core 0.38 vbc_gate 0.82}
+# Cascode-band met2 lines, centre and width, above the cascode gate's lower
+# edge. A vdd line runs between the two bias lines, because vbc_gate swings by
+# about 1.1 V at a mode change. The three lines fill the gap between the tail
+# patch and the drain jog at minimum spacing, so they spread out beyond the
+# array, where the spine vias need room.
+set gate_lines {vbc_core 0.26 vbc_gate 0.94}
+set band_lines {vbc_core {0.26 0.26} vdd {0.60 0.14} vbc_gate {0.94 0.26}}
+set fanned_lines {vbc_core {0.0 0.3} vdd {0.6 0.3} vbc_gate {1.2 0.3}}
 
 # Output tap bars (met3) above the cascode gate's lower edge, one a site,
 # and the met4 output tracks of each slot column
@@ -30,9 +36,20 @@ set bar_offsets {1.4 2.1 2.8 3.5}
 set track_first 6.4
 set track_pitch 0.7
 
-# Spines (met3) outside the dummy ring
-set left_spines {vdd -4.4 vbp -5.4 vbc_core -6.4 vbc_gate -7.4}
-set right_spines {vdd 4.4 vbp 5.4}
+# Spines (met3) outside the dummy ring, centre and width
+# The bias spines carry no current, so they are narrow enough to leave room
+# for a vdd spine between vbc_core and vbc_gate.
+set left_spines {vdd -4.4 0.6 vbp -5.3 0.4 vbc_core -6.0 0.4 vdd -6.7 0.4 vbc_gate -7.4 0.4}
+set right_spines {vdd 4.4 0.6 vbp 5.4 0.6}
+
+# vdd plane (met3) over the units
+# The plane clears the output bars by the wide-metal spacing and every tail
+# strap by a hole of that spacing, and reaches down to the bars of the band
+# below it.
+set plane_gap 0.4
+set plane_low -0.4
+set plane_high 1.8
+set plane_top 0.8
 
 proc fail {message} {
     puts stderr "ragscale_matrix: $message"
@@ -197,8 +214,15 @@ set right_unit [expr {$array_width + 0.5 * $unit_pitch}]
 set bottom_row_y [expr {[lindex $unit_row_y 1] - $slot_pitch}]
 set top_row_y [expr {$rows * $slot_pitch + [lindex $unit_row_y 0]}]
 set spine_x {}
-foreach {net x} $left_spines { dict lappend spine_x $net $x }
-foreach {net x} $right_spines { dict lappend spine_x $net [expr {$array_width + $x}] }
+set spine_rects {}
+foreach {net x width} $left_spines {
+    dict lappend spine_x $net $x
+    lappend spine_rects $x $width
+}
+foreach {net x width} $right_spines {
+    dict lappend spine_x $net [expr {$array_width + $x}]
+    lappend spine_rects [expr {$array_width + $x}] $width
+}
 set left_edge -7.8
 set right_edge [expr {$array_width + 5.8}]
 set tap_left_diff [expr {$left_unit - 1.2}]
@@ -219,10 +243,9 @@ rect nwell [expr {$tap_left_diff - 0.6}] [expr {$bottom_row_y - 1.0}] \
     [expr {$tap_right_diff + 0.6}] [expr {$top_row_y + 8.4}]
 
 # Spines
-foreach {net xs} $spine_x {
-    foreach x $xs {
-        rect m3 [expr {$x - 0.3}] [expr {$bottom_row_y - 1.0}] [expr {$x + 0.3}] [expr {$top_row_y + 8.0}]
-    }
+foreach {x width} $spine_rects {
+    set half [expr {$width / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {$bottom_row_y - 1.0}] [expr {$x + $half}] [expr {$top_row_y + 8.0}]
 }
 
 # Dummy rows, top and bottom, 66 units each
@@ -253,6 +276,7 @@ foreach record $slots {
     # Site 0 serves a unary slot, whose 16 units share tail line 0.
     set unit_tail {}
     if {$cell eq "binary"} {
+        set binary_slot [list $row $column]
         set weight_site {8 0 4 1 2 2 1 3}
         foreach unit $binary_units {
             set weight [dict get $unit weight]
@@ -295,54 +319,142 @@ foreach record $slots {
 
         # tail: met2 segments in both unit rows, a met3 strap up to the source
         set strap [expr {$x - 1.5}]
-        lappend straps($row) $strap
         set lowest [expr {$y0 + [lindex $unit_row_y 0] + [lindex $tail_lines $site]}]
+        lappend straps($row) $strap [expr {$lowest - 0.2}]
         foreach unit_row {0 1} {
             set line [expr {$y0 + [lindex $unit_row_y $unit_row] + [lindex $tail_lines $site]}]
             rect m2 [expr {$x0 + 0.2}] [expr {$line - 0.15}] [expr {$x0 + $slot_width - 0.2}] [expr {$line + 0.15}]
             via2 $strap $line
         }
         rect m3 [expr {$strap - 0.2}] [expr {$lowest - 0.2}] [expr {$strap + 0.2}] [expr {$yc + 0.05}]
-        rect m2 [expr {$x - 1.75}] [expr {$yc - 0.3}] [expr {$x - 0.6}] [expr {$yc + 0.01}]
+        rect m2 [expr {$x - 1.75}] [expr {$yc - 0.3}] [expr {$x - 0.6}] [expr {$yc - 0.015}]
         via1 [expr {$x - 0.8}] [expr {$yc - 0.145}]
         via2 $strap [expr {$yc - 0.155}]
 
         # drain: met2 jog up to this site's bar
         set bar [expr {$yc + [lindex $bar_offsets $site]}]
-        rect m2 [expr {$x + 0.8}] [expr {$yc + 1.2}] [expr {$x + 1.75}] [expr {$yc + 1.49}]
+        rect m2 [expr {$x + 0.8}] [expr {$yc + 1.215}] [expr {$x + 1.75}] [expr {$yc + 1.49}]
         via1 [expr {$x + 1.0}] [expr {$yc + 1.345}]
-        rect m2 [expr {$x + 1.45}] [expr {$yc + 1.2}] [expr {$x + 1.75}] [expr {$bar + 0.19}]
+        rect m2 [expr {$x + 1.45}] [expr {$yc + 1.215}] [expr {$x + 1.75}] [expr {$bar + 0.19}]
         via2 [expr {$x + 1.6}] $bar
     }
 }
 
-# vdd shield (met3) over the units of every slot row
-# The output tracks run on met4 over the units' poly, which is vbp, and each
-# track's swing would couple about 2 fF into vbp, whose 64-unit diode takes some
-# 200 ns to restore it. A plane tied to the inner vdd spines takes that charge
-# instead. It stays clear of the output bars of the band below and breaks
-# around the tail straps.
-set shield_bottom 1.8
-set shield_top 16.0
-set shield_gap 0.6
-for {set row 0} {$row < $rows} {incr row} {
-    set y1 [expr {$row * $slot_pitch + $shield_bottom}]
-    set y2 [expr {$row * $slot_pitch + $shield_top}]
-    set x [expr {[lindex $left_spines 1] - 0.3}]
-    foreach strap [lsort -real $straps($row)] {
-        rect m3 $x $y1 [expr {$strap - $shield_gap}] $y2
-        set x [expr {$strap + $shield_gap}]
+# vdd plane (met3) over the units
+# The output tracks run on met4 over the units' poly, which is vbp, and every
+# piece of metal between them must be tied, or it passes the tracks' swing on
+# to vbp. One plane per slot row runs from the bars of the band below it to the
+# bias lines of its own band, joined above and below every tail strap, and
+# merges with a strip down each side and a plate over each dummy row. Above
+# the binary slot it stays clear of that slot's higher bars.
+set plane_left [expr {[lindex $left_spines 1] - 0.3}]
+set plane_right [expr {$array_width + [lindex $right_spines 1] + 0.3}]
+set plane_bottom [expr {$bottom_row_y - 1.0}]
+set plane_end [expr {$top_row_y + 8.0}]
+set holes {}
+for {set row 0} {$row <= $rows} {incr row} {
+    set y0 [expr {$row * $slot_pitch}]
+    set y1 [expr {$y0 + $plane_low}]
+    set y2 [expr {$y0 + $plane_high}]
+    set top [expr {$row < $rows ? $y0 + $cascode_y + $plane_top : $plane_end}]
+    if {$row == 0} { set y1 $plane_bottom }
+
+    # Lower edge, raised over the binary slot's bars
+    set x $plane_left
+    if {$row == [lindex $binary_slot 0] + 1} {
+        set x0 [expr {[lindex $binary_slot 1] * $slot_width}]
+        rect m3 $x $y1 [expr {$x0 - 0.1}] $y2
+        set x [expr {$x0 + $slot_width + 0.1}]
     }
-    rect m3 $x $y1 [expr {$array_width + [lindex $right_spines 1] + 0.3}] $y2
+    rect m3 $x $y1 $plane_right $y2
+    if {$row == $rows} {
+        rect m3 $plane_left $y2 $plane_right $top
+        continue
+    }
+
+    # Holes around the tail straps
+    set hole_top [expr {$y0 + $cascode_y + 0.05 + $plane_gap}]
+    set pairs [lsort -real -index 0 [lmap {strap bottom} $straps($row) { list $strap $bottom }]]
+    set lowest [tcl::mathfunc::min {*}[lmap pair $pairs { lindex $pair 1 }]]
+    set hole_bottom [expr {$lowest - $plane_gap}]
+    rect m3 $plane_left $y2 $plane_right $hole_bottom
+    set x $plane_left
+    foreach pair $pairs {
+        lassign $pair strap bottom
+        set x1 [expr {$strap - 0.2 - $plane_gap}]
+        set x2 [expr {$strap + 0.2 + $plane_gap}]
+        rect m3 $x $hole_bottom $x1 $hole_top
+        rect m3 $x1 $hole_bottom $x2 [expr {$bottom - $plane_gap}]
+        lappend holes [list $x1 [expr {$bottom - $plane_gap}] $x2 $hole_top]
+        set x $x2
+    }
+    rect m3 $x $hole_bottom $plane_right $hole_top
+    rect m3 $plane_left $hole_top $plane_right $top
+}
+
+# Side strips, clear of the first and last column's bars
+rect m3 $plane_left $plane_bottom -0.1 $plane_end
+rect m3 [expr {$array_width + 0.1}] $plane_bottom $plane_right $plane_end
+
+# Tie the plane to every vdd line and source rail
+# Each unit row gets a via2 on its vdd line and a via1 and via2 stack on its
+# source rail between every pair of units, so the plane also feeds the
+# sources. None is placed where the plane has a hole or is raised.
+proc in_hole {x y} {
+    foreach hole $::holes {
+        lassign $hole x1 y1 x2 y2
+        if {$x > $x1 - 0.2 && $x < $x2 + 0.2 && $y > $y1 - 0.2 && $y < $y2 + 0.2} { return 1 }
+    }
+    set raised_y [expr {([lindex $::binary_slot 0] + 1) * $::slot_pitch}]
+    set raised_x [expr {[lindex $::binary_slot 1] * $::slot_width}]
+    if {$y < $raised_y + $::plane_high + 0.2 && $y > $raised_y + $::plane_low
+        && $x > $raised_x - 0.5 && $x < $raised_x + $::slot_width + 0.5} { return 1 }
+    return 0
+}
+
+proc plane_ties {y} {
+    for {set index 0} {$index <= 64} {incr index} {
+        set x [expr {$index * $::unit_pitch}]
+        set line [expr {$y + $::vdd_line}]
+        set rail [expr {$y - 0.155}]
+        if {![in_hole $x $line]} { via2 $x $line }
+        if {![in_hole $x $rail]} {
+            via1 $x $rail
+            rect m2 [expr {$x - 0.19}] [expr {$rail - 0.19}] [expr {$x + 0.19}] [expr {$rail + 0.19}]
+            via2 $x $rail
+        }
+    }
+}
+
+foreach y [list $bottom_row_y $top_row_y] { plane_ties $y }
+for {set row 0} {$row < $rows} {incr row} {
+    foreach offset $unit_row_y { plane_ties [expr {$row * $slot_pitch + $offset}] }
 }
 
 # Cascode gate lines across every band
+# Inside the array the lines sit at minimum spacing. Beyond its left edge they
+# fan out to the spines, and the vdd line also runs out to the right spine.
 for {set row 0} {$row < $rows} {incr row} {
     set yc [expr {$row * $slot_pitch + $cascode_y}]
-    foreach {net offset} $gate_lines {
-        set y [expr {$yc + $offset}]
-        rect m2 $left_edge [expr {$y - 0.15}] $array_width [expr {$y + 0.15}]
-        spine_tap $net $y m2
+    foreach {net line} $band_lines {
+        lassign $line centre width
+        lassign [dict get $fanned_lines $net] outer outer_width
+        set y [expr {$yc + $centre}]
+        set half [expr {$width / 2.0}]
+        set outer_y [expr {$yc + $outer}]
+        set outer_half [expr {$outer_width / 2.0}]
+        set spine [lindex [dict get $spine_x $net] end]
+        if {$net eq "vdd"} {
+            set spine [lindex [dict get $spine_x vdd] 1]
+            rect m2 -1.1 [expr {$y - $half}] [expr {$array_width + 0.4}] [expr {$y + $half}]
+            rect m2 [expr {$spine - 0.2}] [expr {$outer_y - $outer_half}] -1.0 [expr {$outer_y + $outer_half}]
+            rect m2 [expr {$array_width + 0.3}] [expr {$outer_y - $outer_half}] $plane_right [expr {$outer_y + $outer_half}]
+        } else {
+            rect m2 -0.6 [expr {$y - $half}] $array_width [expr {$y + $half}]
+            rect m2 [expr {$spine - 0.2}] [expr {$outer_y - $outer_half}] -0.3 [expr {$outer_y + $outer_half}]
+            rect m2 -0.6 [expr {min($y - $half, $outer_y - $outer_half)}] -0.3 [expr {max($y + $half, $outer_y + $outer_half)}]
+        }
+        spine_tap $net $outer_y m2
     }
 }
 
@@ -385,10 +497,14 @@ foreach {name row column site track} $outputs {
     port make
 }
 
-# Bias and supply ports on the left spines
+# Bias and supply ports at the lower end of the left spines
 set port_y [expr {$bottom_row_y - 1.0}]
-foreach {net x} $left_spines {
-    box values [expr {$x - 0.3}]um $port_y\um [expr {$x + 0.3}]um [expr {$port_y + 0.6}]um
+set labelled {}
+foreach {net x width} $left_spines {
+    if {$net in $labelled} { continue }
+    lappend labelled $net
+    set half [expr {$width / 2.0}]
+    box values [expr {$x - $half}]um $port_y\um [expr {$x + $half}]um [expr {$port_y + 0.6}]um
     label $net s m3
     port make
 }
