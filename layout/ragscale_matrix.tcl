@@ -507,6 +507,21 @@ foreach {net x width} $left_spines {
     box values [expr {$x - $half}]um $port_y\um [expr {$x + $half}]um [expr {$port_y + 0.6}]um
     label $net s m3
     port make
+    if {$net eq "vdd"} { set vdd_index [port index] }
+}
+
+# vdd pins at both ends of both vdd spines
+# Each is a label of the same port, so the level above feeds the plane from
+# all four corners.
+set spine_bottom [expr {$bottom_row_y - 1.0}]
+set spine_top [expr {$top_row_y + 8.0}]
+foreach x [list [lindex $left_spines 1] [expr {$array_width + [lindex $right_spines 1]}]] {
+    foreach y [list $spine_bottom [expr {$spine_top - 0.6}]] {
+        if {$x == [lindex $left_spines 1] && $y == $spine_bottom} { continue }
+        box values [expr {$x - 0.3}]um $y\um [expr {$x + 0.3}]um [expr {$y + 0.6}]um
+        label vdd s m3
+        port make $vdd_index
+    }
 }
 
 # Write the views
