@@ -1,13 +1,17 @@
 # Matrix layout against the slot map
 
 import copy
+import subprocess
 
 import pytest
 
+import extraction_check
 import layout_map
 from conftest import ROOT
 
 GDS = ROOT / "build" / "layout" / "ragscale_matrix.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "ragscale_matrix.spice"
+MATRIX_CONFIG = "signoff/ragscale_matrix.toml"
 SLOT_MAP = ROOT / "tools" / "slotmap.csv"
 BINARY_MAP = ROOT / "tools" / "binary_slot.csv"
 
@@ -119,3 +123,58 @@ def test_main_reports_swap(drawn, tmp_path, capsys):
     assert layout_map.main([str(GDS), "--slot-map", str(changed), "--binary-map", str(BINARY_MAP)]) == 1
     assert "cell_3: units not at slot" in capsys.readouterr().err
     assert layout_map.main([str(GDS), "--slot-map", str(SLOT_MAP), "--binary-map", str(BINARY_MAP)]) == 0
+
+
+# Extracted matrix: floating metal and bias coupling
+
+@pytest.fixture(scope="module")
+def extracted():
+    # Extract again when the netlist is missing or older than the layout
+    assert GDS.is_file(), f"{GDS} is missing; run make layout"
+    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < GDS.stat().st_mtime:
+        print(f"extracting {GDS} with signoff extract {MATRIX_CONFIG}")
+        try:
+            result = subprocess.run(["signoff", "extract", MATRIX_CONFIG], cwd=ROOT,
+                                    capture_output=True, text=True)
+        except OSError as error:
+            pytest.fail(f"signoff extract cannot run: {error}")
+        print(result.stdout + result.stderr)
+        if result.returncode != 0:
+            pytest.fail(f"signoff extract {MATRIX_CONFIG} failed (exit {result.returncode})")
+        if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < GDS.stat().st_mtime:
+            pytest.fail(f"signoff extract wrote no fresh {EXTRACTED}")
+    print(f"reading {EXTRACTED}")
+    netlist = extraction_check.read_netlist(EXTRACTED)
+    problems, pairs, floating = extraction_check.check(netlist)
+    return netlist, problems, pairs, floating
+
+
+def test_extracted_matrix_has_no_floating_net(extracted):
+    _, problems, _, floating = extracted
+    print(f"{len(floating)} floating nets")
+    assert floating == [], f"floating nets: {', '.join(floating[:5])}"
+    assert not [problem for problem in problems if "floating" in problem]
+
+
+def test_extracted_matrix_has_no_loose_net(extracted):
+    _, problems, _, _ = extracted
+    loose = [problem for problem in problems if "reaches neither" in problem]
+    print("\n".join(loose))
+    assert loose == []
+
+
+def test_extracted_gate_lines_apart(extracted):
+    _, problems, pairs, _ = extracted
+    coupling = pairs.get(("vbc_core", "vbc_gate"), 0.0)
+    print(f"vbc_core to vbc_gate {coupling:.2f} fF, limit under {extraction_check.COUPLING_LIMIT_FF:g} fF")
+    assert coupling < extraction_check.COUPLING_LIMIT_FF
+    assert problems == []
+
+
+def test_extracted_tracks_to_vbp(extracted):
+    # Printed for the design notes; no limit of its own
+    netlist, _, pairs, floating = extracted
+    direct = pairs.get(("track", "vbp"), 0.0)
+    through = extraction_check.through_floating(netlist, floating, "track", "vbp")
+    print(f"output tracks to vbp {direct:.2f} fF direct, {direct + through:.2f} fF with floating nets")
+    assert ("track", "vbp") in pairs

@@ -92,8 +92,10 @@ def read_netlist(path):
             continue
         if card == ".end":
             continue
-        if netlist is None or ended:
-            raise ExtractionError(f"{where}: {fields[0]} outside the subcircuit")
+        if netlist is None:
+            raise ExtractionError(f"{where}: {fields[0]!r} before any .subckt")
+        if ended:
+            raise ExtractionError(f"{where}: {fields[0]!r} after .ends")
 
         # Devices, capacitors and resistors
         if card[0] in "xm":

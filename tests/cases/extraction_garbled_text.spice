@@ -1,0 +1,2 @@
+not a netlist
+ garbage %%
