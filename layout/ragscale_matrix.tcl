@@ -26,7 +26,6 @@ set tail_lines {3.6 4.4 5.2 6.0}
 # about 1.1 V at a mode change. The three lines fill the gap between the tail
 # patch and the drain jog at minimum spacing, so they spread out beyond the
 # array, where the spine vias need room.
-set gate_lines {vbc_core 0.26 vbc_gate 0.94}
 set band_lines {vbc_core {0.26 0.26} vdd {0.60 0.14} vbc_gate {0.94 0.26}}
 set fanned_lines {vbc_core {0.0 0.3} vdd {0.6 0.3} vbc_gate {1.2 0.3}}
 
@@ -315,7 +314,7 @@ foreach record $slots {
     foreach {site gate} $sites {
         set x [expr {$x0 + [lindex $site_x $site]}]
         place ragscale_matrix_cascode $x $yc
-        via1 [expr {$x - 2.32}] [expr {$yc + [dict get $gate_lines $gate]}]
+        via1 [expr {$x - 2.32}] [expr {$yc + [lindex [dict get $band_lines $gate] 0]}]
 
         # tail: met2 segments in both unit rows, a met3 strap up to the source
         set strap [expr {$x - 1.5}]
