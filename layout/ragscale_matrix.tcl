@@ -36,9 +36,10 @@ set track_first 6.4
 set track_pitch 0.7
 
 # Spines (met3) outside the dummy ring, centre and width
-# The bias spines carry no current, so they are narrow enough to leave room
-# for a vdd spine between vbc_core and vbc_gate.
-set left_spines {vdd -4.4 0.6 vbp -5.3 0.4 vbc_core -6.0 0.4 vdd -6.7 0.4 vbc_gate -7.4 0.4}
+# A vdd spine runs between every two bias spines. The inner spines are just
+# wide enough for a via2, and the vdd spine beside the ring sits inside the
+# plane's side strip, so all of them fit in the former outline.
+set left_spines {vdd -3.9 0.6 vbp -4.77 0.34 vdd -5.41 0.34 vbc_core -6.05 0.34 vdd -6.69 0.34 vbc_gate -7.33 0.34}
 set right_spines {vdd 4.4 0.6 vbp 5.4 0.6}
 
 # vdd plane (met3) over the units
@@ -444,7 +445,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set outer_half [expr {$outer_width / 2.0}]
         set spine [lindex [dict get $spine_x $net] end]
         if {$net eq "vdd"} {
-            set spine [lindex [dict get $spine_x vdd] 1]
+            set spine [lindex [dict get $spine_x vdd] end-1]
             rect m2 -1.1 [expr {$y - $half}] [expr {$array_width + 0.4}] [expr {$y + $half}]
             rect m2 [expr {$spine - 0.2}] [expr {$outer_y - $outer_half}] -1.0 [expr {$outer_y + $outer_half}]
             rect m2 [expr {$array_width + 0.3}] [expr {$outer_y - $outer_half}] $plane_right [expr {$outer_y + $outer_half}]
