@@ -426,3 +426,78 @@ The first foot sat between each gate and its pull-downs. It delayed the falling 
 In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
 
 With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2). The same bench on the circuit without the enable (commit 98044f3, build/sim_settling_base of an export of that commit) reads 0.146 mV, 0.15 mV at the 8-bit step from 127 to 128 against 0.32 mV now, and 0.07 mV at most in 10-bit mode against 0.09 mV. The cause of the remaining rise in 8-bit mode was not found. It stays far inside the own row's 50 mV, and settle_ns is unchanged (25.59 ns without the enable, 25.52 ns with it).
+
+Tied vdd plane, separated bias lines and a supply from both ends
+----------------------------------------------------------------
+
+The met3 shield over the units was cut at every tail strap, and only the end pieces of each row touched a vdd spine. The capacitance-only extraction of commit 3d94c29 (``signoff extract signoff/ragscale_matrix.toml``, build/extracted/ragscale_matrix.spice) named 59 of its 75 pieces with an Rfloat line. Each floating piece passed the output tracks' swing on to vbp, so the tracks' 34 fF of direct coupling into vbp grew to about 204 fF when the floating pieces are taken in series. In the same netlist the vbc_core and vbc_gate met2 lines, 0.14 um apart across every cascode band, and their spines, 0.4 um apart, gave 175 fF between the two bias nets. vbc_gate swings by about 1.1 V at a mode change.
+
+The matrix now has one met3 vdd plane over each slot row. It reaches from the output bars of the band below, at the wide-metal spacing of 0.4 um, up over the vbc_core and vdd lines of its own band, and it is joined above and below every tail strap, so each strap sits in a hole instead of cutting the plane. Above the binary slot the plane stays 1.8 um above the row, clear of that slot's higher bars. The row planes merge with a strip down each side of the array (4.1 um on the left, 4.6 um on the right) and a plate over each dummy row, so all of the met3 on vdd is one piece. Between every pair of units the plane has a via2 to the row's vdd line and a via1 and via2 stack to its source rail.
+
+In every cascode band a vdd line of 0.14 um now runs between vbc_core and vbc_gate, each 0.26 um wide, at the minimum met2 spacing. The three lines only fit between the tail patch and the drain jog after both were trimmed to their vias (0.015 um off each). Beyond the left edge of the array the lines fan out to 0.3 um at 0.3 um spacing, so that each spine via has its full enclosure. A vdd spine now runs between every two bias spines at the left edge (vbp, vbc_core and vbc_gate). The bias spines carry no current, so the inner spines are 0.34 um wide, just enough for a via2, and the vdd spine beside the dummy ring lies inside the plane's side strip. The five spines fit where four were, and the outline, the ports, the slot map and every pitch are unchanged (29,650 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted figure (build/extracted/ragscale_matrix.spice)
+     - commit 3d94c29
+     - commit aa03765
+   * - floating nets (Rfloat, the substrate aside)
+     - 59
+     - 0
+   * - output tracks to vbp, direct (fF)
+     - 34.0
+     - 9.95
+   * - output tracks to vbp, with the floating pieces in series (fF)
+     - 204
+     - 9.95
+   * - vbc_core to vbc_gate (fF)
+     - 175.1
+     - 7.72
+   * - vbp to vbc_core (fF)
+     - 29.9
+     - 13.9
+   * - output tracks to vbc_core (fF)
+     - 22.6
+     - 7.0
+   * - output tracks to vdd (fF)
+     - 220
+     - 1,204
+   * - vbp to every other net (fF)
+     - 3,334
+     - 3,377
+
+The remaining 9.95 fF is spread over the tracks. Most of them couple about 0.13 fF each, and the leftmost track of each column, which passes nearest the strap holes, about 0.29 fF. The tracks of the binary slot's column couple up to 0.79 fF (bin_1), because they pass over the holes of that slot's sites 1 to 3 and over the part of the row above that the plane leaves open. Where the 0.13 fF of the other tracks enters was not found. The tracks' capacitance to all other nets rose from 1,057 to 1,350 fF, about 4 fF a track, because the plane now lies under their whole length.
+
+DRC finds nothing in Magic's full rules or the kit's KLayout deck, and LVS matches 1255 devices and 71 ports (``signoff run --only drc,lvs``, build/signoff_drc4, commit aa03765). The matrix bench on the extracted array at tt (``signoff sim signoff/ragscale_matrix.toml matrix --corner tt``, build/sim_matrix2, commit aa03765) gave a mean cell of 249.96 nA and a worst weight error of 0.0098 LSB, and 0.229 LSB over its 16 mismatch samples. Both rows of the matrix are met. The bench is DC, and capacitance does not enter it.
+
+Supply drop
+~~~~~~~~~~~
+
+vdd is now labelled at both ends of the left and the right vdd spine, four labels of one port, so the level above feeds the plane from all four corners. The drop was estimated from a resistor network of the vdd wiring: every source rail, vdd line, spine or side strip, plane row with its holes, and via, with the sheet resistances of Magic's tech file (0.125 Ohm a square for met1 and met2, 0.047 for met3) and 4.5 and 3.41 Ohm for one via1 and one via2. Every unit draws 250 nA (10-bit mode), and the pins are held at vdd. The effect on the currents takes the unit's gm/Id of 8.7 /V, and the INL combines the slot currents in the slot map's order. The network was built and solved once for this estimate and is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - commit 3d94c29, one pin
+     - commit aa03765, four pins
+   * - unit source below the pin (mV)
+     - 0.32 to 0.86
+     - 0.008 to 0.033
+   * - mean drop (mV)
+     - 0.68
+     - 0.024
+   * - 10-bit full scale
+     - -0.59 % (-6.1 LSB)
+     - -0.021 % (-0.21 LSB)
+   * - 10-bit INL from the drop alone (LSB)
+     - 0.034
+     - 0.003
+
+Before, the upper rows were fed along the 0.31 um met1 rails from the ends of one spine, and the spine itself carried the whole current up from its lower end. Now most of the drop is in the two side strips, and each unit's source is one via stack from the plane. The drop is a gain error that the full-scale rows hold, and the INL that it adds is small because the common-centroid map cancels its mostly quadratic shape.
+
+Layout test
+~~~~~~~~~~~
+
+``tools/extraction_check.py`` reads the extracted matrix and fails on any net that Magic marks with an Rfloat line and that no resistor ties to a device, a port or ground, on any net that reaches neither a device nor a port, and on 30 fF or more between vbc_core and vbc_gate. It prints the capacitance summed by the kind of net on each side, and the tracks' coupling into vbp, direct and through any floating net in series. The substrate node is tied to ground by the extraction's own resistor, so it does not count as floating. ``tests/test_layout.py`` runs it on build/extracted/ragscale_matrix.spice and first runs ``signoff extract`` when that file is missing or older than the GDS. You can run the reader alone with ``python3 tools/extraction_check.py build/extracted/ragscale_matrix.spice``. Its own tests (``tests/test_extraction_check.py``) read small netlists in tests/cases. On the layout of commit 3d94c29 the floating-net and bias-coupling tests fail, and on the layout now all four pass.
