@@ -430,7 +430,7 @@ With one foot shared by both NORs, the settling bench at tt read a cascode_excur
 Tied vdd plane, separated bias lines and a supply from both ends
 ----------------------------------------------------------------
 
-The met3 shield over the units was cut at every tail strap, and only the end pieces of each row touched a vdd spine. The capacitance-only extraction of commit 3d94c29 (``signoff extract signoff/ragscale_matrix.toml``, build/extracted/ragscale_matrix.spice) named 59 of its 75 pieces with an Rfloat line. Each floating piece passed the output tracks' swing on to vbp, so the tracks' 34 fF of direct coupling into vbp grew to about 204 fF when the floating pieces are taken in series. In the same netlist the vbc_core and vbc_gate met2 lines, 0.14 um apart across every cascode band, and their spines, 0.4 um apart, gave 175 fF between the two bias nets. vbc_gate swings by about 1.1 V at a mode change.
+The met3 shield over the units was cut at every tail strap, and only the end pieces of each row touched a vdd spine. The capacitance-only extraction of commit 3d94c29 (``signoff extract signoff/ragscale_matrix.toml``, build/extracted/ragscale_matrix.spice) named 59 of its 75 pieces with an Rfloat line. Each floating piece passed the output tracks' swing on to vbp, so the tracks' 34 fF of direct coupling into vbp grew to about 204 fF when the floating pieces are taken in series. In the same netlist the vbc_core and vbc_gate met2 lines, 0.14 um apart across every cascode band, and their spines, 0.4 um apart, gave 175 fF between the two bias nets. vbc_gate swings by about 1.1 V at a mode change. The floating pieces are the path to vbp that was not found under "Output tracks coupling into vbp". With every piece tied, function_typical at tt fell from 2.36 to 0.214 LSB (see the whole-circuit runs below).
 
 The matrix now has one met3 vdd plane over each slot row. It reaches from the output bars of the band below, at the wide-metal spacing of 0.4 um, up over the vbc_core and vdd lines of its own band, and it is joined above and below every tail strap, so each strap sits in a hole instead of cutting the plane. Above the binary slot the plane stays 1.8 um above the row, clear of that slot's higher bars. The row planes merge with a strip down each side of the array (4.1 um on the left, 4.6 um on the right) and a plate over each dummy row, so all of the met3 on vdd is one piece. Between every pair of units the plane has a via2 to the row's vdd line and a via1 and via2 stack to its source rail.
 
@@ -497,7 +497,43 @@ vdd is now labelled at both ends of the left and the right vdd spine, four label
 
 Before, the upper rows were fed along the 0.31 um met1 rails from the ends of one spine, and the spine itself carried the whole current up from its lower end. Now most of the drop is in the two side strips, and each unit's source is one via stack from the plane. The drop is a gain error that the full-scale rows hold, and the INL that it adds is small because the common-centroid map cancels its mostly quadratic shape.
 
+Whole-circuit runs
+~~~~~~~~~~~~~~~~~~
+
+The system and mode-change benches ran once each at tt with the extracted array of commit 6d1deeb, which has the tied plane and the vdd line between the band's bias lines but not yet the reordered spines (7.76 fF between vbc_core and vbc_gate). The other blocks are schematics. Each run took one thread, about 29 min for the system bench and 16 min for the mode change on the shared machine. The figures before come from the runs recorded under "Output tracks coupling into vbp" (commit 3fb0378).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - before
+     - after
+   * - function_typical, worst settled error (LSB)
+     - 2.36 (outp at code 1023, build/sim_sys_x4)
+     - 0.214 (outp in 10-bit mode, build/sim_sys_plane)
+   * - settled error of outn in 10-bit mode, and of outp and outn in 8-bit mode (LSB)
+     -
+     - 0.101, 0.018 and 0.019
+   * - power in 10-bit and 8-bit mode (mW)
+     - 0.520 and 0.173
+     - 0.519 and 0.173
+   * - modechange_vbc_core, 8-bit to 10-bit and back (mV)
+     - 48.6 (build/sim_mc_x4)
+     - 1.69 and 3.38 (build/sim_mc_plane)
+   * - modechange_recovery, 8-bit to 10-bit and back (us)
+     - 2.92
+     - 2.91 and 2.61
+
+function_typical, function and modechange_vbc_core are met at tt. They were not run at ss_1v70_0C or ff_1v90_70C, and the headroom row still misses, so each cascode drain still follows its output.
+
 Layout test
 ~~~~~~~~~~~
 
 ``tools/extraction_check.py`` reads the extracted matrix and fails on any net that Magic marks with an Rfloat line and that no resistor ties to a device, a port or ground, on any net that reaches neither a device nor a port, and on 30 fF or more between vbc_core and vbc_gate. It prints the capacitance summed by the kind of net on each side, and the tracks' coupling into vbp, direct and through any floating net in series. The substrate node is tied to ground by the extraction's own resistor, so it does not count as floating. ``tests/test_layout.py`` runs it on build/extracted/ragscale_matrix.spice and first runs ``signoff extract`` when that file is missing or older than the GDS. You can run the reader alone with ``python3 tools/extraction_check.py build/extracted/ragscale_matrix.spice``. Its own tests (``tests/test_extraction_check.py``) read small netlists in tests/cases. On the layout of commit 3d94c29 the floating-net and bias-coupling tests fail, and on the layout now all four pass.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the change left the vbp spine beside the vbc_core spine, 0.3 um apart with 32.3 fF between them, against the rule that a supply line runs between any two bias lines. The inner spines were narrowed to 0.34 um and a vdd spine was put between vbp and vbc_core as well (commit aa03765), which brought that coupling to 13.9 fF.
+
+A met2 line of 0.26 um cannot take a spine via2 at its end, because the via's met2 is 0.28 um and would stand 0.01 um closer to the next line than the spacing rule allows. The band lines therefore fan out beyond the array instead of reaching the spines at minimum pitch.
