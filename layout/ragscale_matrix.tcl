@@ -359,7 +359,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     set top [expr {$row < $rows ? $y0 + $cascode_y + $plane_top : $plane_end}]
     if {$row == 0} { set y1 $plane_bottom }
 
-    # Lower edge, raised over the binary slot's bars
+    # Raise the lower edge over the binary slot's bars
     set x $plane_left
     if {$row == [lindex $binary_slot 0] + 1} {
         set x0 [expr {[lindex $binary_slot 1] * $slot_width}]
@@ -372,7 +372,7 @@ for {set row 0} {$row <= $rows} {incr row} {
         continue
     }
 
-    # Holes around the tail straps
+    # Leave a hole around each tail strap
     set hole_top [expr {$y0 + $cascode_y + 0.05 + $plane_gap}]
     set pairs [lsort -real -index 0 [lmap {strap bottom} $straps($row) { list $strap $bottom }]]
     set lowest [tcl::mathfunc::min {*}[lmap pair $pairs { lindex $pair 1 }]]
@@ -392,7 +392,7 @@ for {set row 0} {$row <= $rows} {incr row} {
     rect m3 $plane_left $hole_top $plane_right $top
 }
 
-# Side strips, clear of the first and last column's bars
+# Add a strip down each side, clear of the first and last column's bars
 rect m3 $plane_left $plane_bottom -0.1 $plane_end
 rect m3 [expr {$array_width + 0.1}] $plane_bottom $plane_right $plane_end
 
@@ -510,7 +510,7 @@ foreach {net x width} $left_spines {
     if {$net eq "vdd"} { set vdd_index [port index] }
 }
 
-# vdd pins at both ends of both vdd spines
+# Label vdd at both ends of both vdd spines
 # Each is a label of the same port, so the level above feeds the plane from
 # all four corners.
 set spine_bottom [expr {$bottom_row_y - 1.0}]
