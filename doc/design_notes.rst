@@ -432,7 +432,7 @@ Tied vdd plane, separated bias lines and a supply from both ends
 
 The met3 shield over the units was cut at every tail strap, and only the end pieces of each row touched a vdd spine. The capacitance-only extraction of commit 3d94c29 (``signoff extract signoff/ragscale_matrix.toml``, build/extracted/ragscale_matrix.spice) named 59 of its 75 pieces with an Rfloat line. Each floating piece passed the output tracks' swing on to vbp, so the tracks' 34 fF of direct coupling into vbp grew to about 204 fF when the floating pieces are taken in series. In the same netlist the vbc_core and vbc_gate met2 lines, 0.14 um apart across every cascode band, and their spines, 0.4 um apart, gave 175 fF between the two bias nets. vbc_gate swings by about 1.1 V at a mode change. The floating pieces are the path to vbp that was not found under "Output tracks coupling into vbp". With every piece tied, function_typical at tt fell from 2.36 to 0.214 LSB (see the whole-circuit runs below).
 
-The matrix now has one met3 vdd plane over each slot row. It reaches from the output bars of the band below, at the wide-metal spacing of 0.4 um, up over the vbc_core and vdd lines of its own band, and it is joined above and below every tail strap, so each strap sits in a hole instead of cutting the plane. Above the binary slot the plane stays 1.8 um above the row, clear of that slot's higher bars. The row planes merge with a strip down each side of the array (4.1 um on the left, 4.6 um on the right) and a plate over each dummy row, so all of the met3 on vdd is one piece. Between every pair of units the plane has a via2 to the row's vdd line and a via1 and via2 stack to its source rail.
+The matrix now has one met3 vdd plane over each slot row. It reaches from the output bars of the band below, at the wide-metal spacing of 0.4 um, up over the vbc_core and vdd lines of its own band, and it is joined above and below every tail strap, so each strap sits in a hole instead of cutting the plane. In the row above the binary slot, over that slot's column, the plane starts 1.8 um above the row, clear of the slot's higher bars. The row planes merge with a strip down each side of the array (4.1 um on the left, 4.6 um on the right) and a plate over each dummy row, so all of the met3 on vdd is one piece. Between every pair of units the plane has a via2 to the row's vdd line and a via1 and via2 stack to its source rail.
 
 In every cascode band a vdd line of 0.14 um now runs between vbc_core and vbc_gate, each 0.26 um wide, at the minimum met2 spacing. The three lines only fit between the tail patch and the drain jog after both were trimmed to their vias (0.015 um off each). Beyond the left edge of the array the lines fan out to 0.3 um at 0.3 um spacing, so that each spine via has its full enclosure. A vdd spine now runs between every two bias spines at the left edge (vbp, vbc_core and vbc_gate). The bias spines carry no current, so the inner spines are 0.34 um wide, just enough for a via2, and the vdd spine beside the dummy ring lies inside the plane's side strip. The five spines fit where four were, and the outline, the ports, the slot map and every pitch are unchanged (29,650 um2).
 
