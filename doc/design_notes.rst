@@ -500,7 +500,7 @@ Before, the upper rows were fed along the 0.31 um met1 rails from the ends of on
 Whole-circuit runs
 ~~~~~~~~~~~~~~~~~~
 
-The system and mode-change benches ran once each at tt with the extracted array of commit 6d1deeb, which has the tied plane and the vdd line between the band's bias lines but not yet the reordered spines (7.76 fF between vbc_core and vbc_gate). The other blocks are schematics. Each run took one thread, about 29 min for the system bench and 16 min for the mode change on the shared machine. The figures before come from the runs recorded under "Output tracks coupling into vbp" (commit 3fb0378).
+The system and mode-change benches ran once each at tt with the extracted array of commit 6d1deeb, which has the tied plane and the vdd line between the band's bias lines but not yet the reordered spines (7.76 fF between vbc_core and vbc_gate). The settling bench ran at tt with the array of commit aa03765. The other blocks are schematics. Each run took one thread, about 29 min for the system bench, 16 min for the mode change and 13 min for settling on the shared machine. The figures before come from the runs recorded under "Output tracks coupling into vbp" (commit 3fb0378).
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +523,14 @@ The system and mode-change benches ran once each at tt with the extracted array 
    * - modechange_recovery, 8-bit to 10-bit and back (us)
      - 2.92
      - 2.91 and 2.61
+   * - settling (ns)
+     - refused, outp stepped +0.375 LSB at 511 to 512 (build/sim_set_x4)
+     - 37.5 (build/sim_set_plane)
+   * - cascode_excursion (mV)
+     - not measured
+     - 0.343
 
-function_typical, function and modechange_vbc_core are met at tt. They were not run at ss_1v70_0C or ff_1v90_70C, and the headroom row still misses, so each cascode drain still follows its output.
+function_typical, function, modechange_vbc_core, settling and cascode_excursion are met at tt. Settling takes 37.5 ns against 25.6 ns on the schematic. None of these benches was run at ss_1v70_0C or ff_1v90_70C, and the headroom row still misses, so each cascode drain still follows its output.
 
 Layout test
 ~~~~~~~~~~~
