@@ -37,6 +37,7 @@ PORTS = {
     "ragscale_driver": ["d", "gate_p", "gate_n", "enable", "vdd", "vss"],
     "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "switch_enable", "vdd", "vss"],
     "ragscale_clamp": ["node", "clamp_on", "vss"],
+    "ragscale_bias": ["iref", "vbp", "vbc_core", "vbc_ext", "vdd", "vss"],
 }
 
 BENCHES = {
@@ -45,6 +46,7 @@ BENCHES = {
     "switch": PVT,
     "driver": PVT,
     "gate": PVT,
+    "bias": PVT,
 }
 
 FIGURES = {
@@ -59,6 +61,7 @@ FIGURES = {
              "bias_load_0v3_pa", "bias_load_0v6_pa", "bias_load_1v0_pa", "bbm_on_ps", "bbm_off_ps",
              "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns", "enable_low_mv", "enable_high_drop_mv",
              "order_on_ps", "order_off_ps"],
+    "bias": ["vbp_v", "vbc_core_v", "idd_ua", "gvbp_us"],
 }
 
 
@@ -107,6 +110,7 @@ LIMITS = [
     Limit("gate", "leak_0v3_pa", ("ff",), high=100.0, magnitude=True),
     Limit("gate", "leak_0v6_pa", ("ff",), high=100.0, magnitude=True),
     Limit("gate", "leak_1v0_pa", ("ff",), high=100.0, magnitude=True),
+    Limit("bias", "gvbp_us", PVT, low=240.0),
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -288,9 +292,13 @@ def results(netlists, reporter, tmp_path_factory):
 def test_netlist_ports(netlists, cell):
     path, lines = read_netlist(cell)
     headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    assert len(headers) == 1, f"{path}: expected one .subckt line, found {len(headers)}"
-    assert headers[0][1] == cell, f"{path}: subcircuit is named {headers[0][1]}"
-    assert headers[0][2:] == PORTS[cell], f"{path}: ports {headers[0][2:]} differ from {PORTS[cell]}"
+    own = [header for header in headers if header[1] == cell]
+    assert len(own) == 1, f"{path}: expected one .subckt line for {cell}, found {len(own)}"
+    assert own[0][2:] == PORTS[cell], f"{path}: ports {own[0][2:]} differ from {PORTS[cell]}"
+
+    # allow only other leaf cells beside it, as the bias carries the unit
+    others = sorted(header[1] for header in headers if header[1] != cell and header[1] not in PORTS)
+    assert not others, f"{path}: subcircuits {others} are not leaf cells"
 
 
 @pytest.mark.parametrize("cell", list(PORTS))
@@ -354,6 +362,29 @@ def test_internal_wire_loads(netlists, cell):
     internal = nets - set(PORTS[cell])
     missing = sorted(internal - loaded)
     assert not missing, f"{path}: internal nets without a wire load: {missing}"
+
+
+def test_bias_diode_matches_the_array(netlists):
+    path, lines = read_netlist("ragscale_bias")
+    found = elements(lines)
+
+    # count the diode's units, slot cascodes and every level of its sinks
+    def count(wiring):
+        return sum(1 for _, nodes, _ in found if nodes == wiring)
+
+    units = count(["tail", "vbp", "vdd", "ragscale_unit"])
+    cascodes = count(["vbp", "vbc_core", "tail", "vdd", "sky130_fd_pr__pfet_01v8_lvt"])
+    sinks = {
+        "cascode": count(["vbp", "vcas", "vbp_d", "vss", "sky130_fd_pr__nfet_01v8"]),
+        "stack 1": count(["vbp_d", "iref", "vbp_1", "vss", "sky130_fd_pr__nfet_01v8"]),
+        "stack 2": count(["vbp_1", "iref", "vbp_2", "vss", "sky130_fd_pr__nfet_01v8"]),
+        "stack 3": count(["vbp_2", "iref", "vbp_3", "vss", "sky130_fd_pr__nfet_01v8"]),
+        "stack 4": count(["vbp_3", "iref", "vss", "vss", "sky130_fd_pr__nfet_01v8"]),
+    }
+    assert units > 0, f"{path}: no diode units on tail and vbp"
+    for level, number in sinks.items():
+        assert number == units, f"{path}: {number} sink devices at {level} for {units} diode units"
+    assert cascodes * 16 == units, f"{path}: {cascodes} slot cascodes for {units} diode units, 16 a cascode"
 
 
 def test_driver_uses_plain_devices(netlists):

@@ -377,7 +377,7 @@ At 7/4 of the reference current its Vgs is about 0.09 V
 above the reference's, and that sets the sinks' margin
 over Vdsat, 85 to 98 mV over the corners. The cascode
 margin under vbp is 83 mV at ss_1v70_0C.} 1600 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MCP[63:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MCP[127:0]
 W=8
 L=1.5
 nf=1
@@ -400,7 +400,7 @@ N 320 700 360 700 {lab=vss}
 C {devices/lab_pin.sym} 360 700 0 1 {name=n63 sig_type=std_logic lab=vss}
 N 280 700 240 700 {lab=vcas}
 C {devices/lab_pin.sym} 240 700 0 0 {name=n64 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8.sym} 300 860 0 0 {name=MNP1[63:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 860 0 0 {name=MNP1[127:0]
 W=2
 L=20
 nf=1
@@ -423,7 +423,7 @@ N 320 860 360 860 {lab=vss}
 C {devices/lab_pin.sym} 360 860 0 1 {name=n67 sig_type=std_logic lab=vss}
 N 280 860 240 860 {lab=iref}
 C {devices/lab_pin.sym} 240 860 0 0 {name=n68 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 300 980 0 0 {name=MNP2[63:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 980 0 0 {name=MNP2[127:0]
 W=2
 L=20
 nf=1
@@ -446,7 +446,7 @@ N 320 980 360 980 {lab=vss}
 C {devices/lab_pin.sym} 360 980 0 1 {name=n71 sig_type=std_logic lab=vss}
 N 280 980 240 980 {lab=iref}
 C {devices/lab_pin.sym} 240 980 0 0 {name=n72 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MNP3[63:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MNP3[127:0]
 W=2
 L=20
 nf=1
@@ -469,7 +469,7 @@ N 320 1100 360 1100 {lab=vss}
 C {devices/lab_pin.sym} 360 1100 0 1 {name=n75 sig_type=std_logic lab=vss}
 N 280 1100 240 1100 {lab=iref}
 C {devices/lab_pin.sym} 240 1100 0 0 {name=n76 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1220 0 0 {name=MNP4[63:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 1220 0 0 {name=MNP4[127:0]
 W=2
 L=20
 nf=1
@@ -492,9 +492,9 @@ N 320 1220 360 1220 {lab=vss}
 C {devices/lab_pin.sym} 360 1220 0 1 {name=n79 sig_type=std_logic lab=vss}
 N 280 1220 240 1220 {lab=iref}
 C {devices/lab_pin.sym} 240 1220 0 0 {name=n80 sig_type=std_logic lab=iref}
-T {MCP and MNP1 to MNP4, 64 copies of the reference cell,
-16 uA from the PMOS diode. The copies share their inner
-nodes, so each level is one group of 64 in parallel.} 400 640 0 0 0.25 0.25 {}
+T {MCP and MNP1 to MNP4, 128 copies of the reference cell,
+32 uA from the PMOS diode. The copies share their inner
+nodes, so each level is one group of 128 in parallel.} 400 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MCC[15:0]
 W=8
 L=1.5
@@ -729,16 +729,21 @@ C {devices/lab_pin.sym} 1840 1220 0 0 {name=n120 sig_type=std_logic lab=iref}
 T {MCE and MNE1 to MNE4, 16 copies, 4 uA for the vbc_ext
 replica. The cascode takes the replica's 0.9 V step at a
 mode change, so iref moves by 0.3 mV instead of 1.2 mV.} 2000 640 0 0 0.25 0.25 {}
-C {ragscale_unit.sym} 720 -700 0 0 {name=XU[63:0]}
+C {ragscale_unit.sym} 720 -700 0 0 {name=XU[127:0]}
 N 720 -750 720 -770 {lab=vdd}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N 720 -650 720 -630 {lab=tail}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l18 sig_type=std_logic lab=tail}
 N 660 -700 620 -700 {lab=vbp}
 C {devices/lab_pin.sym} 620 -700 0 0 {name=l19 sig_type=std_logic lab=vbp}
-T {XU 64 array units in parallel carry 16 uA,
-so vbp is set at exactly the array's current density.} 800 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 0 {name=MPC[3:0]
+T {XU 128 array units in parallel carry 32 uA,
+so vbp is set at exactly the array's current density.
+Twice the former 16 uA gives vbp about 276 uS at tt against
+its 53 pF of unit gates. The charge that the output tracks
+couple into vbp at a code step then decays within the 200 ns
+code, and vbp ends each code within 20 uV at every corner.
+A capacitor on vbp slows the mode-change recovery instead.} 800 -760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 0 {name=MPC[7:0]
 W=4
 L=1.2
 nf=1
@@ -761,7 +766,7 @@ N 720 -480 760 -480 {lab=vdd}
 C {devices/lab_pin.sym} 760 -480 0 1 {name=l22 sig_type=std_logic lab=vdd}
 N 680 -480 640 -480 {lab=vbc_core}
 C {devices/lab_pin.sym} 640 -480 0 0 {name=l23 sig_type=std_logic lab=vbc_core}
-T {MPC four slot cascodes, W 4 um L 1.2 um, 4 uA each.
+T {MPC eight slot cascodes, W 4 um L 1.2 um, 4 uA each.
 The units' gates take the cascode drain, so the
 units see the same Vsd as in the array.} 800 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=MPD
