@@ -426,3 +426,102 @@ The first foot sat between each gate and its pull-downs. It delayed the falling 
 In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
 
 With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2). The same bench on the circuit without the enable (commit 98044f3, build/sim_settling_base of an export of that commit) reads 0.146 mV, 0.15 mV at the 8-bit step from 127 to 128 against 0.32 mV now, and 0.07 mV at most in 10-bit mode against 0.09 mV. The cause of the remaining rise in 8-bit mode was not found. It stays far inside the own row's 50 mV, and settle_ns is unchanged (25.59 ns without the enable, 25.52 ns with it).
+
+vbp drift from the drawn array's output tracks
+----------------------------------------------
+
+With every floating shield piece of the extracted matrix tied to vdd, the 10-bit half of the system bench at tt still read -0.458 LSB on outp at code 1023, and vbp ended the codes 42 uV below to 49 uV above its operating point. The on switch is in triode at the top of the output range, so each cascode drain follows the output that it steers to, and the output tracks (34 fF to vbp) and the slot tails (0.74 pF) put a charge on vbp at every code step. An AC run of the core at its operating point put 7.26 kOhm and a pole at 416 kHz on vbp at tt (build/study_ac_tt), which is 138 uS against 53 pF, a time constant of 382 ns. The unit's gm/Id of about 8.7 /V makes 50 uV on vbp some 0.45 LSB at 10-bit full scale. The levers were a capacitor from vbp to vdd and a larger PMOS diode at the same current density.
+
+Study testbench
+~~~~~~~~~~~~~~~
+
+The levers were compared on a testbench of the core alone, run by ngspice with the kit's continuous models outside the sign-off. It reads the extracted matrix of ``signoff extract`` with each floating net (the Rfloat lines) tied to vdd and the substrate left as extracted. PWL sources with 100 ps edges feed the register inputs through 1 kOhm, and step them through the system bench's 10-bit codes 0, 149, 298, 447, 579, 732, 870 and 1023, loaded at 100 ns plus 200 ns per code. Both outputs drive their terminations and 3 pF front-end loads, and the LSB in volts comes from a termination replica at 100 uA. For each code the testbench reads vbp 1 ns before the next load against its operating point, and outp over the last 40 to 5 ns of the code against code x 250 nA x the termination. For the mode step, ext_on switches through 1 kOhm at 250 ns and the extension inputs follow at 300 ns (8-bit to 10-bit at code 1023, and back at code 255), and the recovery is the time after ext_on until outp stays within 0.5 LSB of its level at the end of the 5.8 us run. The runs are in build/study_* (extracted matrix, shield tied), and none of them is part of the sign-off.
+
+The testbench reproduced the whole-circuit figures. It read -0.457 LSB at code 1023 and a vbp drift of -37 to +44 uV at tt, and a recovery of 2.90 us from 8-bit to 10-bit mode against 2.92 us in the mode-change bench.
+
+Levers at tt
+~~~~~~~~~~~~
+
+The drift is given at the end of codes 149 to 1023. The added devices count the diode units, their slot cascodes and the five devices of each sink copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vbp lever
+     - vbp drift (uV)
+     - outp at 1023 (LSB)
+     - recovery up, down (us)
+     - added current, devices
+     - run folders
+   * - none, 64 units at 16 uA
+     - -36.8, -32.1, -22.2, -11.6, -1.0, +14.0, +43.6
+     - -0.457
+     - 2.90, 2.61
+     - 0, 0
+     - build/study_base_tt, _up_tt, _down_tt
+   * - MIM of 158 um square (50 pF) to vdd
+     - -27.8, -30.2, -26.1, -19.1, -10.1, +3.6, +29.7
+     - -0.269
+     - 4.64, not run
+     - 0, 1
+     - build/study_cap50_tt, _up_tt
+   * - 112 units at 28 uA
+     - -18.1, -10.5, -4.9, -0.8, +2.5, +7.7, +19.8
+     - -0.239
+     - 1.79, 1.55
+     - 12 uA, 291
+     - build/study_d175_tt, _up_tt, _down_tt
+   * - 128 units at 32 uA
+     - -13.8, -6.5, -2.3, +0.2, +2.2, +5.7, +14.4
+     - -0.185
+     - 1.60, 1.37
+     - 16 uA, 388
+     - build/study_d2_tt, _up_tt, _down_tt
+   * - 192 units at 48 uA
+     - -2.5, +2.0, +1.9, +1.3, +0.5, +0.3, +1.0
+     - -0.041
+     - not run
+     - 32 uA, 776
+     - build/study_d3_tt
+
+The charge that reaches vbp has two parts. After the first code step at tt about 8 fC arrives within 20 ns, and about 4 fC of it returns over the rest of the code, in step with vbc_core, which moved by about 1 mV at the step and recovers over the same time. A capacitor lowers the first peak but holds vbp for as long as the return takes, so it gains little drift and costs recovery time. A linear model of vbp fitted to build/study_base_tt, which matched the 50 pF run and the 128-unit run within 0.6 uV, gave the same answer for the combinations that were not run: 25 pF beside the 128-unit diode would raise its worst drift from 14 to 21 uV, and 200 pF alone would leave 18 uV with a recovery past 5 us.
+
+Corners and a weaker coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matrix is being redrawn with less coupling from the tracks to vbp, so each diode was also run with the 67 extracted track-to-vbp capacitors divided by 5 (6.8 fF in all, the slot tails unchanged). The worst drift over the codes and the outp error at code 1023:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - tt
+     - tt, tracks / 5
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - 64 units at 16 uA
+     - 43.6 uV, -0.457 LSB
+     - 12.3 uV, -0.149 LSB
+     - 41.4 uV, -0.650 LSB
+     - 51.0 uV, -0.358 LSB
+   * - 112 units at 28 uA
+     - 19.8 uV, -0.239 LSB
+     - 4.0 uV, -0.013 LSB
+     - 19.9 uV, -0.446 LSB
+     - 23.6 uV, -0.124 LSB
+   * - 128 units at 32 uA
+     - 14.4 uV, -0.185 LSB
+     - 5.5 uV, +0.018 LSB
+     - 15.0 uV, -0.395 LSB
+     - 17.3 uV, -0.066 LSB
+
+The run folders are build/study_base_*, build/study_d175_* and build/study_d2_* with the suffixes _tt, _c5_tt, _ss and _ff. At ss_1v70_0C every run reads outn 0.221 LSB low at code 0, where outn carries the full scale from the operating point, so about 0.22 LSB of the outp figure there is the static gain error of that corner and not drift.
+
+Chosen design
+~~~~~~~~~~~~~
+
+The diode now has 128 units at 32 uA, with 128 copies of the reference sink and eight slot cascodes. It is the smallest diode that keeps vbp within 25 uV with margin at every corner on today's coupling (17.3 uV at ff_1v90_70C against 23.6 uV with 112 units), and it also shortens the mode-change recovery. The current density of the units is unchanged, so vbp and every current are the same as before (0.619591 V at tt in both). The bias draws 16 uA more (40.94 uA against 24.94 uA, bias testbench at tt) and has 388 more devices. Because the copies share their inner nodes, the circuit has no new node, and the study runs took the same CPU time (144 s against 149 s at tt) with 0.3 GB more memory.
+
+The 8-bit power rises by about 29 uW. Added to the 0.173 mW of the last system run, that is about 0.202 mW, just over the stretch row's 0.2 mW. The system bench was not run on this circuit.
+
+The bias testbench in the block tests holds vbp's restoring conductance to at least 240 uS at each corner. It reads 275, 287 and 257 uS at tt, ss and ff, against about 138 uS with the 64-unit diode. A structure test checks that the diode has one sink copy for every unit and one slot cascode for every 16 units.
