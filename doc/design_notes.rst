@@ -522,6 +522,37 @@ Chosen design
 
 The diode now has 128 units at 32 uA, with 128 copies of the reference sink and eight slot cascodes. It is the smallest diode that keeps vbp within 25 uV with margin at every corner on today's coupling (17.3 uV at ff_1v90_70C against 23.6 uV with 112 units), and it also shortens the mode-change recovery. The current density of the units is unchanged, so vbp and every current are the same as before (0.619591 V at tt in both). The bias draws 16 uA more (40.94 uA against 24.94 uA, bias testbench at tt) and has 388 more devices. Because the copies share their inner nodes, the circuit has no new node, and the study runs took the same CPU time (144 s against 149 s at tt) with 0.3 GB more memory.
 
+The mode step of the study testbench with the 128-unit diode recovered in 1.60 and 1.37 us at tt, 1.64 and 1.36 us at ss_1v70_0C, and 1.63 and 1.43 us at ff_1v90_70C (8-bit to 10-bit and back, build/study_d2_up_* and build/study_d2_down_*), against the row's 5 us. The kick on vbc_core is unchanged by the diode (about 23 and 48 mV on this testbench at tt), because it comes from the drawn vbc_gate line beside vbc_core.
+
 The 8-bit power rises by about 29 uW. Added to the 0.173 mW of the last system run, that is about 0.202 mW, just over the stretch row's 0.2 mW. The system bench was not run on this circuit.
+
+The block benches were run once each at tt with ``signoff sim`` on the extracted matrix and the schematic bias (run folders build/sim_fs, build/sim_comp, build/sim_zero and build/sim_lin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - 128-unit diode
+     - 64-unit diode, last sign-off run
+   * - 10-bit and 8-bit full scale (uA)
+     - 255.74, 63.755
+     - 255.74, 63.75
+   * - output_compliance (LSB)
+     - 0.0628
+     - 0.063
+   * - zero_code and zero_code_outn at 70 C (LSB)
+     - 0.00049, 0.00049
+     - 0.00049, 0.00049
+   * - 10-bit INL, 2 samples (LSB)
+     - 0.424, 0.819
+     - 0.770 worst of 16
+   * - 8-bit DNL, 2 samples (LSB)
+     - 0.209, 0.209
+     - 0.285 worst of 16
+   * - 10-bit full scale, 2 samples (uA)
+     - 256.14, 256.67
+     - 254.75 to 256.96 over 16
+
+The mismatch figures are not comparable draw for draw, because the added devices move the fixed seeds' draws onto other devices. The system, settling and mode-change benches were not run on this circuit.
 
 The bias testbench in the block tests holds vbp's restoring conductance to at least 240 uS at each corner. It reads 275, 287 and 257 uS at tt, ss and ff, against about 138 uS with the 64-unit diode. A structure test checks that the diode has one sink copy for every unit and one slot cascode for every 16 units.
