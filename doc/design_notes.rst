@@ -520,13 +520,13 @@ The run folders are build/study_base_*, build/study_d175_* and build/study_d2_* 
 Chosen design
 ~~~~~~~~~~~~~
 
-The diode now has 128 units at 32 uA, with 128 copies of the reference sink and eight slot cascodes. It is the smallest diode that keeps vbp within 25 uV with margin at every corner on today's coupling (17.3 uV at ff_1v90_70C against 23.6 uV with 112 units), and it also shortens the mode-change recovery. The current density of the units is unchanged, so vbp and every current are the same as before (0.619591 V at tt in both). The bias draws 16 uA more (40.94 uA against 24.94 uA, bias testbench at tt) and has 388 more devices. Because the copies share their inner nodes, the circuit has no new node, and the study runs took the same CPU time (144 s against 149 s at tt) with 0.3 GB more memory.
+The diode now has 128 units at 32 uA, with 128 copies of the reference sink and eight slot cascodes. It is the smallest diode that keeps vbp within 25 uV with margin at every corner on today's coupling (17.3 uV at ff_1v90_70C against 23.6 uV with 112 units), and it also shortens the mode-change recovery. The current density of the units is unchanged, so vbp and every current are the same as before (0.619591 V at tt in both). The bias draws 16 uA more (40.94 uA against 24.94 uA, bias testbench at tt) and has 388 more devices. Because the copies share their inner nodes, the circuit has no new node. The transient study runs took the same CPU time (144 s against 149 s at tt) with 0.3 GB more memory. The DC sweep of the linearity bench pays for the devices: two samples at tt took 275 s of CPU against 224 s with the 64-unit diode (build/sim_lin2 and build/sim_lin_base, the second from a build of the former bias), and peaked at 3.43 GB against 3.12 GB. A first run of the same bench on a busier machine took 366 s (build/sim_lin), so these times are rough.
 
 The mode step of the study testbench with the 128-unit diode recovered in 1.60 and 1.37 us at tt, 1.64 and 1.36 us at ss_1v70_0C, and 1.63 and 1.43 us at ff_1v90_70C (8-bit to 10-bit and back, build/study_d2_up_* and build/study_d2_down_*), against the row's 5 us. The kick on vbc_core is unchanged by the diode (about 23 and 48 mV on this testbench at tt), because it comes from the drawn vbc_gate line beside vbc_core.
 
-The 8-bit power rises by about 29 uW. Added to the 0.173 mW of the last system run, that is about 0.202 mW, just over the stretch row's 0.2 mW. The system bench was not run on this circuit.
+The 8-bit power rises by about 29 uW. Added to the 0.173 mW of the last system run, that is about 0.202 mW, just over the stretch row's 0.2 mW, and the 10-bit power becomes about 0.549 mW.
 
-The block benches were run once each at tt with ``signoff sim`` on the extracted matrix and the schematic bias (run folders build/sim_fs, build/sim_comp, build/sim_zero and build/sim_lin):
+The block benches were run once each at tt with ``signoff sim`` on the extracted matrix and the schematic bias (run folders build/sim_fs, build/sim_comp, build/sim_zero, build/sim_head and build/sim_lin):
 
 .. list-table::
    :header-rows: 1
@@ -552,6 +552,9 @@ The block benches were run once each at tt with ``signoff sim`` on the extracted
    * - 10-bit full scale, 2 samples (uA)
      - 256.14, 256.67
      - 254.75 to 256.96 over 16
+   * - least sink margin, vbp sink and its cascode (mV)
+     - 90.1, 205.9
+     - 90, 206
 
 The mismatch figures are not comparable draw for draw, because the added devices move the fixed seeds' draws onto other devices. The system, settling and mode-change benches were not run on this circuit.
 
