@@ -524,7 +524,7 @@ The diode now has 128 units at 32 uA, with 128 copies of the reference sink and 
 
 The mode step of the study testbench with the 128-unit diode recovered in 1.60 and 1.37 us at tt, 1.64 and 1.36 us at ss_1v70_0C, and 1.63 and 1.43 us at ff_1v90_70C (8-bit to 10-bit and back, build/study_d2_up_* and build/study_d2_down_*), against the row's 5 us. The kick on vbc_core is unchanged by the diode (about 23 and 48 mV on this testbench at tt), because it comes from the drawn vbc_gate line beside vbc_core.
 
-The 8-bit power rises by about 29 uW. Added to the 0.173 mW of the last system run, that is about 0.202 mW, just over the stretch row's 0.2 mW, and the 10-bit power becomes about 0.549 mW.
+The system bench at tt was run once on this circuit with the matrix as ``signoff sim`` extracts it today, with its 59 floating shield pieces untied (build/sim_sys). It read 0.548 mW in 10-bit mode and 0.201 mW in 8-bit mode, against 0.520 and 0.173 mW with the 64-unit diode (build/sim_sys_x4), so the 8-bit power now misses the stretch row's 0.2 mW by 1.4 uW. outp read -1.43 LSB at code 1023 against -2.36 LSB before, and outn +0.95 LSB at code 149, so function_typical still fails until the shield pieces are tied. The 8-bit half read at most 0.019 LSB.
 
 The block benches were run once each at tt with ``signoff sim`` on the extracted matrix and the schematic bias (run folders build/sim_fs, build/sim_comp, build/sim_zero, build/sim_head and build/sim_lin):
 
