@@ -543,3 +543,136 @@ Failures met on the way
 The first version of the change left the vbp spine beside the vbc_core spine, 0.3 um apart with 32.3 fF between them, against the rule that a supply line runs between any two bias lines. The inner spines were narrowed to 0.34 um and a vdd spine was put between vbp and vbc_core as well (commit aa03765), which brought that coupling to 13.9 fF.
 
 A met2 line of 0.26 um cannot take a spine via2 at its end, because the via's met2 is 0.28 um and would stand 0.01 um closer to the next line than the spacing rule allows. The band lines therefore fan out beyond the array instead of reaching the spines at minimum pitch.
+
+vbp drift from the drawn array's output tracks
+----------------------------------------------
+
+With every floating shield piece of the extracted matrix tied to vdd, the 10-bit half of the system bench at tt still read -0.458 LSB on outp at code 1023, and vbp ended the codes 42 uV below to 49 uV above its operating point. The on switch is in triode at the top of the output range, so each cascode drain follows the output that it steers to, and the output tracks (34 fF to vbp) and the slot tails (0.74 pF) put a charge on vbp at every code step. An AC run of the core at its operating point put 7.26 kOhm and a pole at 416 kHz on vbp at tt (build/study_ac_tt), which is 138 uS against 53 pF, a time constant of 382 ns. The unit's gm/Id of about 8.7 /V makes 50 uV on vbp some 0.45 LSB at 10-bit full scale. The levers were a capacitor from vbp to vdd and a larger PMOS diode at the same current density.
+
+Study testbench
+~~~~~~~~~~~~~~~
+
+The levers were compared on a testbench of the core alone, run by ngspice with the kit's continuous models outside the sign-off. It reads the extracted matrix of ``signoff extract`` with each floating net (the Rfloat lines) tied to vdd and the substrate left as extracted. PWL sources with 100 ps edges feed the register inputs through 1 kOhm, and step them through the system bench's 10-bit codes 0, 149, 298, 447, 579, 732, 870 and 1023, loaded at 100 ns plus 200 ns per code. Both outputs drive their terminations and 3 pF front-end loads, and the LSB in volts comes from a termination replica at 100 uA. For each code the testbench reads vbp 1 ns before the next load against its operating point, and outp over the last 40 to 5 ns of the code against code x 250 nA x the termination. For the mode step, ext_on switches through 1 kOhm at 250 ns and the extension inputs follow at 300 ns (8-bit to 10-bit at code 1023, and back at code 255), and the recovery is the time after ext_on until outp stays within 0.5 LSB of its level at the end of the 5.8 us run. The runs are in build/study_* (extracted matrix, shield tied), and none of them is part of the sign-off.
+
+The testbench reproduced the whole-circuit figures. It read -0.457 LSB at code 1023 and a vbp drift of -37 to +44 uV at tt, and a recovery of 2.90 us from 8-bit to 10-bit mode against 2.92 us in the mode-change bench.
+
+Levers at tt
+~~~~~~~~~~~~
+
+The drift is given at the end of codes 149 to 1023. The added devices count the diode units, their slot cascodes and the five devices of each sink copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vbp lever
+     - vbp drift (uV)
+     - outp at 1023 (LSB)
+     - recovery up, down (us)
+     - added current, devices
+     - run folders
+   * - none, 64 units at 16 uA
+     - -36.8, -32.1, -22.2, -11.6, -1.0, +14.0, +43.6
+     - -0.457
+     - 2.90, 2.61
+     - 0, 0
+     - build/study_base_tt, _up_tt, _down_tt
+   * - MIM of 158 um square (50 pF) to vdd
+     - -27.8, -30.2, -26.1, -19.1, -10.1, +3.6, +29.7
+     - -0.269
+     - 4.64, not run
+     - 0, 1
+     - build/study_cap50_tt, _up_tt
+   * - 112 units at 28 uA
+     - -18.1, -10.5, -4.9, -0.8, +2.5, +7.7, +19.8
+     - -0.239
+     - 1.79, 1.55
+     - 12 uA, 291
+     - build/study_d175_tt, _up_tt, _down_tt
+   * - 128 units at 32 uA
+     - -13.8, -6.5, -2.3, +0.2, +2.2, +5.7, +14.4
+     - -0.185
+     - 1.60, 1.37
+     - 16 uA, 388
+     - build/study_d2_tt, _up_tt, _down_tt
+   * - 192 units at 48 uA
+     - -2.5, +2.0, +1.9, +1.3, +0.5, +0.3, +1.0
+     - -0.041
+     - not run
+     - 32 uA, 776
+     - build/study_d3_tt
+
+The charge that reaches vbp has two parts. After the first code step at tt about 8 fC arrives within 20 ns, and about 4 fC of it returns over the rest of the code, in step with vbc_core, which moved by about 1 mV at the step and recovers over the same time. A capacitor lowers the first peak but holds vbp for as long as the return takes, so it gains little drift and costs recovery time. A linear model of vbp fitted to build/study_base_tt, which matched the 50 pF run and the 128-unit run within 0.6 uV, gave the same answer for the combinations that were not run: 25 pF beside the 128-unit diode would raise its worst drift from 14 to 21 uV, and 200 pF alone would leave 18 uV with a recovery past 5 us.
+
+Corners and a weaker coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matrix is being redrawn with less coupling from the tracks to vbp, so each diode was also run with the 67 extracted track-to-vbp capacitors divided by 5 (6.8 fF in all, the slot tails unchanged). The worst drift over the codes and the outp error at code 1023:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - tt
+     - tt, tracks / 5
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - 64 units at 16 uA
+     - 43.6 uV, -0.457 LSB
+     - 12.3 uV, -0.149 LSB
+     - 41.4 uV, -0.650 LSB
+     - 51.0 uV, -0.358 LSB
+   * - 112 units at 28 uA
+     - 19.8 uV, -0.239 LSB
+     - 4.0 uV, -0.013 LSB
+     - 19.9 uV, -0.446 LSB
+     - 23.6 uV, -0.124 LSB
+   * - 128 units at 32 uA
+     - 14.4 uV, -0.185 LSB
+     - 5.5 uV, +0.018 LSB
+     - 15.0 uV, -0.395 LSB
+     - 17.3 uV, -0.066 LSB
+
+The run folders are build/study_base_*, build/study_d175_* and build/study_d2_* with the suffixes _tt, _c5_tt, _ss and _ff. At ss_1v70_0C every run reads outn 0.221 LSB low at code 0, where outn carries the full scale from the operating point, so about 0.22 LSB of the outp figure there is the static gain error of that corner and not drift.
+
+Chosen design
+~~~~~~~~~~~~~
+
+The diode now has 128 units at 32 uA, with 128 copies of the reference sink and eight slot cascodes. It is the smallest diode that keeps vbp within 25 uV with margin at every corner on today's coupling (17.3 uV at ff_1v90_70C against 23.6 uV with 112 units), and it also shortens the mode-change recovery. The current density of the units is unchanged, so vbp and every current are the same as before (0.619591 V at tt in both). The bias draws 16 uA more (40.94 uA against 24.94 uA, bias testbench at tt) and has 388 more devices. Because the copies share their inner nodes, the circuit has no new node. The transient study runs took the same CPU time (144 s against 149 s at tt) with 0.3 GB more memory. The DC sweep of the linearity bench pays for the devices: two samples at tt took 275 s of CPU against 224 s with the 64-unit diode (build/sim_lin2 and build/sim_lin_base, the second from a build of the former bias), and peaked at 3.43 GB against 3.12 GB. A first run of the same bench on a busier machine took 366 s (build/sim_lin), so these times are rough.
+
+The mode step of the study testbench with the 128-unit diode recovered in 1.60 and 1.37 us at tt, 1.64 and 1.36 us at ss_1v70_0C, and 1.63 and 1.43 us at ff_1v90_70C (8-bit to 10-bit and back, build/study_d2_up_* and build/study_d2_down_*), against the row's 5 us. The kick on vbc_core is unchanged by the diode (about 23 and 48 mV on this testbench at tt), because it comes from the drawn vbc_gate line beside vbc_core.
+
+The system bench at tt was run once on this circuit with the matrix as ``signoff sim`` extracts it today, with its 59 floating shield pieces untied (build/sim_sys). It read 0.548 mW in 10-bit mode and 0.201 mW in 8-bit mode, against 0.520 and 0.173 mW with the 64-unit diode (build/sim_sys_x4), so the 8-bit power now misses the stretch row's 0.2 mW by 1.4 uW. outp read -1.43 LSB at code 1023 against -2.36 LSB before, and outn +0.95 LSB at code 149, so function_typical still fails until the shield pieces are tied. The 8-bit half read at most 0.019 LSB.
+
+The block benches were run once each at tt with ``signoff sim`` on the extracted matrix and the schematic bias (run folders build/sim_fs, build/sim_comp, build/sim_zero, build/sim_head and build/sim_lin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - 128-unit diode
+     - 64-unit diode, last sign-off run
+   * - 10-bit and 8-bit full scale (uA)
+     - 255.74, 63.755
+     - 255.74, 63.75
+   * - output_compliance (LSB)
+     - 0.0628
+     - 0.063
+   * - zero_code and zero_code_outn at 70 C (LSB)
+     - 0.00049, 0.00049
+     - 0.00049, 0.00049
+   * - 10-bit INL, 2 samples (LSB)
+     - 0.424, 0.819
+     - 0.770 worst of 16
+   * - 8-bit DNL, 2 samples (LSB)
+     - 0.209, 0.209
+     - 0.285 worst of 16
+   * - 10-bit full scale, 2 samples (uA)
+     - 256.14, 256.67
+     - 254.75 to 256.96 over 16
+   * - least sink margin, vbp sink and its cascode (mV)
+     - 90.1, 205.9
+     - 90, 206
+
+The mismatch figures are not comparable draw for draw, because the added devices move the fixed seeds' draws onto other devices. The system, settling and mode-change benches were not run on this circuit.
+
+The bias testbench in the block tests holds vbp's restoring conductance to at least 240 uS at each corner. It reads 275, 287 and 257 uS at tt, ss and ff, against about 138 uS with the 64-unit diode. A structure test checks that the diode has one sink copy for every unit and one slot cascode for every 16 units.
