@@ -32,8 +32,9 @@ vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 bclk clk_source 0 V = time < 850n ? v(clk_free) : 0
 rclk clk_source clk 1k
 
-* reset released at once
-vrst rst_source 0 {vdd}
+* Reset is held low for the operating point, so the register starts at code 0
+* whichever way the solver reaches it, and is released before the first edge.
+vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
 xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * direction, 1 for 8-bit to 10-bit at code 1023, 0 for 10-bit to 8-bit at code 255

@@ -29,8 +29,9 @@ ireplica 0 replica 100u
 vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rclk clk_source clk 1k
 
-* reset released at once, so the first edge loads the first code
-vrst rst_source 0 {vdd}
+* Reset is held low for the operating point, so the register starts at code 0
+* whichever way the solver reaches it, and is released before the first edge.
+vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
 xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * mode, 1 for 10-bit, set by alter between the runs
