@@ -28,8 +28,10 @@ ireplica 0 replica 100u
 * 5 MHz clock through 1 kOhm
 * The clock stops low after the edges at 300, 500 and 700 ns have loaded the new
 * mode, to keep the run short. Clock feedthrough is held by the system and settling runs.
-vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
-bclk clk_source 0 V = time < 850n ? v(clk_free) : 0
+* Four pulses are written out, because a pulse source gated off by a behavioural
+* source keeps its breakpoints and held the step near 5 ns to the end of the run.
+vclk clk_source 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
++ 500n 0 501n {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd} 800n {vdd} 801n 0)
 rclk clk_source clk 1k
 
 * Reset is held low for the operating point, so the register starts at code 0
