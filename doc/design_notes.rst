@@ -426,3 +426,116 @@ The first foot sat between each gate and its pull-downs. It delayed the falling 
 In a copy of the gate's testbench, a shared foot of W 8 um, pull-ups of W 0.84 um, an output NMOS of W 5.2 um (a kit inv_8) and a NAND PMOS of W 1 um took the on gate past vdd/2 about 290 ps after clamp_on reached 0.2 V at every corner. The foot went to W 4 um, the pull-ups to W 1 um, the output NMOS to W 15.6 um and the NAND's ext_on PMOS to W 4 um.
 
 With one foot shared by both NORs, the settling bench at tt read a cascode_excursion of 4.00 mV, worst at the 8-bit step from 127 to 128, against 0.15 mV in the project's results table (build/sim_settling). While one gate falls, its current lifts the shared foot, and the gate that is held low rises with it through its own pull-down, so the switch that should stay on conducts less during the crossing. The driver testbench showed the same as a cascode node 26 mV higher at tt. Each NOR now has its own foot, the driver testbench's cascode node is back to its former height at every corner, and the settling bench reads 0.32 mV (build/sim_settling2). The same bench on the circuit without the enable (commit 98044f3, build/sim_settling_base of an export of that commit) reads 0.146 mV, 0.15 mV at the 8-bit step from 127 to 128 against 0.32 mV now, and 0.07 mV at most in 10-bit mode against 0.09 mV. The cause of the remaining rise in 8-bit mode was not found. It stays far inside the own row's 50 mV, and settle_ns is unchanged (25.59 ns without the enable, 25.52 ns with it).
+
+Cost of the whole-circuit transient runs
+----------------------------------------
+
+The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The three transient benches (system, settling and modechange) now run with KLU and start the register from reset, and the mode-change clock stops with its breakpoints. At tt the system and settling benches take about a third of their former CPU time, with the same figures.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+The 10-bit half of the system deck that ``signoff sim`` writes at tt was run again by ngspice alone with ``rusage all``, with signoff's start-up file (run folder build/prof, extracted array, default sparse solver). The circuit has 32,390 equations, 200,931 nonzeros and 57,102 fill-ins, and 6,052 kit transistors, of which 2,388 are in the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Newton iterations
+     - CPU time
+   * - Parsing
+     - 
+     - 39 s
+   * - Operating point
+     - 822
+     - 154 s
+   * - Transient, 1,216 time points (197 rejected)
+     - 5,503
+     - 803 s: factor 383 s, load 276 s, solve 116 s
+
+Each transient iteration cost about 70 ms to factor, 50 ms to load and 21 ms to solve. The 8-bit half took 955 s of CPU, with 707 iterations for its operating point and 1,227 time points (build/prof, sys8_base). The operating point climbed the dynamic gmin ladder down to a diagonal gmin of 1e-12 S, failed on the last step without it, and climbed the true gmin ladder again from 1e-3 S. At ss_1v70_0C the same operating point took 583 iterations and 199 s (build/prof_ss).
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+KLU cut the factor time to 3.8 ms and the solve time to 0.7 ms an iteration. The same deck took 5,645 iterations over the same 1,216 time points, and its analysis fell from 957 s to 266 s (build/prof, sys10_klu). Its outputs agree with the sparse run within 0.0001 LSB at the end of every code (0.7 mV a LSB into the termination). The 26 iterations a time point that the note on KLU above records did not recur on this circuit. Each iteration is now mostly device loading (26 ms of about 33 ms).
+
+The operating point keeps ngspice's default sequence (plain Newton, the two gmin ladders, then source stepping). With KLU the system deck's gmin ladders took 2,063 iterations at tt, at a fifth of the cost of each. Source stepping alone (``option noopiter gminsteps=0``) was faster, as the table shows, and took 1,533 iterations at ss_1v70_0C, but it failed on both mode-change operating points at tt. ngspice then fell back to a transient operating point with iref at 21 V, and the post script refused the output levels (build/sim_mc_new). It is not used. Operating points at tt, each from the system deck alone (build/prof):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and method
+     - Newton iterations
+     - Analysis time
+   * - sparse, gmin ladders (before)
+     - 822
+     - 130 s
+   * - KLU, gmin ladders
+     - 2,063
+     - about 70 s
+   * - KLU, gmin ladders without the plain Newton start
+     - 1,962
+     - 45 s
+   * - KLU, source stepping
+     - 857
+     - 23 s
+
+The settling and mode-change decks released reset before the operating point, so the register held whatever state the solver left. The sparse ladders left code 0, and source stepping left code 4 at tt, which moved the first settled levels of the settling run by 4 LSB and its first carry by 0.6 ns. Both decks now hold reset low until 40 ns, as the system deck does, so the register starts at code 0 whichever way the operating point is reached. Every code sequence and carry is unchanged.
+
+The mode-change clock was a pulse source gated off at 850 ns by a behavioural source. The pulse source kept its breakpoints, so the step stayed near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). The four pulses are now written out as a PWL source, and the step grows to its 10 ns limit once the clock stops.
+
+Comparison with the former decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The system and settling benches were run at tt by ``signoff sim`` with KLU and source stepping, the settling deck with reset held, and the former decks were run at tt from the same netlists (extracted array). The former system figures come from the bench's own post script run on the former deck's data (build/old_system). The decks as committed reach the operating point by the default sequence instead. With it the 10-bit half of the system deck agrees with the former deck within 0.0001 LSB at the end of every code (build/prof, sys10_klu), and each operating point costs about 45 s more at tt than the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Former deck
+     - New deck
+     - Largest difference at the end of a code
+   * - system
+     - error_lsb 2.3580, power 0.5196 and 0.1726 mW
+     - error_lsb 2.3535, power 0.5196 and 0.1727 mW
+     - 0.0056 LSB (outn before the first edge)
+   * - settling, 10-bit
+     - steps 511 to 512 of +0.375 and -1.553 LSB, 1007 to 1008 of +2.215 LSB, settled in 28.08, 30.20, 11.77 and 43.09 ns
+     - steps of +0.375, -1.554 and +2.215 LSB, settled in 28.10, 30.21, 11.78 and 43.09 ns
+     - 0.12 LSB, a full-scale level that is 0.012 % higher from the operating point on
+   * - settling, 8-bit
+     - settled in 8.29 and 4.27 ns
+     - settled in 8.29 and 4.28 ns
+     - 0.0009 LSB
+
+Both settling runs fail the bench's own step check on the extracted array, as before, so neither prints settle_ns. The constant 0.12 LSB in the 10-bit settling run was not traced. The operating points of the new settling deck by source stepping and by the sparse gmin ladder agree within 5 nV on vbp and 0.0003 LSB on outn (build/opcheck), so it comes from the former deck's released reset. An operating point with reltol 1e-7 did not converge.
+
+Tried and not used
+~~~~~~~~~~~~~~~~~~
+
+- ``option bypass=1`` with KLU cut the load time by a quarter, but it left outn 1,330 LSB away from its level at the first code (build/prof, t700_klubypass).
+- ``option gshunt=1e-12`` let the sparse dynamic gmin ladder finish (420 iterations, 73 s), but with KLU both ladders then failed (5,772 iterations).
+- The 60 floating shield pieces tied to vdd in a copy of the extracted netlist left the operating point at 821 iterations, so the layout repair will not shorten it.
+
+CPU time of each bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+One ngspice thread a run, user and system time of ``signoff sim`` on the shared machine. The new runs of the system and settling benches reached their operating points by source stepping:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Former deck
+     - New deck
+     - Run folders
+   * - system, tt
+     - 32.5 min (both halves run apart)
+     - 9.6 min
+     - build/prof, build/sim_sys_klu
+   * - settling, tt
+     - 19.5 min
+     - 7.5 min
+     - build/old_settling, build/sim_set_rst
