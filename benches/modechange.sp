@@ -28,15 +28,12 @@ ireplica 0 replica 100u
 * 5 MHz clock through 1 kOhm
 * The clock stops low after the edges at 300, 500 and 700 ns have loaded the new
 * mode, to keep the run short. Clock feedthrough is held by the system and settling runs.
-* Four pulses are written out, because a pulse source gated off by a behavioural
-* source keeps its breakpoints and held the step near 5 ns to the end of the run.
-vclk clk_source 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
-+ 500n 0 501n {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd} 800n {vdd} 801n 0)
+vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+bclk clk_source 0 V = time < 850n ? v(clk_free) : 0
 rclk clk_source clk 1k
 
-* Reset is held low for the operating point, so the register starts at code 0
-* whichever way the solver reaches it, and is released before the first edge.
-vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
+* reset released at once
+vrst rst_source 0 {vdd}
 xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * direction, 1 for 8-bit to 10-bit at code 1023, 0 for 10-bit to 8-bit at code 255
@@ -72,9 +69,6 @@ xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option method=gear
-* KLU takes as many Newton iterations a time point here as the default sparse
-* solver, at about a fifth of the cost of each.
-option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -69,8 +69,11 @@ xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 set num_threads=1
 option method=gear
 * KLU takes as many Newton iterations a time point here as the default sparse
-* solver, at about a fifth of the cost of each.
+* solver, at about a fifth of the cost of each. Source stepping alone reaches
+* the operating point in fewer iterations than the gmin ladders, whose first
+* rung fails on this circuit.
 option klu
+option noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 

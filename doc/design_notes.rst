@@ -430,7 +430,7 @@ With one foot shared by both NORs, the settling bench at tt read a cascode_excur
 Cost of the whole-circuit transient runs
 ----------------------------------------
 
-The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The three transient benches (system, settling and modechange) now run with KLU and start the register from reset, and the mode-change clock stops with its breakpoints. At tt the system and settling benches take about a third of their former CPU time, with the same figures.
+The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The system and settling benches now run with KLU and reach each operating point by source stepping, and the settling deck starts the register from reset. At tt they take about a third of their former CPU time, with the same figures. The mode-change bench is unchanged, because KLU could not reach its operating point reliably.
 
 Where the time went
 ~~~~~~~~~~~~~~~~~~~
@@ -460,7 +460,7 @@ What was changed
 
 KLU cut the factor time to 3.8 ms and the solve time to 0.7 ms an iteration. The same deck took 5,645 iterations over the same 1,216 time points, and its analysis fell from 957 s to 266 s (build/prof, sys10_klu). Its outputs agree with the sparse run within 0.0001 LSB at the end of every code (0.7 mV a LSB into the termination). The 26 iterations a time point that the note on KLU above records did not recur on this circuit. Each iteration is now mostly device loading (26 ms of about 33 ms).
 
-The operating point keeps ngspice's default sequence (plain Newton, the two gmin ladders, then source stepping). With KLU the system deck's gmin ladders took 2,063 iterations at tt, at a fifth of the cost of each. Source stepping alone (``option noopiter gminsteps=0``) was faster, as the table shows, and took 1,533 iterations at ss_1v70_0C, but it failed on both mode-change operating points at tt. ngspice then fell back to a transient operating point with iref at 21 V, and the post script refused the output levels (build/sim_mc_new). It is not used. Operating points at tt, each from the system deck alone (build/prof):
+With KLU the system deck's gmin ladders took 2,063 iterations at tt. Source stepping alone (``option noopiter gminsteps=0``) takes 857 at tt and 1,533 at ss_1v70_0C, where the sparse ladders took 822 and 583 iterations at five times the cost of each. It reached every operating point of the system and settling decks that was run. On the mode-change deck at tt it failed in both directions, and ngspice fell back to a transient operating point with iref at 21 V, which the post script refused (build/sim_mc_new). With KLU and ngspice's default sequence the same operating points took 5,581 and 11,524 iterations alone (build/opmc), and inside the transient run the 8-bit one failed again (build/sim_mc_final), so the mode-change deck keeps the sparse solver. Operating points at tt, each from the system deck alone (build/prof):
 
 .. list-table::
    :header-rows: 1
@@ -481,14 +481,14 @@ The operating point keeps ngspice's default sequence (plain Newton, the two gmin
      - 857
      - 23 s
 
-The settling and mode-change decks released reset before the operating point, so the register held whatever state the solver left. The sparse ladders left code 0, and source stepping left code 4 at tt, which moved the first settled levels of the settling run by 4 LSB and its first carry by 0.6 ns. Both decks now hold reset low until 40 ns, as the system deck does, so the register starts at code 0 whichever way the operating point is reached. Every code sequence and carry is unchanged.
+The settling deck released reset before the operating point, so the register held whatever state the solver left. The sparse ladders left code 0, and source stepping left code 4 at tt, which moved the first settled levels by 4 LSB and the first carry by 0.6 ns. The deck now holds reset low until 40 ns, as the system deck does, so the register starts at code 0 whichever way the operating point is reached. Every code sequence and carry is unchanged.
 
-The mode-change clock was a pulse source gated off at 850 ns by a behavioural source. The pulse source kept its breakpoints, so the step stayed near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). The four pulses are now written out as a PWL source, and the step grows to its 10 ns limit once the clock stops.
+The mode-change clock is a pulse source gated off at 850 ns by a behavioural source. The pulse source keeps its breakpoints, so the step stays near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). Writing the four pulses out as a PWL source would remove about 450 of them. That deck (build/sim_mc_new) was not compared with the former one, so the change is not made.
 
 Comparison with the former decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The system and settling benches were run at tt by ``signoff sim`` with KLU and source stepping, the settling deck with reset held, and the former decks were run at tt from the same netlists (extracted array). The former system figures come from the bench's own post script run on the former deck's data (build/old_system). The decks as committed reach the operating point by the default sequence instead. With it the 10-bit half of the system deck agrees with the former deck within 0.0001 LSB at the end of every code (build/prof, sys10_klu), and each operating point costs about 45 s more at tt than the runs below.
+The system and settling benches were run at tt by ``signoff sim`` with the new decks, and the former decks were run at tt from the same netlists (extracted array). The former system figures come from the bench's own post script run on the former deck's data (build/old_system).
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +522,7 @@ Tried and not used
 CPU time of each bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-One ngspice thread a run, user and system time of ``signoff sim`` on the shared machine. The new runs of the system and settling benches reached their operating points by source stepping:
+One ngspice thread a run, user and system time of ``signoff sim`` on the shared machine. The settling bench at ss_1v70_0C and ff_1v90_70C and the system bench at ff_1v90_70C were not run with the new decks:
 
 .. list-table::
    :header-rows: 1
@@ -539,3 +539,7 @@ One ngspice thread a run, user and system time of ``signoff sim`` on the shared 
      - 19.5 min
      - 7.5 min
      - build/old_settling, build/sim_set_rst
+   * - system, ss_1v70_0C
+     - about 60 min in CI, where it reached its limit
+     - 7.1 min
+     - build/sim_sys_ss
