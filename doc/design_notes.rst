@@ -676,3 +676,120 @@ The block benches were run once each at tt with ``signoff sim`` on the extracted
 The mismatch figures are not comparable draw for draw, because the added devices move the fixed seeds' draws onto other devices. The system, settling and mode-change benches were not run on this circuit.
 
 The bias testbench in the block tests holds vbp's restoring conductance to at least 240 uS at each corner. It reads 275, 287 and 257 uS at tt, ss and ff, against about 138 uS with the 64-unit diode. A structure test checks that the diode has one sink copy for every unit and one slot cascode for every 16 units.
+
+Cost of the whole-circuit transient runs
+----------------------------------------
+
+The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The system and settling benches now run with KLU and reach each operating point by source stepping, and the settling deck starts the register from reset. At tt they take about a third of their former CPU time, with the same figures. The mode-change bench is unchanged, because KLU could not reach its operating point reliably.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+The 10-bit half of the system deck that ``signoff sim`` writes at tt was run again by ngspice alone with ``rusage all``, with signoff's start-up file (run folder build/prof, extracted array, default sparse solver). The circuit has 32,390 equations, 200,931 nonzeros and 57,102 fill-ins, and 6,052 kit transistors, of which 2,388 are in the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Newton iterations
+     - CPU time
+   * - Parsing
+     - 
+     - 39 s
+   * - Operating point
+     - 822
+     - 154 s
+   * - Transient, 1,216 time points (197 rejected)
+     - 5,503
+     - 803 s: factor 383 s, load 276 s, solve 116 s
+
+Each transient iteration cost about 70 ms to factor, 50 ms to load and 21 ms to solve. The 8-bit half took 955 s of CPU, with 707 iterations for its operating point and 1,227 time points (build/prof, sys8_base). The operating point climbed the dynamic gmin ladder down to a diagonal gmin of 1e-12 S, failed on the last step without it, and climbed the true gmin ladder again from 1e-3 S. At ss_1v70_0C the same operating point took 583 iterations and 199 s (build/prof_ss).
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+KLU cut the factor time to 3.8 ms and the solve time to 0.7 ms an iteration. The same deck took 5,645 iterations over the same 1,216 time points, and its analysis fell from 957 s to 266 s (build/prof, sys10_klu). Its outputs agree with the sparse run within 0.0001 LSB at the end of every code (0.7 mV a LSB into the termination). The 26 iterations a time point that the note on KLU above records did not recur on this circuit. Each iteration is now mostly device loading (26 ms of about 33 ms).
+
+With KLU the system deck's gmin ladders took 2,063 iterations at tt. Source stepping alone (``option noopiter gminsteps=0``) takes 857 at tt and 1,533 at ss_1v70_0C, where the sparse ladders took 822 and 583 iterations at five times the cost of each. It reached every operating point of the system and settling decks that was run. On the mode-change deck at tt it failed in both directions, and ngspice fell back to a transient operating point with iref at 21 V, which the post script refused (build/sim_mc_new). With KLU and ngspice's default sequence the same operating points took 5,581 and 11,524 iterations alone (build/opmc), and inside the transient run the 8-bit one failed again (build/sim_mc_final), so the mode-change deck keeps the sparse solver. Operating points at tt, each from the system deck alone (build/prof):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and method
+     - Newton iterations
+     - Analysis time
+   * - sparse, gmin ladders (before)
+     - 822
+     - 130 s
+   * - KLU, gmin ladders
+     - 2,063
+     - about 70 s
+   * - KLU, gmin ladders without the plain Newton start
+     - 1,962
+     - 45 s
+   * - KLU, source stepping
+     - 857
+     - 23 s
+
+The settling deck released reset before the operating point, so the register held whatever state the solver left. The sparse ladders left code 0, and source stepping left code 4 at tt, which moved the first settled levels by 4 LSB and the first carry by 0.6 ns. The deck now holds reset low until 40 ns, as the system deck does, so the register starts at code 0 whichever way the operating point is reached. Every code sequence and carry is unchanged.
+
+The mode-change clock is a pulse source gated off at 850 ns by a behavioural source. The pulse source keeps its breakpoints, so the step stays near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). Writing the four pulses out as a PWL source would remove about 450 of them. That deck (build/sim_mc_new) was not compared with the former one, so the change is not made.
+
+Comparison with the former decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The system and settling benches were run at tt by ``signoff sim`` with the new decks, and the former decks were run at tt from the same netlists (extracted array). The former system figures come from the bench's own post script run on the former deck's data (build/old_system).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Former deck
+     - New deck
+     - Largest difference at the end of a code
+   * - system
+     - error_lsb 2.3580, power 0.5196 and 0.1726 mW
+     - error_lsb 2.3535, power 0.5196 and 0.1727 mW
+     - 0.0056 LSB (outn before the first edge)
+   * - settling, 10-bit
+     - steps 511 to 512 of +0.375 and -1.553 LSB, 1007 to 1008 of +2.215 LSB, settled in 28.08, 30.20, 11.77 and 43.09 ns
+     - steps of +0.375, -1.554 and +2.215 LSB, settled in 28.10, 30.21, 11.78 and 43.09 ns
+     - 0.12 LSB, a full-scale level that is 0.012 % higher from the operating point on
+   * - settling, 8-bit
+     - settled in 8.29 and 4.27 ns
+     - settled in 8.29 and 4.28 ns
+     - 0.0009 LSB
+
+Both settling runs fail the bench's own step check on the extracted array, as before, so neither prints settle_ns. The constant 0.12 LSB in the 10-bit settling run was not traced. The operating points of the new settling deck by source stepping and by the sparse gmin ladder agree within 5 nV on vbp and 0.0003 LSB on outn (build/opcheck), so it comes from the former deck's released reset. An operating point with reltol 1e-7 did not converge.
+
+Tried and not used
+~~~~~~~~~~~~~~~~~~
+
+- ``option bypass=1`` with KLU cut the load time by a quarter, but it left outn 1,330 LSB away from its level at the first code (build/prof, t700_klubypass).
+- ``option gshunt=1e-12`` let the sparse dynamic gmin ladder finish (420 iterations, 73 s), but with KLU both ladders then failed (5,772 iterations).
+- The 60 floating shield pieces tied to vdd in a copy of the extracted netlist left the operating point at 821 iterations, so the layout repair will not shorten it.
+
+CPU time of each bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+One ngspice thread a run, user and system time of ``signoff sim`` on the shared machine. The settling bench at ss_1v70_0C and ff_1v90_70C and the system bench at ff_1v90_70C were not run with the new decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Former deck
+     - New deck
+     - Run folders
+   * - system, tt
+     - 32.5 min (both halves run apart)
+     - 9.6 min
+     - build/prof, build/sim_sys_klu
+   * - settling, tt
+     - 19.5 min
+     - 7.5 min
+     - build/old_settling, build/sim_set_rst
+   * - system, ss_1v70_0C
+     - about 60 min in CI, where it reached its limit
+     - 7.1 min
+     - build/sim_sys_ss
