@@ -276,7 +276,7 @@ The mode-change bench at tt read a vbc_core kick of 48.6 mV on the extracted arr
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs fullscale, compliance, zerocode and headroom, the linearity bench with two mismatch samples, and the matrix bench with its 16 samples at three crossings outside the sign-off: ff_1v70_70C (fast and hot at the low supply, low R and C), ss_1v70_0C_low_rc (slow and cold with low passives) and ff_1v90_70C_high_rc (fast and hot with high passives). Slow and cold at 1.7 V with high passives is the sign-off corner ss_1v70_0C. The run on the circuit as it now stands (run folders build/crossings/ragscale, build/crossings/linearity and build/crossings/matrix, schematic except the matrix bench, which runs the extracted array) gave these figures:
+``make crossings`` runs fullscale, compliance, zerocode and headroom, the linearity bench with two mismatch samples, and the matrix bench with its 16 samples at three crossings outside the sign-off: ff_1v70_70C (fast and hot at the low supply, low R and C), ss_1v70_0C_low_rc (slow and cold with low passives) and ff_1v90_70C_high_rc (fast and hot with high passives). Slow and cold at 1.7 V with high passives is the sign-off corner ss_1v70_0C. The run on the circuit with the tied vdd plane and the 128-unit vbp diode (commit 1cce442, run folders build/crossings/ragscale, build/crossings/linearity and build/crossings/matrix, extracted matrix in every bench, the other blocks on their schematics, 40 CPU-minutes at two runs at once) gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,10 @@ Crossings of the ranges
      - 255.74
      - 255.70
      - 255.76
+   * - 8-bit full scale (uA)
+     - 63.755
+     - 63.745
+     - 63.761
    * - output_compliance (LSB)
      - 0.100
      - 0.053
@@ -298,7 +302,7 @@ Crossings of the ranges
      - 0.00046
      - 0.00052
    * - zero_code_outn at 70 C (LSB)
-     - 0.00047
+     - 0.00046
      - 0.00046
      - 0.00052
    * - headroom (mV)
@@ -306,17 +310,25 @@ Crossings of the ranges
      - -177
      - -456
    * - 10-bit INL, worst of 2 samples (LSB)
-     - 0.734
-     - 0.796
-     - 0.748
+     - 0.771
+     - 0.834
+     - 0.784
    * - 8-bit DNL, worst of 2 samples (LSB)
-     - 0.193
-     - 0.211
-     - 0.193
+     - 0.198
+     - 0.215
+     - 0.198
+   * - 10-bit full scale, 2 samples (uA)
+     - 256.11 to 256.60
+     - 256.13 to 256.68
+     - 256.13 to 256.61
+   * - matrix_weights (LSB)
+     - 0.0089
+     - 0.0112
+     - 0.0084
    * - matrix_weights, worst of 16 samples (LSB)
-     - 0.214
-     - 0.239
-     - 0.214
+     - 0.203
+     - 0.227
+     - 0.203
 
 Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The whole-circuit transient benches (system, settling and modechange) were not run at the crossings.
 

@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R1
      - 8-bit to 10-bit mode, or the first clock after reset when reset cleared ext_on. The 768 extension units leave triode, their channel charge steps vbp by 50 to 75 mV, and a 16-unit diode at 4 uA recovers in 11 to 17 us. The system run fails function_typical, function and its 8-bit power.
      - serious
-     - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA. A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
+     - ext_on follows the mode pin, so leaving reset changes no power state. The PMOS diode is 64 units at 16 uA (128 units at 32 uA since the review of the drawn matrix). A mode change has a budgeted recovery of 5 us, and the system bench runs each mode from its own operating point.
      - system bench in the sign-off at every corner, one transient a mode, each from its own operating point (rows function_typical, function, power_10bit, power_8bit). modechange bench in the sign-off at every corner, own row modechange_recovery (at most 5 us).
    * - R2
      - ss, 1.7 V, 0 C, outp at 0.8 V with a regular-threshold switch and cascode. The on switch cannot conduct at a source of 0.85 V, vbc would have to sit near 0.05 V, and the units fall out of saturation.
@@ -147,3 +147,48 @@ The first whole circuit was reviewed after it landed. Its schematics, netlists, 
      - serious
      - The cause is the HSPICE compatibility mode, which solves each DC point from scratch through gmin stepping. The linearity deck leaves that mode once its netlist is read, so each point starts from the last. Every figure of two samples at tt was unchanged, and the bench's CPU time fell from 3 min 27 s to 1 min 17 s.
      - the CPU table in the README: the whole CI took 168 CPU-minutes, the linearity runs about 41 of them
+
+Review of the drawn matrix
+--------------------------
+
+The circuit with the drawn matrix was reviewed after it landed. The Magic script, the extracted matrix netlist with its capacitors summed by the kind of net on each side, the decks, the post scripts, the sign-off files and the documents were read, the bias node's response to a code step was modelled from simulated figures, the whole CI was run on a clean clone, and the system deck was profiled. Findings D are in the drawn layout and the circuit, and E in the verification and its cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D1
+     - System bench at tt on the extracted array. The met3 vdd shield was cut at every tail strap and 59 of its 75 pieces floated, so the output tracks coupled about 204 fF into vbp in series through them. outp read 2.36 LSB short at code 1023 and the settling post refused the carries.
+     - serious
+     - The plane over each slot row runs unbroken around the tail straps, joins the side strips and the dummy plates, and has vias to the vdd lines and source rails between every pair of units, so all of its met3 is one net on vdd. The tracks' coupling into vbp fell to 9.95 fF.
+     - tests/test_layout.py fails on any floating net (Rfloat) and on any net that reaches neither a device nor a port in the built matrix's extraction; function_typical, function and settling on the extracted array in the sign-off
+   * - D2
+     - Mode change at tt on the extracted array. vbc_core and vbc_gate ran 0.14 um apart across every cascode band, 175 fF between them, and vbc_gate swings by 1.1 V, so vbc_core was kicked by 48.6 mV against 10 mV.
+     - serious
+     - A vdd line runs between the two gate lines in every band, and a vdd spine between every two bias spines. The extracted coupling is 7.7 fF.
+     - tests/test_layout.py fails on 30 fF or more between vbc_core and vbc_gate; modechange_vbc_core at every corner in the sign-off
+   * - D3
+     - The same bench with the shield tied by hand in the netlist read -0.458 LSB at code 1023 and a vbp drift of up to 49 uV, because the on switch is in triode and each cascode drain follows its output, and the 64-unit diode restores vbp over some 375 ns.
+     - serious
+     - The system bench prints vbp's drift at the end of each code against its operating point. The vbp diode has 128 units at 32 uA (restoring conductance 275 uS at tt against 138 uS), 16 uA more bias current. A saturated switch on a stiff on level was not taken up, after the three attempts recorded in the design notes.
+     - own row vbp_drift (at most 25 uV) at every corner; the bias testbench holds vbp's conductance to at least 240 uS at each corner; function_typical and function
+   * - D4
+     - Capacitance-only extraction hides the matrix's supply drop. vdd entered at one end of one spine, and the unit sources sat 0.3 to 0.9 mV below the pin, about 0.6 % of full scale.
+     - minor
+     - vdd is labelled at both ends of both vdd spines and the tied plane carries the supply over the units. A resistor estimate from the kit's sheet resistances puts the sources 0.008 to 0.033 mV below the pin, -0.02 % of full scale and 0.003 LSB of INL.
+     - design notes (supply drop); fullscale rows
+   * - D5
+     - The README, datasheet, design notes and pending list said that the shield was tied, that it cut the coupling to 34 fF, that each drain swings by 0.6 V and that the path into vbp was not found.
+     - minor
+     - Corrected from the new runs. Each drain moves by about 0.15 V over the output range, and the floating shield pieces were the path.
+     - README, datasheet, signoff/pending
+   * - E1
+     - `.ci/run` on a clean clone took 146 minutes and 456 CPU-minutes and ended SIGNOFF FAIL, because the system and mode-change runs at ss_1v70_0C hit their 60-minute limit.
+     - serious
+     - A profile of the system deck put most of the time in factoring the 32,390-equation matrix. The transient benches run with KLU (factor 3.8 ms against 70 ms an iteration) and reach their operating point by source stepping, with reset held low and the behavioural pin sources stepping with the supplies. The mode-change clock is written out as four pulses so that its breakpoints end with it.
+     - the CPU table in the README, from one CI run on a clean clone

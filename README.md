@@ -20,7 +20,7 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 |---|---|---|
 | ragscale_unit | xschem | one LSB source, pfet_01v8 of 1.2 um by 7.2 um, in a cell file of its own that the bias and the matrix call |
 | ragscale_matrix | SPICE, drawn in Magic | 8 x 8 slots of 16 units, one pfet_01v8_lvt cascode per slot and per binary weight, dummy ring, a met3 vdd shield over the units; the top level is written from the slot map, and layout/ragscale_matrix.tcl draws it from the same map. The whole-circuit benches simulate it extracted |
-| ragscale_bias | xschem | 1:64 NMOS mirror from iref, 64-unit cascoded PMOS diode for vbp, vbc_core diode and its vbc_ext replica |
+| ragscale_bias | xschem | 1:128 NMOS mirror from iref, 128-unit cascoded PMOS diode for vbp, vbc_core diode and its vbc_ext replica |
 | ragscale_gate | xschem | joins the extension cascode gates to vbc_ext while ext_on is high and ties them to vdd while it is low, break before make, drives the clamps, and enables the extension drivers only after the clamps have let go |
 | ragscale_driver | xschem | one register output in, two switch gates out, crossing low; an enable input holds both gates high in a powered-down cell |
 | ragscale_switch | xschem | pfet_01v8_lvt pair |
