@@ -28,47 +28,59 @@ ireplica 0 replica 100u
 * 5 MHz clock through 1 kOhm
 * The clock stops low after the edges at 300, 500 and 700 ns have loaded the new
 * mode, to keep the run short. Clock feedthrough is held by the system and settling runs.
-vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
-bclk clk_source 0 V = time < 850n ? v(clk_free) : 0
+* Four pulses are written out, because a pulse source gated off by a behavioural
+* source keeps its breakpoints and held the step near 5 ns to the end of the run.
+vclk clk_source 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
++ 500n 0 501n {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd} 800n {vdd} 801n 0)
 rclk clk_source clk 1k
 
-* reset released at once
-vrst rst_source 0 {vdd}
+* Reset is held low for the operating point, so the register starts at code 0
+* whichever way the solver reaches it, and is released before the first edge.
+vrst rst_source 0 pwl(0 0 40n 0 41n {vdd})
 xbuffer_rst rst_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
-* direction, 1 for 8-bit to 10-bit at code 1023, 0 for 10-bit to 8-bit at code 255
-vdirection direction 0 1
+* direction, high for 8-bit to 10-bit at code 1023, low for 10-bit to 8-bit at code 255
+vdirection direction 0 {vdd}
 * The mode changes in the clock's low phase, so the edge at 300 ns loads it.
 vstep mode_step 0 pwl(0 0 250n 0 251n {vdd})
-bmode mode_source 0 V = v(direction) > 0.5 ? v(mode_step) : {vdd} - v(mode_step)
+bmode mode_source 0 V = v(direction) > 0.5 * v(vdrive) ? v(mode_step) : v(vdrive) - v(mode_step)
 xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
-bcode code_value 0 V = v(direction) > 0.5 ? 1023 : 255
+* The code stays 0 until reset is released, so both operating points are those
+* of the system bench's two modes at code 0.
+vcode_step code_step 0 pwl(0 0 50n 0 51n {vdd})
+bcode code_value 0 V = v(code_step) > 0.5 * v(vdrive) ? (v(direction) > 0.5 * v(vdrive) ? 1023 : 255) : 0
 
 * code bits, one buffer a pin
-bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
+bcode_0 code_source_0 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
 xbuffer_code_0 code_source_0 0 0 vdrive vdrive code_0 sky130_fd_sc_hd__buf_2
-bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
+bcode_1 code_source_1 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
 xbuffer_code_1 code_source_1 0 0 vdrive vdrive code_1 sky130_fd_sc_hd__buf_2
-bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
+bcode_2 code_source_2 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
 xbuffer_code_2 code_source_2 0 0 vdrive vdrive code_2 sky130_fd_sc_hd__buf_2
-bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
+bcode_3 code_source_3 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
 xbuffer_code_3 code_source_3 0 0 vdrive vdrive code_3 sky130_fd_sc_hd__buf_2
-bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
+bcode_4 code_source_4 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
 xbuffer_code_4 code_source_4 0 0 vdrive vdrive code_4 sky130_fd_sc_hd__buf_2
-bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
+bcode_5 code_source_5 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
 xbuffer_code_5 code_source_5 0 0 vdrive vdrive code_5 sky130_fd_sc_hd__buf_2
-bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
+bcode_6 code_source_6 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
 xbuffer_code_6 code_source_6 0 0 vdrive vdrive code_6 sky130_fd_sc_hd__buf_2
-bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
+bcode_7 code_source_7 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
 xbuffer_code_7 code_source_7 0 0 vdrive vdrive code_7 sky130_fd_sc_hd__buf_2
-bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
+bcode_8 code_source_8 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
 xbuffer_code_8 code_source_8 0 0 vdrive vdrive code_8 sky130_fd_sc_hd__buf_2
-bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
+bcode_9 code_source_9 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
 xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 option method=gear
+* KLU costs about a fifth of the sparse solver a Newton iteration here, and
+* source stepping reaches the operating point where the first gmin rung fails.
+* The behavioural pin sources take their levels and thresholds from vdrive, so
+* they step with the supplies and never jump.
+option klu
+option noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 

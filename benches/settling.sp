@@ -41,28 +41,32 @@ xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
 * carry sequences, each code held for one clock from its falling edge
 vseq10 seq10 0 pwl(0 15 200n 15 200.01n 16 400n 16 400.01n 15 600n 15 600.01n 511 800n 511 800.01n 512 1000n 512 1000.01n 511 1200n 511 1200.01n 1007 1400n 1007 1400.01n 1008 1600n 1008 1600.01n 1007)
 vseq8 seq8 0 pwl(0 127 200n 127 200.01n 128 400n 128 400.01n 127 600n 127 600.01n 127 800n 127 800.01n 127 1000n 127 1000.01n 127 1200n 127 1200.01n 127 1400n 127 1400.01n 127 1600n 127 1600.01n 127)
-bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
+* The code stays 0 until reset is released, so both operating points are those
+* of the system bench's two modes at code 0. The levels and thresholds of the
+* behavioural sources follow vdrive, so they step with the supplies.
+vcode_step code_step 0 pwl(0 0 50n 0 51n {vdd})
+bcode code_value 0 V = v(code_step) > 0.5 * v(vdrive) ? (v(mode_source) > 0.5 * v(vdrive) ? v(seq10) : v(seq8)) : 0
 
 * code bits, one buffer a pin
-bcode_0 code_source_0 0 V = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
+bcode_0 code_source_0 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
 xbuffer_code_0 code_source_0 0 0 vdrive vdrive code_0 sky130_fd_sc_hd__buf_2
-bcode_1 code_source_1 0 V = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
+bcode_1 code_source_1 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
 xbuffer_code_1 code_source_1 0 0 vdrive vdrive code_1 sky130_fd_sc_hd__buf_2
-bcode_2 code_source_2 0 V = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
+bcode_2 code_source_2 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
 xbuffer_code_2 code_source_2 0 0 vdrive vdrive code_2 sky130_fd_sc_hd__buf_2
-bcode_3 code_source_3 0 V = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
+bcode_3 code_source_3 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
 xbuffer_code_3 code_source_3 0 0 vdrive vdrive code_3 sky130_fd_sc_hd__buf_2
-bcode_4 code_source_4 0 V = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
+bcode_4 code_source_4 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
 xbuffer_code_4 code_source_4 0 0 vdrive vdrive code_4 sky130_fd_sc_hd__buf_2
-bcode_5 code_source_5 0 V = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
+bcode_5 code_source_5 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
 xbuffer_code_5 code_source_5 0 0 vdrive vdrive code_5 sky130_fd_sc_hd__buf_2
-bcode_6 code_source_6 0 V = {vdd} * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
+bcode_6 code_source_6 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 64) - 2 * floor((v(code_value) + 0.5) / 128))
 xbuffer_code_6 code_source_6 0 0 vdrive vdrive code_6 sky130_fd_sc_hd__buf_2
-bcode_7 code_source_7 0 V = {vdd} * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
+bcode_7 code_source_7 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 128) - 2 * floor((v(code_value) + 0.5) / 256))
 xbuffer_code_7 code_source_7 0 0 vdrive vdrive code_7 sky130_fd_sc_hd__buf_2
-bcode_8 code_source_8 0 V = {vdd} * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
+bcode_8 code_source_8 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 256) - 2 * floor((v(code_value) + 0.5) / 512))
 xbuffer_code_8 code_source_8 0 0 vdrive vdrive code_8 sky130_fd_sc_hd__buf_2
-bcode_9 code_source_9 0 V = {vdd} * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
+bcode_9 code_source_9 0 V = v(vdrive) * (floor((v(code_value) + 0.5) / 512) - 2 * floor((v(code_value) + 0.5) / 1024))
 xbuffer_code_9 code_source_9 0 0 vdrive vdrive code_9 sky130_fd_sc_hd__buf_2
 
 .control

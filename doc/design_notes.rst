@@ -692,7 +692,7 @@ The bias testbench in the block tests holds vbp's restoring conductance to at le
 Cost of the whole-circuit transient runs
 ----------------------------------------
 
-The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The system and settling benches now run with KLU and reach each operating point by source stepping, and the settling deck starts the register from reset. At tt they take about a third of their former CPU time, with the same figures. The mode-change bench is unchanged, because KLU could not reach its operating point reliably.
+The whole CI on a clean clone took 146 minutes and 456 CPU-minutes, and the system and mode-change runs at ss_1v70_0C reached their 60-minute limit. The system and settling benches now run with KLU and reach each operating point by source stepping, and the settling deck starts the register from reset. At tt they take about a third of their former CPU time, with the same figures. The mode-change bench runs the same way once its behavioural pin sources follow the supplies, as described below.
 
 Where the time went
 ~~~~~~~~~~~~~~~~~~~
@@ -722,7 +722,7 @@ What was changed
 
 KLU cut the factor time to 3.8 ms and the solve time to 0.7 ms an iteration. The same deck took 5,645 iterations over the same 1,216 time points, and its analysis fell from 957 s to 266 s (build/prof, sys10_klu). Its outputs agree with the sparse run within 0.0001 LSB at the end of every code (0.7 mV a LSB into the termination). The 26 iterations a time point that the note on KLU above records did not recur on this circuit. Each iteration is now mostly device loading (26 ms of about 33 ms).
 
-With KLU the system deck's gmin ladders took 2,063 iterations at tt. Source stepping alone (``option noopiter gminsteps=0``) takes 857 at tt and 1,533 at ss_1v70_0C, where the sparse ladders took 822 and 583 iterations at five times the cost of each. It reached every operating point of the system and settling decks that was run. On the mode-change deck at tt it failed in both directions, and ngspice fell back to a transient operating point with iref at 21 V, which the post script refused (build/sim_mc_new). With KLU and ngspice's default sequence the same operating points took 5,581 and 11,524 iterations alone (build/opmc), and inside the transient run the 8-bit one failed again (build/sim_mc_final), so the mode-change deck keeps the sparse solver. Operating points at tt, each from the system deck alone (build/prof):
+With KLU the system deck's gmin ladders took 2,063 iterations at tt. Source stepping alone (``option noopiter gminsteps=0``) takes 857 at tt and 1,533 at ss_1v70_0C, where the sparse ladders took 822 and 583 iterations at five times the cost of each. It reached every operating point of the system and settling decks that was run. On the mode-change deck at tt it failed in both directions, and ngspice fell back to a transient operating point with iref at 21 V, which the post script refused (build/sim_mc_new). With KLU and ngspice's default sequence the same operating points took 5,581 and 11,524 iterations alone (build/opmc), and inside the transient run the 8-bit one failed again (build/sim_mc_final). The cause and the fix are under "Mode-change operating point" below. Operating points at tt, each from the system deck alone (build/prof):
 
 .. list-table::
    :header-rows: 1
@@ -745,7 +745,14 @@ With KLU the system deck's gmin ladders took 2,063 iterations at tt. Source step
 
 The settling deck released reset before the operating point, so the register held whatever state the solver left. The sparse ladders left code 0, and source stepping left code 4 at tt, which moved the first settled levels by 4 LSB and the first carry by 0.6 ns. The deck now holds reset low until 40 ns, as the system deck does, so the register starts at code 0 whichever way the operating point is reached. Every code sequence and carry is unchanged.
 
-The mode-change clock is a pulse source gated off at 850 ns by a behavioural source. The pulse source keeps its breakpoints, so the step stays near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). Writing the four pulses out as a PWL source would remove about 450 of them. That deck (build/sim_mc_new) was not compared with the former one, so the change is not made.
+The mode-change clock was a pulse source gated off at 850 ns by a behavioural source. The pulse source keeps its breakpoints, so the step stayed near 5 ns to the end of both 5.8 us runs (1,283 points in the 8-bit to 10-bit run with KLU, build/sim_mc_klu). The four pulses are now written out as one PWL source.
+
+Mode-change operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Source stepping scales every independent source but no behavioural source. The mode-change deck compared its direction source with a fixed 0.5 V, so the direction, and with it the mode pin and the code, flipped halfway through the stepping, and its code bits sat at the full {vdd} while the buffers' supply was still being stepped. The stepping could not bridge that jump. The deck now compares with half of vdrive, takes every bit's level from vdrive, and holds the code at 0 until reset is released at 41 ns, so each operating point is the system bench's at code 0 in the same mode. The first clock edge at 100 ns still loads the code, and the mode change and its timing are unchanged. The settling deck holds its code at 0 in the same way.
+
+With these changes source stepping reached both operating points at tt, and the mode-change bench took 5.4 CPU-minutes (build/sim_mc3, commit after 1cce442, extracted matrix with the tied plane and the 128-unit diode). It read a recovery of 1.62 us from 8-bit to 10-bit mode and 1.38 us back, and a vbc_core step of 2.23 and 3.18 mV. The core-only mode step of the vbp study read 1.60 and 1.37 us on the same bias. The former deck was not run on this circuit, so the two decks were not compared output for output. The settling deck with its code held at 0 read 37.26 ns and 0.343 mV at tt (build/sim_set1), against 37.47 ns and 0.343 mV from the former sparse deck on the same matrix (build/sim_set_plane of the layout branch) with the 64-unit diode, in 5.8 CPU-minutes.
 
 Comparison with the former decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
