@@ -69,7 +69,7 @@ test: cells
 	$(PYTHON) -m pytest tests
 
 # Run the sign-off
-# A whole-circuit transient run holds about 4 GB and a linearity run 2.7 GB,
+# A whole-circuit transient run holds about 5 GB and a linearity run 3.4 GB,
 # so at most four runs go at once to keep a 24 GB machine out of memory.
 signoff: all
 	signoff run -j 4 signoff/ragscale.toml; status=$$?; \

@@ -89,6 +89,13 @@ tran 10n 5.8u
 wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 
 * 10-bit to 8-bit, from its own operating point
+* The circuit is read again first, so the second operating point starts from
+* nothing as the first does. Source stepping from the first run's end state
+* failed at ss_1v70_0C. The reset drops the solver options with it.
+reset
+option method=gear
+option klu
+option noopiter gminsteps=0
 alter vdirection dc=0
 tran 10n 5.8u
 wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)

@@ -273,6 +273,8 @@ The shield did not bring the whole-circuit error down. With it and the driver en
 
 The mode-change bench at tt read a vbc_core kick of 48.6 mV on the extracted array against 4.4 mV on the schematic (build/sim_mc_x4), against 10 mV. The drawn vbc_core and vbc_gate lines run side by side, 0.14 um apart, across every cascode band, 175 fF in all, and vbc_gate swings by about 1.1 V at a mode change. Recovery stayed within its row (2.92 us). Moving the two gate lines apart, with a vdd line between them, is the layout fix, and the row is listed as open until then.
 
+This section is wrong in three points, which the review of the drawn matrix found. The plane was cut at every tail strap, and 59 of its 75 pieces had no via to vdd, so they floated and passed the tracks' swing on to vbp (about 204 fF in series, against the 34 fF of direct coupling read above). Each cascode drain moves by about 0.15 V over the output range, not 0.6 V, and 0.4 mV on vbp is about 0.35 % of a unit's current at its gm/Id of 8.7 /V, not 0.1 %. The repair is described under "Tied vdd plane, separated bias lines and a supply from both ends".
+
 Crossings of the ranges
 -----------------------
 
@@ -330,7 +332,30 @@ Crossings of the ranges
      - 0.227
      - 0.203
 
-Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C. The whole-circuit transient benches (system, settling and modechange) were not run at the crossings.
+Every row held but headroom, which misses at every crossing as it does at the sign-off corners, worst at ff_1v70_70C.
+
+The system bench was run once at ff_1v70_70C (build/crossings/system) and once at the sign-off corner ss_1v70_0C (build/sim_sys_ss), outside the sign-off, on commit 80c8a7a with the extracted matrix. Both modes did their job at both corners. At ss_1v70_0C the worst error is mostly the corner's static gain error, which outn shows at code 0 as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_1v70_70C
+     - ss_1v70_0C
+   * - worst code error, both modes (LSB)
+     - 0.037 (outn at 298, 10-bit)
+     - 0.265 (outp at 1023, 10-bit)
+   * - largest vbp drift at the end of a code (uV)
+     - 11.0
+     - 9.2
+   * - 10-bit and 8-bit power (mW)
+     - 0.523, 0.195
+     - 0.516, 0.188
+   * - CPU time (min)
+     - 7.1
+     - 5.9
+
+The settling and mode-change benches were not run at the crossings.
 
 While the crossings were first run, the matrix bench stopped with "unknown subckt ragscale_unit", because the unit had moved to a cell file of its own and the bench read the bias's file alone. The bench now reads both, and the matrix's own configuration reads a matrix netlist with the unit in it (build/lvs/ragscale_matrix.spice).
 
@@ -753,6 +778,24 @@ Mode-change operating point
 Source stepping scales every independent source but no behavioural source. The mode-change deck compared its direction source with a fixed 0.5 V, so the direction, and with it the mode pin and the code, flipped halfway through the stepping, and its code bits sat at the full {vdd} while the buffers' supply was still being stepped. The stepping could not bridge that jump. The deck now compares with half of vdrive, takes every bit's level from vdrive, and holds the code at 0 until reset is released at 41 ns, so each operating point is the system bench's at code 0 in the same mode. The first clock edge at 100 ns still loads the code, and the mode change and its timing are unchanged. The settling deck holds its code at 0 in the same way.
 
 With these changes source stepping reached both operating points at tt, and the mode-change bench took 5.4 CPU-minutes (build/sim_mc3, commit after 1cce442, extracted matrix with the tied plane and the 128-unit diode). It read a recovery of 1.62 us from 8-bit to 10-bit mode and 1.38 us back, and a vbc_core step of 2.23 and 3.18 mV. The core-only mode step of the vbp study read 1.60 and 1.37 us on the same bias. The former deck was not run on this circuit, so the two decks were not compared output for output. The settling deck with its code held at 0 read 37.26 ns and 0.343 mV at tt (build/sim_set1), against 37.47 ns and 0.343 mV from the former sparse deck on the same matrix (build/sim_set_plane of the layout branch) with the 64-unit diode, in 5.8 CPU-minutes.
+
+In the clean-clone CI run of commit 80c8a7a the second operating point of the mode-change deck at ss_1v70_0C (10-bit mode at code 0) failed its source stepping, and ngspice fell back to a transient operating point that left outp at 596 LSB instead of 255. The same operating point as the first analysis of a copy of that deck converged (build/mc_down_first), so the stepping had started from the end state of the first run. The deck now reads the circuit again with ``reset`` before its second run and sets its solver options and integration method once more, because the reset drops them. The first run without the restated method read a recovery of 1.3779 us back to 8-bit mode at tt against 1.3767 us, which showed the dropped gear method. With the restated options both operating points converged at every corner, and the bench read the figures below (build/sim_mcC_tt, build/sim_mcC_ss_1v70_0C and build/sim_mcC_ff_1v90_70C, extracted matrix, about 5 CPU-minutes a run). The tt and ff_1v90_70C figures equal those of the CI run to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v70_0C
+     - ff_1v90_70C
+   * - recovery, 8-bit to 10-bit and back (us)
+     - 1.62, 1.38
+     - 1.66, 1.37
+     - 1.65, 1.43
+   * - vbc_core step, 8-bit to 10-bit and back (mV)
+     - 2.23, 3.18
+     - 1.93, 2.27
+     - 2.62, 4.22
 
 Comparison with the former decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

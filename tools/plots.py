@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
-SYSTEM_VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)"]
+SYSTEM_VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore.vbp)"]
 
 
 def plot_system(run, output):
@@ -28,7 +28,7 @@ def plot_system(run, output):
         axis.grid(True, alpha=0.3)
         axis.legend(loc="upper left", fontsize=8)
     axes[-1].set_xlabel("time (us)")
-    figure.suptitle(f"Whole circuit on transistors, schematic, {run.name}", fontsize=10)
+    figure.suptitle(f"Whole circuit on transistors, extracted matrix, {run.name}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
