@@ -190,5 +190,5 @@ The circuit with the drawn matrix was reviewed after it landed. The Magic script
    * - E1
      - `.ci/run` on a clean clone took 146 minutes and 456 CPU-minutes and ended SIGNOFF FAIL, because the system and mode-change runs at ss_1v70_0C hit their 60-minute limit.
      - serious
-     - A profile of the system deck put most of the time in factoring the 32,390-equation matrix. The transient benches run with KLU (factor 3.8 ms against 70 ms an iteration) and reach their operating point by source stepping, with reset held low and the behavioural pin sources stepping with the supplies. The mode-change clock is written out as four pulses so that its breakpoints end with it.
-     - the CPU table in the README, from one CI run on a clean clone
+     - A profile of the system deck put most of the time in factoring the 32,390-equation matrix. The transient benches run with KLU (factor 3.8 ms against 70 ms an iteration) and reach their operating point by source stepping, with reset held low and the behavioural pin sources stepping with the supplies. The mode-change deck reads the circuit again before its second run, so that operating point starts from nothing. The mode-change clock is written out as four pulses so that its breakpoints end with it.
+     - the CPU table in the README, from the CI run of commit 80c8a7a on a clean clone (44.3 minutes, 158 CPU-minutes)
