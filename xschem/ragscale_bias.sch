@@ -741,7 +741,7 @@ so vbp is set at exactly the array's current density.
 Twice the former 16 uA gives vbp about 276 uS at tt against
 its 53 pF of unit gates. The charge that the output tracks
 couple into vbp at a code step then decays within the 200 ns
-code, and vbp ends each code within 20 uV at every corner.
+code, and vbp ends each code within about 20 uV at every corner.
 A capacitor on vbp slows the mode-change recovery instead.} 800 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 0 {name=MPC[7:0]
 W=4
