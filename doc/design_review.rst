@@ -165,22 +165,22 @@ The circuit with the drawn matrix was reviewed after it landed. The Magic script
    * - D1
      - System bench at tt on the extracted array. The met3 vdd shield was cut at every tail strap and 59 of its 75 pieces floated, so the output tracks coupled about 204 fF into vbp in series through them. outp read 2.36 LSB short at code 1023 and the settling post refused the carries.
      - serious
-     - The plane over each slot row runs unbroken around the tail straps, joins the side strips and the dummy plates, and has vias to the vdd lines and source rails between every pair of units, so all of its met3 is one net on vdd. The tracks' coupling into vbp fell to 9.95 fF.
+     - The plane over each slot row runs unbroken around the tail straps, joins the side strips and the dummy plates, and has vias to the vdd lines and source rails between every pair of units, so all of its met3 is one net on vdd. The tracks' coupling into vbp fell to 9.95 fF (capacitance-only extraction of the layout of commit aa03765).
      - tests/test_layout.py fails on any floating net (Rfloat) and on any net that reaches neither a device nor a port in the built matrix's extraction; function_typical, function and settling on the extracted array in the sign-off
    * - D2
      - Mode change at tt on the extracted array. vbc_core and vbc_gate ran 0.14 um apart across every cascode band, 175 fF between them, and vbc_gate swings by 1.1 V, so vbc_core was kicked by 48.6 mV against 10 mV.
      - serious
-     - A vdd line runs between the two gate lines in every band, and a vdd spine between every two bias spines. The extracted coupling is 7.7 fF.
+     - A vdd line runs between the two gate lines in every band, and a vdd spine between every two bias spines. The extracted coupling is 7.7 fF (same extraction).
      - tests/test_layout.py fails on 30 fF or more between vbc_core and vbc_gate; modechange_vbc_core at every corner in the sign-off
    * - D3
      - The same bench with the shield tied by hand in the netlist read -0.458 LSB at code 1023 and a vbp drift of up to 49 uV, because the on switch is in triode and each cascode drain follows its output, and the 64-unit diode restores vbp over some 375 ns.
      - serious
-     - The system bench prints vbp's drift at the end of each code against its operating point. The vbp diode has 128 units at 32 uA (restoring conductance 275 uS at tt against 138 uS), 16 uA more bias current. A saturated switch on a stiff on level was not taken up, after the three attempts recorded in the design notes.
+     - The system bench prints vbp's drift at the end of each code against its operating point. The vbp diode has 128 units at 32 uA (restoring conductance 275 uS at tt against 138 uS, bias testbench on the schematic), 16 uA more bias current. A saturated switch on a stiff on level was not taken up, after the three attempts recorded in the design notes.
      - own row vbp_drift (at most 25 uV) at every corner; the bias testbench holds vbp's conductance to at least 240 uS at each corner; function_typical and function
    * - D4
      - Capacitance-only extraction hides the matrix's supply drop. vdd entered at one end of one spine, and the unit sources sat 0.3 to 0.9 mV below the pin, about 0.6 % of full scale.
      - minor
-     - vdd is labelled at both ends of both vdd spines and the tied plane carries the supply over the units. A resistor estimate from the kit's sheet resistances puts the sources 0.008 to 0.033 mV below the pin, -0.02 % of full scale and 0.003 LSB of INL.
+     - vdd is labelled at both ends of both vdd spines and the tied plane carries the supply over the units. A resistor estimate from the kit's sheet resistances puts the sources of the layout of commit aa03765 0.008 to 0.033 mV below the pin, -0.02 % of full scale and 0.003 LSB of INL.
      - design notes (supply drop); fullscale rows
    * - D5
      - The README, datasheet, design notes and pending list said that the shield was tied, that it cut the coupling to 34 fF, that each drain swings by 0.6 V and that the path into vbp was not found.
