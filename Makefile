@@ -109,5 +109,18 @@ crossings: all
 	    matrix --corner $(CROSSINGS) || status=1; \
 	exit $$status
 
+# Run the model over 1000 mismatch draws of the unit spread measured by the
+# model bench, and record the yields in the documents
+MODEL_YIELD := build/model_yield
+.PHONY: model-yield
+model-yield: all
+	rm -rf $(MODEL_YIELD)
+	signoff sim signoff/ragscale.toml model --corner tt --samples 0 --out $(MODEL_YIELD)/nominal
+	signoff sim -j 2 signoff/ragscale.toml model --corner tt --samples 4 --out $(MODEL_YIELD)/samples
+	$(PYTHON) tools/model_yield.py --work $(MODEL_YIELD) --report doc/model_yield.rst \
+	    --run-name "make model-yield on $$(git rev-parse --short HEAD)" \
+	    $(MODEL_YIELD)/nominal/spec/model/tt/parameters.txt \
+	    $(MODEL_YIELD)/samples/spec/model/tt_sample_*/parameters.txt
+
 clean:
 	rm -rf build spec

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module ragscale_model_sweep;
+module ragscale_model_sweep #(
+    parameter real STEP_NS = 5.0
+);
 
     localparam real PERIOD = 200.0;
 
@@ -13,7 +15,7 @@ module ragscale_model_sweep;
     real        outp, outn, outp_current, outn_current;
 
     // The output is sampled only after 24 time constants, so a coarse exact step serves.
-    ragscale_model #(.STEP_NS(5.0)) dut (
+    ragscale_model #(.STEP_NS(STEP_NS)) dut (
         .clk          (clk),
         .rst_n        (rst_n),
         .mode         (mode),
