@@ -11,8 +11,9 @@ LOGIC_JSON   := $(LOGIC_BUILD)/ragscale_logic.json
 LOGIC_SPICE  := $(LOGIC_BUILD)/ragscale_logic.spice
 LOGIC_MODELS := $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v
 LOGIC_PASSED := '^[1-9][0-9]* passed, 0 failed$$'
+LOGIC_MODEL_RUN := $(LOGIC_BUILD)/model_bench
 
-.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice
+.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice test-model-logic
 
 logic: $(LOGIC_GATES) $(LOGIC_SPICE)
 
@@ -46,6 +47,16 @@ test-logic-gates: $(LOGIC_GATES)
 	vvp -n $(LOGIC_BUILD)/sim/gates.vvp 2>&1 | tee $(LOGIC_BUILD)/sim/gates.log
 	@grep -Eq $(LOGIC_PASSED) $(LOGIC_BUILD)/sim/gates.log || \
 	    { echo "test-logic-gates: failed, see $(LOGIC_BUILD)/sim/gates.log"; exit 1; }
+
+# Run the benches around the model on the RTL and on the gate-level netlist
+test-model-logic: $(LOGIC_GATES)
+	@rm -rf $(LOGIC_MODEL_RUN) && mkdir -p $(LOGIC_MODEL_RUN)
+	SIGNOFF_DIR=$(LOGIC_MODEL_RUN) PDK_ROOT=$(PDK_ROOT) python3 benches/logic.py >$(LOGIC_MODEL_RUN)/bench.log 2>&1; \
+	    status=$$?; cat $(LOGIC_MODEL_RUN)/bench.log; \
+	    test $$status -eq 0 || { echo "test-model-logic: benches/logic.py exited with $$status"; exit 1; }
+	@grep -qx 'failures = 0' $(LOGIC_MODEL_RUN)/bench.log && grep -qx 'reset_unknowns = 0' $(LOGIC_MODEL_RUN)/bench.log || \
+	    { echo "test-model-logic: failed, see $(LOGIC_MODEL_RUN)"; exit 1; }
+	@echo "test-model-logic: passed"
 
 # Run the transistor-level smoke test
 test-logic-spice: $(LOGIC_SPICE)
