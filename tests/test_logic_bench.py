@@ -66,28 +66,28 @@ def test_reset_unknowns():
 def test_missing_result_line_names_the_line():
     module = load_bench()
     path = CASES / "logic_model_truncated.log"
-    with pytest.raises(module.LogicError, match=re.escape(f"{path}:11: last line is not a result line")):
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}:12: last line is not a result line")):
         module.read_result(path, pattern("model"))
 
 
 def test_garbled_count_names_the_line():
     module = load_bench()
     path = CASES / "logic_model_garbled.log"
-    with pytest.raises(module.LogicError, match=re.escape(f"{path}:13: last line is not a result line")):
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}:14: last line is not a result line")):
         module.read_result(path, pattern("model"))
 
 
 def test_other_bench_line_is_refused():
     module = load_bench()
     path = CASES / "logic_reset_pass.log"
-    with pytest.raises(module.LogicError, match=re.escape(f"{path}:8:")):
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}:9:")):
         module.read_result(path, pattern("model"))
 
 
 def test_bench_that_checked_nothing_fails():
     module = load_bench()
     path = CASES / "logic_model_nothing.log"
-    with pytest.raises(module.LogicError, match=re.escape(f"{path}:2: the bench checked nothing")):
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}:3: the bench checked nothing")):
         module.read_result(path, pattern("model"))
 
 

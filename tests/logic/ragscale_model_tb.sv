@@ -105,6 +105,8 @@ module ragscale_model_tb;
     end
 
     // Drive one code and mode after a rising edge
+    // The inputs change just after the edge rather than at the falling edge,
+    // because the mode pin reaches the cells at once and must settle too.
     task automatic apply(input logic m, input logic [9:0] c);
         @(posedge clk);
         #(DRIVE);
@@ -140,6 +142,7 @@ module ragscale_model_tb;
         apply(m, below + 10'd1);
     endtask
 
+    // Let the last code reach a sample, then report
     task automatic finish_run();
         apply(mode, code);
         @(posedge clk);

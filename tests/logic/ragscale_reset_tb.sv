@@ -5,8 +5,10 @@
 module ragscale_reset_tb;
 
     localparam real PERIOD = 200.0;
-    localparam real REACH = 5.0;
     parameter int   CYCLE_LIMIT = 100;
+
+    // Sample 5 ns after an input changes, past the unit delays of the gate-level netlist
+    localparam real REACH = 5.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
