@@ -12,7 +12,7 @@ LOGIC_SPICE  := $(LOGIC_BUILD)/ragscale_logic.spice
 LOGIC_MODELS := $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v
 LOGIC_PASSED := '^[1-9][0-9]* passed, 0 failed$$'
 
-.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice
+.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice flow
 
 logic: $(LOGIC_GATES) $(LOGIC_SPICE)
 
@@ -51,3 +51,7 @@ test-logic-gates: $(LOGIC_GATES)
 test-logic-spice: $(LOGIC_SPICE)
 	PDK_ROOT=$(PDK_ROOT) python3 tests/logic/spice_smoke.py \
 	    --netlist $(LOGIC_SPICE) --out $(LOGIC_BUILD)/smoke
+
+# Route and time the logic in the stock OpenROAD flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) python3 flow/flow.py build/flow
