@@ -29,6 +29,8 @@ read_liberty $liberty
 read_db $odb
 
 # Constrain on the built tree, derates included
+# The kit's extraction rules in the stock flow hold one nominal corner, so both
+# corners read the same SPEF.
 set ::clock_tree_built 1
 read_sdc $sdc
 read_spef $spef
