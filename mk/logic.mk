@@ -13,7 +13,7 @@ LOGIC_MODELS := $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd
 LOGIC_PASSED := '^[1-9][0-9]* passed, 0 failed$$'
 LOGIC_MODEL_RUN := $(LOGIC_BUILD)/model_bench
 
-.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice test-model-logic
+.PHONY: logic test-logic test-logic-rtl test-logic-gates test-logic-spice test-model-logic flow
 
 logic: $(LOGIC_GATES) $(LOGIC_SPICE)
 
@@ -62,3 +62,7 @@ test-model-logic: $(LOGIC_GATES)
 test-logic-spice: $(LOGIC_SPICE)
 	PDK_ROOT=$(PDK_ROOT) python3 tests/logic/spice_smoke.py \
 	    --netlist $(LOGIC_SPICE) --out $(LOGIC_BUILD)/smoke
+
+# Route and time the logic in the stock OpenROAD flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) python3 flow/flow.py build/flow
