@@ -124,6 +124,14 @@ def report(results, count, spread, seed, run_name, sample_paths):
         values = np.array([results[draw, mode][index] for draw in range(count)])
         lines.append(f"| {kind:<8} | {mode:>4} | {np.median(values):>6.3f} | {np.percentile(values, 99):>15.3f} |")
         lines.append("+----------+------+--------+-----------------+")
+    missed = []
+    for kind, mode, limit in LIMITS:
+        index = 0 if kind == "DNL" else 1
+        for draw in range(count):
+            value = results[draw, mode][index]
+            if value > limit:
+                missed.append(f"- draw {draw}, {mode}-bit {kind} {value:.3f} LSB against {limit:.1f} LSB")
+    lines += ["", "Draws that miss a limit:", ""] + (missed or ["- none"])
     lines += ["", f"Run: {run_name}, from the model with its parameters taken from the schematic "
               "blocks and the extracted matrix.", ""]
     return "\n".join(lines)
