@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots transient crossings clean
+.PHONY: all cells netlists test signoff check typical plots transient crossings powerup datasheet-plots clean
 
 all: cells build/slotmap/slotmap.csv
 
@@ -107,6 +107,19 @@ crossings: all
 	    linearity --corner $(CROSSINGS) || status=1; \
 	signoff sim -j 4 --out build/crossings/matrix benches/crossings/ragscale_matrix.toml \
 	    matrix --corner $(CROSSINGS) || status=1; \
+	exit $$status
+
+# Record the power-up time of the core at three corners, outside the sign-off.
+# A run holds about 3 GB, so two go at once.
+POWERUP_CORNERS := tt,ss_1v70_0C,ff_1v90_70C
+powerup: all
+	status=0; \
+	signoff sim -j 2 --out build/powerup benches/powerup/ragscale.toml powerup \
+	    --corner $(POWERUP_CORNERS) || status=1; \
+	for corner in $$(echo $(POWERUP_CORNERS) | tr , ' '); do \
+	    figure=$$(grep "^powerup_us = " build/powerup/spec/powerup/$$corner/post.log) \
+	        && echo "$$corner: $$figure" || { echo "powerup: no figure at $$corner"; status=1; }; \
+	done; \
 	exit $$status
 
 clean:
