@@ -122,5 +122,12 @@ powerup: all
 	done; \
 	exit $$status
 
+# Draw the datasheet plots from a sign-off run, for example
+# make datasheet-plots SIGNOFF_RUN=build/signoff/ragscale RUN_NAME="CI run of 80c8a7a"
+SIGNOFF_RUN ?= build/signoff/ragscale
+RUN_NAME ?= sign-off run in $(SIGNOFF_RUN)
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc/plots --run-name "$(RUN_NAME)"
+
 clean:
 	rm -rf build spec

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import io
 import sys
 from pathlib import Path
 
@@ -10,14 +11,28 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
 SYSTEM_VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore.vbp)"]
+EXTRACTED = "extracted matrix, other blocks on schematics"
 
 
-def plot_system(run, output):
+def save_png(figure, output):
+    # Reduce the picture to a palette of 128 colours, because 16 curves of a
+    # thousand points each make a full-colour PNG of over 200 kB.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=90)
+    plt.close(figure)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT)
+    image.save(output, optimize=True, dpi=(90, 90))
+    print(f"plots: wrote {output} ({Path(output).stat().st_size // 1024} kB)")
+
+
+def plot_system(run, output, source=None):
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     for axis, mode in zip(axes, (10, 8)):
         path = run / f"system{mode}.txt"
@@ -28,14 +43,12 @@ def plot_system(run, output):
         axis.grid(True, alpha=0.3)
         axis.legend(loc="upper left", fontsize=8)
     axes[-1].set_xlabel("time (us)")
-    figure.suptitle(f"Whole circuit on transistors, extracted matrix, {run.name}", fontsize=10)
+    figure.suptitle(f"Whole circuit at {run.name}, {EXTRACTED}\nsystem bench, {source or run}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
-    print(f"plots: wrote {output}")
+    save_png(figure, output)
 
 
-def plot_linearity(curves, output):
+def plot_linearity(curves, output, source=None):
     figure, axes = plt.subplots(2, 1, figsize=(7, 5))
     for curve in curves:
         rows = list(csv.DictReader(curve.open()))
@@ -51,11 +64,11 @@ def plot_linearity(curves, output):
         axis.grid(True, alpha=0.3)
         if len(curves) <= 4:
             axis.legend(fontsize=7)
-    figure.suptitle(f"INL of {len(curves)} mismatch samples, schematic, linearity bench", fontsize=10)
+    corner = curves[0].parent.name.split("_sample_")[0]
+    figure.suptitle(f"INL at {corner}, {len(curves)} mismatch samples, {EXTRACTED}\n"
+                    f"linearity bench, {source or curves[0].parent.parent}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
-    print(f"plots: wrote {output}")
+    save_png(figure, output)
 
 
 def main(argv=None):
