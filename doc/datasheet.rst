@@ -41,110 +41,71 @@ After a change of mode, wait before you rely on the output. The output is back w
 Characteristics
 ---------------
 
-Every figure comes from one whole sign-off run (``.ci/run`` on a clean clone of commit 80c8a7a, build/signoff/ragscale/report.json of that clone), with the drawn matrix extracted and the other blocks on their schematics, except the mode-change figures, which come from single-bench runs of the final mode-change deck on the same circuit (build/sim_mcC_*). The linearity figures are the worst over 16 fixed-seed mismatch samples at each corner.
+Every figure in the table below comes from one whole sign-off run (``.ci/run`` on a clean clone, build/signoff/ragscale/spec/values.csv of that clone, named in the table's first line). The drawn matrix is extracted with capacitance only, and the other blocks are simulated on their schematics with estimated wire loads. The linearity and mismatch figures are the worst over 16 fixed-seed mismatch samples at each corner, and a window row shows the range of its samples. Corners are tt (1.8 V, 27 C), ss_1v70_0C (1.7 V, 0 C, high R and C) and ff_1v90_70C (1.9 V, 70 C, low R and C). ``tools/datasheet_table.py`` writes the table from the run's values.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Figure
-     - tt
-     - ss, 1.7 V, 0 C
-     - ff, 1.9 V, 70 C
-     - Limit
-   * - 8-bit DNL (LSB)
-     - 0.319
-     - 0.335
-     - 0.296
-     - 0.5
-   * - 10-bit INL (LSB)
-     - 0.819
-     - 0.849
-     - 0.767
-     - 1.5 (stretch 1.0)
-   * - 10-bit full scale (uA)
-     - 255.74
-     - 255.69
-     - 255.77
-     - 248.32 to 263.68
-   * - 10-bit full scale over 16 mismatch samples (uA)
-     - 254.85 to 257.21
-     - 254.77 to 257.24
-     - 254.95 to 257.14
-     - 248.32 to 263.68
-   * - 8-bit full scale (uA)
-     - 63.755
-     - 63.745
-     - 63.761
-     - 62.08 to 65.92
-   * - Full-scale shift, outp 0.2 to 0.8 V (LSB)
-     - 0.063
-     - 0.053
-     - 0.070
-     - 0.5
-   * - Zero-code current at 70 C, outp and outn (LSB)
-     - 0.00049
-     - 0.00046
-     - 0.00052
-     - 0.1
-   * - Worst major-carry settling (ns)
-     - 37.3
-     - 37.6
-     - 36.1
-     - 150
-   * - Whole-circuit error against code x 250 nA (LSB)
-     - 0.047
-     - 0.265
-     - 0.210
-     - 0.5
-   * - vbp drift at the end of a code (uV)
-     - 7.1
-     - 9.2
-     - 20.3
-     - 25 (own)
-   * - 10-bit power (mW)
-     - 0.548
-     - 0.516
-     - 0.592
-     - 1.0 at tt
-   * - 8-bit power (mW)
-     - 0.2015
-     - 0.188
-     - 0.224
-     - 0.3 at tt (stretch 0.2)
-   * - Mode-change recovery (us)
-     - 1.62
-     - 1.66
-     - 1.65
-     - 5 (own)
-   * - vbc_core kick at a mode change (mV)
-     - 3.18
-     - 2.27
-     - 4.22
-     - 10 (own)
+The power limits hold at tt only. At ss_1v70_0C the whole-circuit error is mostly the corner's static gain error, which outn shows at code 0 as well. In 8-bit mode at ff_1v90_70C, vbp creeps up by about 20 uV over the run from its operating point, with no step at the codes.
 
-The power limits hold at tt only. At ss_1v70_0C the whole-circuit error is mostly the corner's static gain error, which outn shows at code 0 as well (-0.22 LSB). In 8-bit mode at ff_1v90_70C, vbp creeps up by 20 uV over the run from its operating point, with no step at the codes.
+Power-up
+~~~~~~~~
+
+After power-up, allow 1 ms before you rely on the output. With vdd and the reference rising together from 0 in 10 us, outp at 10-bit full scale comes within 0.5 LSB of its final value, and stays there, 925 us after vdd passes 90 % at tt, 895 us at ss_1v70_0C and 977 us at ff_1v90_70C. These figures come from the power-up bench on the core with the extracted matrix, its terminations and 3 pF loads (``make powerup``, build/powerup, on the circuit of this release). The reference first charges the gates of the bias's input stacks on the iref pin, about 73 pF, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
+
+Yield
+~~~~~
+
+The real-number model, with the unit spread that the model bench measures on the extracted matrix (1.76 % of one unit at tt), was run over 1000 mismatch draws by ``make model-yield``. Every draw met the 8-bit DNL and 10-bit INL limits. The 10-bit INL stretch goal of 1 LSB was missed by 5 draws in 1000, with the worst at 1.09 LSB. The yields of both modes, and the draws that miss, are recorded in the model yield record (doc/model_yield.rst).
+
+Model
+-----
+
+The model (model/ragscale_model.sv, SystemVerilog with real numbers, run in Icarus) contains the RTL of the logic and one source for each unary cell and binary weight. Each source's current is taken with its output held at 0.4 V, and each unit loses current at the output conductance as its output moves from there. Each output node obeys
+
+    C dv/dt = I + G (0.4 V - v) - v / R
+
+where I and G are the current and conductance of the sources steered to that output, R is the termination and C is the 3 pF front-end load. A powered-down cell carries no current. When the register holds an unknown value, the outputs read NaN.
+
+The model bench takes every parameter from transistor runs of the blocks at the same corner and mismatch sample: the cell currents with outp held at 0.4 V, the output conductance from a full-scale sweep of outp from 0.2 to 0.8 V, and the termination from a replica at 100 uA. The model then runs all 1024 codes, and its 10-bit INL is compared code by code with the transistor INL of the same sample, taken with the cells stepping into the termination as in the linearity bench. model_agreement holds the largest difference. At tt the model bench reads an output resistance of about 41 MOhm at full scale.
+
+Logic
+-----
+
+The logic (rtl/ragscale_logic.sv) is synthesised to sky130_fd_sc_hd for the whole-circuit runs. A self-checking testbench around the model checks every code of both modes, the major carries, seeded random codes, mode changes and resets, each output against code x 250 nA one clock later, on the RTL and on the gate netlist. A reset test starts with every input unknown and counts any unknown register output or NaN output after reset. The logic also goes through the PDK's stock OpenROAD flow for sky130hd (``make flow``), which places, routes and times it at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, one at a time, with a 5 % derate.
 
 Curves
 ------
 
-.. image:: plots/inl_tt.png
+.. image:: plots/inl_dnl.png
 
-INL of both modes for the 16 mismatch samples at the typical corner, drawn by ``tools/plots.py`` from the linearity runs of the CI run of commit 80c8a7a, extracted matrix.
+INL and DNL of both modes for the 16 mismatch samples at tt, with the specification's limits dashed, drawn by ``tools/datasheet_plots.py`` from the linearity runs of the CI run of commit 80c8a7a, extracted matrix.
+
+.. image:: plots/settling.png
+
+Error of outp and outn against their settled levels after the slowest major carry at tt (10-bit mode, code 15 to 16, 37.3 ns), with the 0.5 LSB band, from the settling run of the CI run of commit 80c8a7a, extracted matrix.
+
+.. image:: plots/fullscale_compliance.png
+
+Full-scale current in each mode, and its shift as outp is swept from 0.2 to 0.8 V, at the three corners with the specification's limits dashed, from the fullscale and compliance runs of the CI run of commit 80c8a7a, extracted matrix.
+
+.. image:: plots/modechange.png
+
+outp after a change from 8-bit to 10-bit mode at code 1023 and back at code 255 at tt, with its error against the final level and the 0.5 LSB band, from the mode-change run of the CI run of commit 80c8a7a, extracted matrix. After the change to 10-bit mode, outp first rises to about 1350 LSB, because the extension units leaving triode step vbp and move every current by tens of percent, and vbp then recovers through the bias diode.
 
 .. image:: plots/system_tt.png
 
-outp and outn of the whole circuit at tt in each mode, eight codes a mode, from the system run of the same CI run, extracted matrix.
+outp and outn of the whole circuit at tt in each mode, eight codes a mode, from the system run of the CI run of commit 80c8a7a, extracted matrix.
 
 .. image:: plots/matrix_layout.png
 
 The drawn current-source matrix, 170.4 um by 174.0 um, rendered by ``tools/matrix_plot.py`` from the GDS that ``layout/ragscale_matrix.tcl`` builds.
 
+The circuit that these plots show is the one of this release. Since commit 80c8a7a only the mode-change deck's second operating point, the model, the logic's benches and flow, and the documents have changed.
+
 Limitations
 -----------
 
 The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps the output tracks 9.95 fF from vbp behind a vdd plane, and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB.
-
-After power-up, allow about 0.6 ms before you rely on the output. The reference pin carries the gates of the bias's long input stacks, and iref came within 0.05 % of its operating point 543 to 601 us after a supply ramp in a run of the bias alone, before the vbp diode was doubled. That run was not repeated on the present bias, whose input carries 64 more stacks.
 
 The full-scale current spreads under mismatch by about 0.23 % (sigma) at tt, so every one of the 16 fixed-seed samples stays inside the 3 % window.
 

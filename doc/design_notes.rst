@@ -855,3 +855,28 @@ One ngspice thread a run, user and system time of ``signoff sim`` on the shared 
      - about 60 min in CI, where it reached its limit
      - 7.1 min
      - build/sim_sys_ss
+
+Model, logic testbenches and flow
+---------------------------------
+
+The model bench at tt gave a model INL of 0.032 LSB against a transistor INL of 0.034 LSB on the nominal draw, 0.007 LSB apart at worst (build/sim_model), and 0.0059 to 0.0072 LSB apart over the four mismatch samples of model_agreement (build/sim_model4). The full-scale output resistance that it reads, 41 MOhm, is 42 GOhm a unit, above the 4.9 GOhm a unit that 0.5 LSB over 0.6 V needs.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- The first model bench read a model full scale of 1264 uA. Its binary steps kept every unary cell on, so each binary weight read as full scale plus the weight. The unary drives now fall at the binary steps, as in the linearity bench.
+- In Icarus 13, ``$isunknown`` of the concatenated register outputs returned 1 with every bit known, so the model gave NaN at every code. The model now tests the reduction XOR of the outputs against 1'bx. A ``case`` on a string variable stopped vvp with an operand-width error, so the parameter reader uses an if chain.
+- The mode pin acts one clock ahead of the code, because ext_on follows the pin and the code is registered. For one clock after a change to 8-bit mode the register still holds a 10-bit code, so at code 1023 outp reads 255 LSB and outn 0. The self-checking testbench takes its expected currents from the register's contents and the mode pin.
+- A NaN output passed a plain tolerance test, because a comparison with NaN is false. The testbench now fails any error that is not within the tolerance.
+- With the inputs driven at the falling edge, a mode change at full scale had only 11.7 time constants of the output pole before the sample, about 0.0085 LSB, too close to the 0.01 LSB tolerance. The inputs now change 10 ns after the rising edge.
+- With no violation, the router's DRC report is an empty file. The flow bench counts the violations from the route metrics and requires the report to agree.
+- OpenSTA's ``sta::worst_slack`` already returns nanoseconds, and a second conversion gave slacks 1e9 too large. A test on two flip-flops in OpenROAD now requires that 6 ns more period gives exactly 6 ns more setup slack.
+- Hold repair adds delay cells on the input paths, because the inputs may change at the clock edge while the registers see about 0.8 ns of clock tree. The routed logic has 287 cells against 169 from synthesis.
+- The sky130hd platform's extraction rules have one nominal corner, so the slow and the fast timing read the same parasitics.
+- The datasheet had given about 0.6 ms for power-up, from a run of the bias alone before the vbp diode was doubled. The power-up bench on the core with the extracted matrix reads 925, 895 and 977 us at tt, ss_1v70_0C and ff_1v90_70C (build/powerup). The reference must first charge about 73 pF of stack gates on iref, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
+- The INL plot was titled as a schematic run, while the linearity bench simulates the extracted matrix. The plot titles now name the run and the extracted matrix.
+
+Planted fault in the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault of the bias leaves the NMOS sink of the vbp diode at 64 copies of the reference cell after the diode was doubled to 128 units. In a patched copy the fullscale bench read 127.88 uA at tt, and the model bench read a model full scale of 127.88 uA against 255.74 uA and a full-scale output resistance of 148 MOhm against 41 MOhm (build/sim_fs and build/sim_model of the copy). The sign-off aims the fault at the fullscale bench, the shortest run that shows it.
