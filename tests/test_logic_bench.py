@@ -245,7 +245,8 @@ def test_make_target_passes():
     require_tools()
     environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     print("make -f mk/logic.mk test-model-logic", flush=True)
-    result = subprocess.run(["make", "-f", "mk/logic.mk", "test-model-logic"], cwd=ROOT,
+    # Run make without its directory lines, which a make above it would add.
+    result = subprocess.run(["make", "--no-print-directory", "-f", "mk/logic.mk", "test-model-logic"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     print(result.stdout)
     print(result.stderr, file=sys.stderr)
