@@ -28,7 +28,8 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 | ragscale_term | xschem | 2.8 kOhm of res_high_po_1p41 to vss |
 | ragscale_core | SPICE, written from the slot map | bias, gate, matrix, drivers, switches and clamps, with estimated wire loads outside the drawn matrix; tools/ragscale_core.spice is a generated copy for reading |
 | ragscale | SPICE | core, terminations and the synthesised logic |
-| ragscale_logic | SystemVerilog | synthesised to sky130_fd_sc_hd by Yosys |
+| ragscale_logic | SystemVerilog | synthesised to sky130_fd_sc_hd by Yosys, and taken through the stock OpenROAD flow by flow/flow.py |
+| ragscale_model | SystemVerilog, real numbers | the logic's RTL with one current source per cell, the output conductance and the terminations' pole, with its parameters taken from transistor runs of the blocks |
 
 ## Ports
 
@@ -83,7 +84,7 @@ The on switch is in triode at the top of the output range, at every corner, so t
 
 ## Using it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's tested sign-off command. On a fresh machine, build everything and run the whole circuit at the typical corner with its plots:
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and Matplotlib, and `signoff`, the project's tested sign-off command. On a fresh machine, build everything and run the whole circuit at the typical corner with its plots:
 
 ```
 make typical
@@ -97,7 +98,16 @@ make check
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and which says plainly what is not met or not built yet.
 
-While you work, run one bench at one corner, for example `signoff sim signoff/ragscale.toml fullscale --corner tt`. `make crossings` runs the DC, linearity and matrix benches at the crossings of the specification's ranges, outside the sign-off, and `make layout-plot` redraws doc/plots/matrix_layout.png from the built layout.
+While you work, run one bench at one corner, for example `signoff sim signoff/ragscale.toml fullscale --corner tt`. Longer records are make targets outside CI:
+
+| Target | What it does |
+|---|---|
+| `make model-yield` | runs the model bench at tt (nominal and 4 samples), then the model over 1000 mismatch draws, and writes doc/model_yield.rst (about 12 minutes) |
+| `make powerup` | runs the power-up bench at the three corners into build/powerup (about 3 minutes) |
+| `make flow` | takes the logic through the stock OpenROAD flow into build/flow and prints its route violations and slacks (about 2 minutes) |
+| `make datasheet-plots SIGNOFF_RUN=... RUN_NAME=...` | draws the datasheet's plots from a sign-off run |
+| `make test-model-logic` | runs the self-checking logic testbench around the model and the reset test |
+ `make crossings` runs the DC, linearity and matrix benches at the crossings of the specification's ranges, outside the sign-off, and `make layout-plot` redraws doc/plots/matrix_layout.png from the built layout.
 
 ## Benches
 
