@@ -8,7 +8,7 @@ Operation
 
 You apply a straight binary code and the mode, and the output follows one clock after the rising edge of clk. In 10-bit mode (mode high) code[9:0] is used. In 8-bit mode (mode low) code[7:0] is used, the 48 extension cells carry no current, and the full scale drops to 64 uA. rst_n low clears the output to code 0 without changing the power state, because the power state follows the mode pin.
 
-After a change of mode, wait before you rely on the output. The output is back within 0.5 LSB 1.62 us after the change at tt, and within 1.66 us at every corner (mode-change bench on the extracted array, build/sim_mcC_tt, build/sim_mcC_ss_1v70_0C and build/sim_mcC_ff_1v90_70C). The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
+After a change of mode, wait before you rely on the output. The output is back within 0.5 LSB 1.62 us after the change at tt, and within 1.66 us at every corner (mode-change bench on the extracted array, CI run of commit ed6b699). The extension units move the bias node vbp as they enter or leave triode, and it recovers through the bias diode.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -50,12 +50,12 @@ The power limits hold at tt only. At ss_1v70_0C the whole-circuit error is mostl
 Power-up
 ~~~~~~~~
 
-After power-up, allow 1 ms before you rely on the output. With vdd and the reference rising together from 0 in 10 us, outp at 10-bit full scale comes within 0.5 LSB of its final value, and stays there, 925 us after vdd passes 90 % at tt, 895 us at ss_1v70_0C and 977 us at ff_1v90_70C. These figures come from the power-up bench on the core with the extracted matrix, its terminations and 3 pF loads (``make powerup``, build/powerup, on the circuit of this release). The reference first charges the gates of the bias's input stacks on the iref pin, about 73 pF, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
+After power-up, allow 1 ms before you rely on the output. With vdd and the reference rising together from 0 in 10 us, outp at 10-bit full scale comes within 0.5 LSB of its final value, and stays there, 925 us after vdd passes 90 % at tt, 895 us at ss_1v70_0C and 977 us at ff_1v90_70C. These figures come from the power-up bench on the core with the extracted matrix, its terminations and 3 pF loads (``make powerup`` on commit 767b4bc, build/powerup, whose circuit is the one of this release). The reference first charges the gates of the bias's input stacks on the iref pin, about 73 pF, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
 
 Yield
 ~~~~~
 
-The real-number model, with the unit spread that the model bench measures on the extracted matrix (1.76 % of one unit at tt), was run over 1000 mismatch draws by ``make model-yield``. Every draw met the 8-bit DNL and 10-bit INL limits. The 10-bit INL stretch goal of 1 LSB was missed by 5 draws in 1000, with the worst at 1.09 LSB. The yields of both modes, and the draws that miss, are recorded in the model yield record (doc/model_yield.rst).
+The real-number model, with the unit spread that the model bench measures on the extracted matrix (1.76 % of one unit at tt), was run over 1000 mismatch draws by ``make model-yield`` on commit 28ee77d. Every draw met the 8-bit DNL and 10-bit INL limits. The 10-bit INL stretch goal of 1 LSB was missed by 5 draws in 1000, with the worst at 1.09 LSB. The yields of both modes, and the draws that miss, are recorded in the model yield record (doc/model_yield.rst).
 
 Model
 -----
@@ -78,29 +78,29 @@ Curves
 
 .. image:: plots/inl_dnl.png
 
-INL and DNL of both modes for the 16 mismatch samples at tt, with the specification's limits dashed, drawn by ``tools/datasheet_plots.py`` from the linearity runs of the CI run of commit 80c8a7a, extracted matrix.
+INL and DNL of both modes for the 16 mismatch samples at tt, with the specification's limits dashed, drawn by ``tools/datasheet_plots.py`` from the linearity runs of the CI run of commit ed6b699, extracted matrix.
 
 .. image:: plots/settling.png
 
-Error of outp and outn against their settled levels after the slowest major carry at tt (10-bit mode, code 15 to 16, 37.3 ns), with the 0.5 LSB band, from the settling run of the CI run of commit 80c8a7a, extracted matrix.
+Error of outp and outn against their settled levels after the slowest major carry at tt (10-bit mode, code 15 to 16, 37.3 ns), with the 0.5 LSB band, from the settling run of the CI run of commit ed6b699, extracted matrix.
 
 .. image:: plots/fullscale_compliance.png
 
-Full-scale current in each mode, and its shift as outp is swept from 0.2 to 0.8 V, at the three corners with the specification's limits dashed, from the fullscale and compliance runs of the CI run of commit 80c8a7a, extracted matrix.
+Full-scale current in each mode, and its shift as outp is swept from 0.2 to 0.8 V, at the three corners with the specification's limits dashed, from the fullscale and compliance runs of the CI run of commit ed6b699, extracted matrix.
 
 .. image:: plots/modechange.png
 
-outp after a change from 8-bit to 10-bit mode at code 1023 and back at code 255 at tt, with its error against the final level and the 0.5 LSB band, from the mode-change run of the CI run of commit 80c8a7a, extracted matrix. After the change to 10-bit mode, outp first rises to about 1350 LSB, because the extension units leaving triode step vbp and move every current by tens of percent, and vbp then recovers through the bias diode.
+outp after a change from 8-bit to 10-bit mode at code 1023 and back at code 255 at tt, with its error against the final level and the 0.5 LSB band, from the mode-change run of the CI run of commit ed6b699, extracted matrix. After the change to 10-bit mode, outp first rises to about 1350 LSB, because the extension units leaving triode step vbp and move every current by tens of percent, and vbp then recovers through the bias diode.
 
 .. image:: plots/system_tt.png
 
-outp and outn of the whole circuit at tt in each mode, eight codes a mode, from the system run of the CI run of commit 80c8a7a, extracted matrix.
+outp and outn of the whole circuit at tt in each mode, eight codes a mode, from the system run of the CI run of commit ed6b699, extracted matrix.
 
 .. image:: plots/matrix_layout.png
 
 The drawn current-source matrix, 170.4 um by 174.0 um, rendered by ``tools/matrix_plot.py`` from the GDS that ``layout/ragscale_matrix.tcl`` builds.
 
-The circuit that these plots show is the one of this release. Since commit 80c8a7a only the mode-change deck's second operating point, the model, the logic's benches and flow, and the documents have changed.
+The plots and the characteristics table come from the CI run of commit ed6b699 on a clean clone; the commits after it change only the documents and the plots drawn from that run.
 
 Limitations
 -----------

@@ -47,9 +47,7 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 80c8a7a with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone), except the mode-change rows. That run passed its tests (362 passed, 3 listed misses), and every row of the table below but headroom and the mode-change pair at ss_1v70_0C. At ss_1v70_0C the mode-change bench's second operating point failed and ngspice fell back to a transient one, so the run ended SIGNOFF FAIL on that bench alone. The deck now reads the circuit again before its second run (see the design notes, "Mode-change operating point"), and the mode-change figures come from single-bench runs of that deck at each corner (build/sim_mcC_tt, build/sim_mcC_ss_1v70_0C and build/sim_mcC_ff_1v90_70C, same circuit).
-
-The drawn matrix is extracted (capacitance only) in every bench of the whole circuit, so every figure of signoff/ragscale.toml comes from the extracted array with the other blocks on their schematics. Linearity and full-scale mismatch figures are the worst over the 16 fixed-seed mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss (ss_1v70_0C: 1.7 V, 0 C, high R and C) and ff (ff_1v90_70C: 1.9 V, 70 C, low R and C).
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ed6b699 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run passed its tests (490 passed, 3 listed misses) and caught all four planted faults. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS. The commits after ed6b699 change only the documents and the plots drawn from that run.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -74,13 +72,18 @@ The drawn matrix is extracted (capacitance only) in every bench of the whole cir
 | modechange_recovery (own) | at most 5 us | 1.62 | 1.66 | 1.65 | met |
 | modechange_vbc_core (own) | at most 10 mV | 3.18 | 2.27 | 4.22 | met |
 | headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending after three attempts |
-| model_agreement | at most 0.2 LSB | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | not built as sign-off benches, pending |
-| flow_routing, flow slack rows | 0 violations, slack 0 or more | | | | not built, pending |
+| model_agreement (model against transistors, 4 samples) | at most 0.2 LSB | 0.0072 | | | met |
+| logic_bench (RTL and gates, Icarus) | 0 failures | 0 | | | met |
+| logic_reset (RTL and gates, Icarus) | 0 unknown outputs | 0 | | | met |
+| flow_routing (OpenROAD, sky130hd) | 0 violations | 0 | | | met |
+| flow_setup_slow, flow_hold_slow (5 % derate) | at least 0 ns | 2.124, 0.927 | | | met |
+| flow_setup_fast, flow_hold_fast (5 % derate) | at least 0 ns | 3.725, 0.318 | | | met |
 | matrix_weights (matrix, extracted) | at most 0.5 LSB | 0.0098 | 0.0112 | 0.0084 | met |
 | matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | 0.217, 16 samples | | | met |
 
-The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps that movement away from the bias lines. Its met3 vdd plane over the units is one net, tied to vdd between every pair of units, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate. The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of about 190 ns. The 8-bit power stretch row is missed by 1.5 uW because of that diode current. The planted circuit fault (the vbc diode drawn at the cascode's size) is caught by output_compliance, and the planted layout fault (the binary slot moved) by the layout test. doc/design_notes.rst records each failure met and its fix, and the three attempts at the headroom row.
+The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps that movement away from the bias lines. Its met3 vdd plane over the units is one net, tied to vdd between every pair of units, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate. The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of about 190 ns. The 8-bit power stretch row is missed by 1.5 uW because of that diode current. The four planted faults are each caught in that run: the vbc diode drawn at the cascode's size by output_compliance, the bias's vbp sink left at 64 units by full_scale_10bit (a patched copy run once at tt outside CI also read 127.88 uA of full scale on the model bench), a row and a column thermometer swapped in the RTL by logic_bench, and the binary slot moved off the centre of the drawn matrix by the layout test. The design notes record each failure met and its fix, and the three attempts at the headroom row.
+
+Outside CI, the model over 1000 mismatch draws (`make model-yield` on commit 28ee77d) met the 8-bit DNL and 10-bit INL limits in every draw and the 1 LSB INL stretch goal in 995 of them (worst 1.087 LSB), and the power-up bench (`make powerup` on commit 767b4bc, same circuit) puts outp within 0.5 LSB 925, 895 and 977 us after vdd at tt, ss_1v70_0C and ff_1v90_70C. The datasheet (doc/datasheet.rst) holds the characteristics table of the same CI run, its curves and these records.
 
 ## Using it
 
@@ -113,16 +116,19 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells. The transient benches use KLU and reach their operating point by source stepping with reset held low.
 
-The time of each bench comes from the CI run of commit 80c8a7a, one ngspice thread a run with four runs at once, as the wall time of each run folder:
+The time of each bench comes from the CI run of commit ed6b699, one ngspice thread a run with four runs at once, as the wall time of each run folder:
 
 | Bench | Runs in CI | Time a run | CPU time in all |
 |---|---|---|---|
-| linearity | 16 samples x 3 corners | 1.2 to 2.7 min | 75 min |
-| fullscale, compliance, zerocode, headroom | 3 corners each | 0.6 to 3.0 min | 20 min |
-| system | 3 corners | 5.6 to 7.2 min, both modes | 20 min |
-| settling | 3 corners | 5.0 to 5.7 min | 16 min |
-| modechange | 3 corners | 4.6 min in that run; 5.0 to 5.3 min with the second read of the circuit (build/sim_mcC_*, run alone) | 15 min |
-| planted circuit fault (compliance) | 3 corners | | 2.3 min of wall time |
-| matrix (own configuration) | 3 corners and 16 samples at tt, with DRC, LVS and extraction | | 2 min of wall time |
+| linearity | 16 samples x 3 corners | 1.2 to 2.3 min | 74 min |
+| fullscale, compliance, zerocode, headroom | 3 corners each | 0.8 to 3.0 min | 22 min |
+| system | 3 corners | 6.5 to 8.0 min, both modes | 22 min |
+| settling | 3 corners | 4.7 to 5.4 min | 15 min |
+| modechange | 3 corners | 4.9 to 5.2 min | 15 min |
+| model | 4 samples at tt | 2.3 to 2.9 min | 11 min |
+| logic | once | 0.1 min | 0.1 min |
+| flow | once, two cores | 1.9 min | about 2 min |
+| planted faults (compliance, fullscale, logic) | 3 faults | | 4.8 min of wall time |
+| matrix (own configuration) | 3 corners and 16 samples at tt, with DRC, LVS and extraction | | 2.5 min of wall time |
 
-A linearity run holds about 3.4 GB and a whole-circuit transient run about 5 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit 80c8a7a took 44.3 minutes on 8 cores and 158 CPU-minutes (user and system time of the run, tests 4.4 of them), so a 2-core machine would take about 80 minutes.
+A linearity run holds about 3.4 GB and a whole-circuit transient run about 5 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit ed6b699 took 51.5 minutes on 8 cores and 181 CPU-minutes (user and system time of the run, tests 3.1 minutes of wall time), so a 2-core machine would take about 95 minutes.
