@@ -105,10 +105,10 @@ The plots and the characteristics table come from the CI run of commit ed6b699 o
 Limitations
 -----------
 
-The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps the output tracks 9.95 fF from vbp behind a vdd plane, and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB.
+The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench in the CI run of commit ed6b699), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps the output tracks to 9.95 fF of coupling into vbp behind a vdd plane (capacitance-only extraction of commit aa03765, whose matrix is the one of this release), and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB (function row of the same CI run).
 
-The full-scale current spreads under mismatch by about 0.23 % (sigma) at tt, so every one of the 16 fixed-seed samples stays inside the 3 % window.
+The full-scale current spreads under mismatch by 0.27 % (sigma of the 16 fixed-seed samples at tt) in 10-bit mode and 0.30 % in 8-bit mode, so every sample stays well inside the 3 % window (full-scale mismatch rows of the CI run of commit ed6b699).
 
-The 8-bit power at tt is 0.2015 mW, just over the 0.2 mW stretch goal, because the vbp diode carries 32 uA in both modes.
+The 8-bit power at tt is 0.2015 mW in the same run, just over the 0.2 mW stretch goal, because the vbp diode carries 32 uA in both modes.
 
 In 8-bit mode the powered-down cells' switches are both held off, so outn does not leak into the clamped cascode drains at the hot, fast corner.

@@ -876,6 +876,7 @@ Failures met on the way
 - The datasheet had given about 0.6 ms for power-up, from a run of the bias alone before the vbp diode was doubled. The power-up bench on the core with the extracted matrix reads 925, 895 and 977 us at tt, ss_1v70_0C and ff_1v90_70C (build/powerup). The reference must first charge about 73 pF of stack gates on iref, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
 - The INL plot was titled as a schematic run, while the linearity bench simulates the extracted matrix. The plot titles now name the run and the extracted matrix.
 - In the clean-clone CI run of commit 180e520 one test failed: the test of the model's logic make target passed when pytest was run alone, but under ``make test`` the make below it printed a line about leaving its directory after the pass line, and the test reads the last line. The target now runs its make with ``--no-print-directory``. The CI run of commit ed6b699 then passed all its tests.
+- The datasheet gave the full-scale spread under mismatch as 0.23 % at tt. The 16 samples of the CI run of commit ed6b699 give a sigma of 0.27 % in 10-bit mode and 0.30 % in 8-bit mode, and the datasheet now gives those.
 
 Planted fault in the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~
