@@ -22,7 +22,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the matrix layout as a PNG.")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--pixels", type=int, default=900)
+    parser.add_argument("--pixels", type=int, default=600)
     args = parser.parse_args(argv)
     try:
         import klayout.lay as lay
