@@ -9,11 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import core_deck  # noqa: E402
 import linearity  # noqa: E402
 import waveform  # noqa: E402
-
-CORE = ROOT / "build" / "spice" / "ragscale_core.spice"
-FRONT_END = ROOT / "benches" / "front_end.spice"
 
 # Sweep steps of each mode: 0 is code 0, 1 to N turn on the first N unary
 # cells in sequence order, and the next four turn on one binary weight alone.
@@ -40,30 +38,9 @@ def stimulus():
 
 
 def deck(header, netlist, directory):
-    ports = " ".join(["iref", "ext_on"] + [f"unary_on_{k}" for k in range(63)]
-                     + [f"binary_on_{j}" for j in range(4)] + ["outp_core", "outn_core", "vdd", "0"])
-    lines = [
-        "* ragscale linearity, cell currents at every unary step and binary weight",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {CORE}",
-        f".include {FRONT_END}",
-        "",
-        "* supply and reference",
-        "vdd vdd 0 {vdd}",
-        "iref_source vdd iref 250n",
-        "rref_source vdd iref 100G",
-        "",
-        "* core",
-        "xcore " + ports + " ragscale_core",
-        "",
-        "* terminations and front-end loads",
-        "vmeas_p outp_core outp 0",
-        "vmeas_n outn_core outn 0",
-        "xterm_p outp 0 ragscale_term",
-        "xterm_n outn 0 ragscale_term",
-        "xload_p outp 0 front_end_load",
-        "xload_n outn 0 front_end_load",
+    lines = core_deck.circuit("ragscale linearity, cell currents at every unary step and binary weight",
+                              header, netlist)
+    lines += [
         "",
         "* mode, step and limit",
         "vmode mode_source 0 {vdd}",
@@ -72,20 +49,8 @@ def deck(header, netlist, directory):
         "vlimit unary_limit 0 63",
     ]
     lines += stimulus()
+    lines += core_deck.control_start(directory)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        # Leave HSPICE compatibility once the netlist is read. In that mode
-        # ngspice solves every DC point from scratch through gmin stepping,
-        # about 260 Newton iterations a point on this core, while a plain
-        # sweep starts each point from the last. The flags are set whenever
-        # a file is read, so an empty script carries the new setting.
-        "set ngbehavior=ps",
-        f"source {directory}/compat.txt",
-        "option klu",
         "dc vstep 0 67 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",
@@ -124,13 +89,12 @@ def main():
     except KeyError as missing:
         print(f"linearity: environment lacks {missing}", file=sys.stderr)
         return 2
-    for path in (CORE, FRONT_END):
-        if not path.is_file():
-            print(f"linearity: {path} not found (run make first)", file=sys.stderr)
-            return 2
+    for path in core_deck.missing_inputs():
+        print(f"linearity: {path} not found (run make first)", file=sys.stderr)
+        return 2
 
     # write and run the deck
-    (Path(directory) / "compat.txt").write_text("*ng_script\n.control\necho linearity: compatibility flags reset\n.endc\n")
+    core_deck.write_compat(directory, "linearity")
     deck_path = Path(directory) / "linearity.sp"
     deck_path.write_text(deck(header, netlist, directory))
     print("linearity: running ngspice on", deck_path, flush=True)

@@ -9,12 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import core_deck  # noqa: E402
 import linearity  # noqa: E402
 import model_parameters  # noqa: E402
 import waveform  # noqa: E402
 
-CORE = ROOT / "build" / "spice" / "ragscale_core.spice"
-FRONT_END = ROOT / "benches" / "front_end.spice"
 MODEL = [ROOT / "model" / "ragscale_model_sweep.sv", ROOT / "model" / "ragscale_model.sv",
          ROOT / "rtl" / "ragscale_logic.sv"]
 
@@ -41,33 +40,13 @@ def stimulus():
 
 
 def deck(header, netlist, directory):
-    ports = " ".join(["iref", "ext_on"] + [f"unary_on_{k}" for k in range(63)]
-                     + [f"binary_on_{j}" for j in range(4)] + ["outp_core", "outn_core", "vdd", "0"])
     low, high, step = COMPLIANCE
-    lines = [
-        "* ragscale model parameters and transistor INL of one draw",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {CORE}",
-        f".include {FRONT_END}",
+    lines = core_deck.circuit("ragscale model parameters and transistor INL of one draw", header, netlist)
+    lines += [
         "",
-        "* supply and reference",
-        "vdd vdd 0 {vdd}",
-        "iref_source vdd iref 250n",
-        "rref_source vdd iref 100G",
-        "",
-        "* core, 10-bit mode",
-        "xcore " + ports + " ragscale_core",
+        "* 10-bit mode",
         "vmode mode_source 0 {vdd}",
         "rmode mode_source ext_on 1k",
-        "",
-        "* terminations and front-end loads",
-        "vmeas_p outp_core outp 0",
-        "vmeas_n outn_core outn 0",
-        "xterm_p outp 0 ragscale_term",
-        "xterm_n outn 0 ragscale_term",
-        "xload_p outp 0 front_end_load",
-        "xload_n outn 0 front_end_load",
         "",
         "* output hold, opened for the terminated sweep",
         f"vhold hold 0 {REFERENCE_VOLTAGE}",
@@ -82,17 +61,8 @@ def deck(header, netlist, directory):
         "vbinary_all binary_all 0 0",
     ]
     lines += stimulus()
+    lines += core_deck.control_start(directory)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        # Leave HSPICE compatibility once the netlist is read, as the linearity
-        # bench does, so that each DC point starts from the last.
-        "set ngbehavior=ps",
-        f"source {directory}/compat.txt",
-        "option klu",
         "",
         "* cells with outp held",
         f"dc vstep 0 {STEPS - 1} 1",
@@ -143,14 +113,13 @@ def main():
     except KeyError as missing:
         print(f"model: environment lacks {missing}", file=sys.stderr)
         return 2
-    for path in [CORE, FRONT_END] + MODEL:
-        if not path.is_file():
-            print(f"model: {path} not found (run make first)", file=sys.stderr)
-            return 2
+    for path in core_deck.missing_inputs() + [path for path in MODEL if not path.is_file()]:
+        print(f"model: {path} not found (run make first)", file=sys.stderr)
+        return 2
 
     try:
         # Run the transistors
-        (directory / "compat.txt").write_text("*ng_script\n.control\necho model: compatibility flags reset\n.endc\n")
+        core_deck.write_compat(directory, "model")
         deck_path = directory / "model.sp"
         deck_path.write_text(deck(header, netlist, directory))
         run(["ngspice", "-b", str(deck_path)], directory / "ngspice.log", f"ngspice on {deck_path}")
