@@ -45,12 +45,12 @@ Every figure in the table below comes from one whole sign-off run (``.ci/run`` o
 
 .. include:: characteristics.rst
 
-The power limits hold at tt only. At ss_1v70_0C the whole-circuit error is mostly the corner's static gain error, which outn shows at code 0 as well. In 8-bit mode at ff_1v90_70C, vbp creeps up by about 20 uV over the run from its operating point, with no step at the codes.
+The power limits hold at tt only. At ss_1v70_0C the whole-circuit error is mostly the corner's static gain error, which outn shows at code 0 as well. In 8-bit mode at ff_1v90_70C, vbp creeps up by 20.3 uV over the system run from its operating point (vbp_drift row of the same CI run, extracted matrix), with no step at the codes.
 
 Power-up
 ~~~~~~~~
 
-After power-up, allow 1 ms before you rely on the output. With vdd and the reference rising together from 0 in 10 us, outp at 10-bit full scale comes within 0.5 LSB of its final value, and stays there, 925 us after vdd passes 90 % at tt, 895 us at ss_1v70_0C and 977 us at ff_1v90_70C. These figures come from the power-up bench on the core with the extracted matrix, its terminations and 3 pF loads (``make powerup`` on commit 767b4bc, build/powerup, whose circuit is the one of this release). The reference first charges the gates of the bias's input stacks on the iref pin, about 73 pF, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
+After power-up, allow 1 ms before you rely on the output. With vdd and the reference rising together from 0 in 10 us, outp at 10-bit full scale comes within 0.5 LSB of its final value, and stays there, 925 us after vdd passes 90 % at tt, 895 us at ss_1v70_0C and 977 us at ff_1v90_70C. These figures come from the power-up bench on the core with the extracted matrix, its terminations and 3 pF loads (``make powerup`` on commit 767b4bc, build/powerup, whose circuit is the one of this release). The reference first charges the gates of the bias's input stacks on the iref pin (about 73 pF, from an AC run of the bias's schematic alone recorded in the design notes), so outp stays below 10 % of full scale until 270 us and then settles with a time constant of about 90 us (tt waveform of a rerun of the power-up bench on commit 1f671f8 outside CI, build/powerup_check, which read 924.94 us again).
 
 Yield
 ~~~~~
@@ -66,7 +66,7 @@ The model (model/ragscale_model.sv, SystemVerilog with real numbers, run in Icar
 
 where I and G are the current and conductance of the sources steered to that output, R is the termination and C is the 3 pF front-end load. A powered-down cell carries no current. When the register holds an unknown value, the outputs read NaN.
 
-The model bench takes every parameter from transistor runs of the blocks at the same corner and mismatch sample: the cell currents with outp held at 0.4 V, the output conductance from a full-scale sweep of outp from 0.2 to 0.8 V, and the termination from a replica at 100 uA. The model then runs all 1024 codes, and its 10-bit INL is compared code by code with the transistor INL of the same sample, taken with the cells stepping into the termination as in the linearity bench. model_agreement holds the largest difference. At tt the model bench reads an output resistance of about 41 MOhm at full scale.
+The model bench takes every parameter from transistor runs of the blocks at the same corner and mismatch sample: the cell currents with outp held at 0.4 V, the output conductance from a full-scale sweep of outp from 0.2 to 0.8 V, and the termination from a replica at 100 uA. The model then runs all 1024 codes, and its 10-bit INL is compared code by code with the transistor INL of the same sample, taken with the cells stepping into the termination as in the linearity bench. model_agreement holds the largest difference. In the CI run of commit ed6b699 the model bench read a full-scale output resistance of 39.9 to 42.4 MOhm over its four mismatch samples at tt, with the extracted matrix.
 
 Logic
 -----
@@ -105,7 +105,7 @@ The plots and the characteristics table come from the CI run of commit ed6b699 o
 Limitations
 -----------
 
-The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench in the CI run of commit ed6b699), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to, by about 0.15 V over the range. The drawn matrix keeps the output tracks to 9.95 fF of coupling into vbp behind a vdd plane (capacitance-only extraction of commit aa03765, whose matrix is the one of this release), and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB (function row of the same CI run).
+The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench in the CI run of commit ed6b699), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to: as outp goes from 0.2 to 0.8 V, the cascode's margin over Vdsat falls from 568 to 366 mV at tt, 400 to 284 mV at ss_1v70_0C and 727 to 411 mV at ff_1v90_70C (headroom bench, same CI run, extracted matrix), so the drain rises by about 0.12 to 0.32 V. The drawn matrix keeps the output tracks to 9.95 fF of coupling into vbp behind a vdd plane (capacitance-only extraction of commit aa03765, whose matrix is the one of this release), and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB (function row of the same CI run).
 
 The full-scale current spreads under mismatch by 0.27 % (sigma of the 16 fixed-seed samples at tt) in 10-bit mode and 0.30 % in 8-bit mode, so every sample stays well inside the 3 % window (full-scale mismatch rows of the CI run of commit ed6b699).
 
