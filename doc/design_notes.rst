@@ -859,7 +859,7 @@ One ngspice thread a run, user and system time of ``signoff sim`` on the shared 
 Model, logic testbenches and flow
 ---------------------------------
 
-The model bench at tt gave a model INL of 0.032 LSB against a transistor INL of 0.034 LSB on the nominal draw, 0.007 LSB apart at worst (build/sim_model), and 0.0059 to 0.0072 LSB apart over the four mismatch samples of model_agreement (build/sim_model4). The full-scale output resistance that it reads, 41 MOhm, is 42 GOhm a unit, above the 4.9 GOhm a unit that 0.5 LSB over 0.6 V needs.
+The model bench at tt gave a model INL of 0.032 LSB against a transistor INL of 0.034 LSB on the nominal draw, 0.007 LSB apart at worst (build/sim_model, a run outside CI with the extracted matrix; the same figures came again on commit 1f671f8 in build/sim_model_refactor), and 0.0059 to 0.0072 LSB apart over the four mismatch samples of model_agreement (build/sim_model4, and the same in the CI run of commit ed6b699). The full-scale output resistance that it reads, 41 MOhm, is 42 GOhm a unit, above the 4.9 GOhm a unit that 0.5 LSB over 0.6 V needs.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -871,11 +871,11 @@ Failures met on the way
 - With the inputs driven at the falling edge, a mode change at full scale had only 11.7 time constants of the output pole before the sample, about 0.0085 LSB, too close to the 0.01 LSB tolerance. The inputs now change 10 ns after the rising edge.
 - With no violation, the router's DRC report is an empty file. The flow bench counts the violations from the route metrics and requires the report to agree.
 - OpenSTA's ``sta::worst_slack`` already returns nanoseconds, and a second conversion gave slacks 1e9 too large. A test on two flip-flops in OpenROAD now requires that 6 ns more period gives exactly 6 ns more setup slack.
-- Hold repair adds delay cells on the input paths, because the inputs may change at the clock edge while the registers see about 0.8 ns of clock tree. The routed logic has 287 cells against 169 from synthesis.
+- Hold repair adds delay cells on the input paths, because the inputs may change at the clock edge while the registers see about 0.8 ns of clock tree. In the flow run of the CI run of commit ed6b699 the routed logic has 287 cells, fill and tap cells aside, against 169 from synthesis.
 - The sky130hd platform's extraction rules have one nominal corner, so the slow and the fast timing read the same parasitics.
 - The datasheet had given about 0.6 ms for power-up, from a run of the bias alone before the vbp diode was doubled. The power-up bench on the core with the extracted matrix reads 925, 895 and 977 us at tt, ss_1v70_0C and ff_1v90_70C (build/powerup). The reference must first charge about 73 pF of stack gates on iref, so outp stays near zero for about 260 us and then settles with a time constant of about 85 us.
 - The INL plot was titled as a schematic run, while the linearity bench simulates the extracted matrix. The plot titles now name the run and the extracted matrix.
-- In the clean-clone CI run of commit 180e520 one test failed: the test of the model's logic make target passed when pytest was run alone, but under ``make test`` the make below it printed a line about leaving its directory after the pass line, and the test reads the last line. The target now runs its make with ``--no-print-directory``. The CI run of commit ed6b699 then passed all its tests.
+- In the clean-clone CI run of commit 180e520 one test failed: the test of the model's logic make target passed when pytest was run alone, but under ``make test`` the make below it printed a line about leaving its directory after the pass line, and the test reads the last line. The test now runs that make with ``--no-print-directory``. The CI run of commit ed6b699 then passed all its tests.
 - The datasheet gave the full-scale spread under mismatch as 0.23 % at tt. The 16 samples of the CI run of commit ed6b699 give a sigma of 0.27 % in 10-bit mode and 0.30 % in 8-bit mode, and the datasheet now gives those.
 
 Planted fault in the bias
