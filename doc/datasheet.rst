@@ -100,7 +100,7 @@ outp and outn of the whole circuit at tt in each mode, eight codes a mode, from 
 
 The drawn current-source matrix, 170.4 um by 174.0 um, rendered by ``tools/matrix_plot.py`` from the GDS that ``layout/ragscale_matrix.tcl`` built in the CI run of commit ed6b699.
 
-The plots and the characteristics table come from the CI run of commit ed6b699 on a clean clone; the commits after it change only the documents, the plots drawn from that run and the size of the matrix plot, which CI does not draw.
+The plots and the characteristics table come from the CI run of commit ed6b699 on a clean clone; the commits after it change the documents, the plots drawn from that run, the size of the matrix plot, which CI does not draw, and the way the linearity and model benches write their decks: the linearity deck is the same to the byte, and the model deck differs only in the order of its lines.
 
 Limitations
 -----------
