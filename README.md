@@ -47,7 +47,7 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ed6b699 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run passed its tests (490 passed, 3 listed misses) and caught all four planted faults. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS. The che commits after it change the documents, the plots drawn from that run, the size of the matrix plot, which CI does not draw, and the way the linearity and model benches write their decks: the linearity deck is the same to the byte, and the model deck differs only in the order of its lines.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ed6b699 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run passed its tests (490 passed, 3 listed misses) and caught all four planted faults. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS. The commits after ed6b699 change the documents, the plots drawn from that run, the size of the matrix plot, which CI does not draw, and the way the linearity and model benches write their decks: the linearity deck is the same to the byte, and the model deck differs only in the order of its lines.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
