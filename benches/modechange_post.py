@@ -27,12 +27,21 @@ LEVELS = {
 
 MOMENTS = {"before": "before the mode change", "final": "at the end of the run"}
 
+# Recovery is judged against the ideal level, code x 250 nA x the replica's
+# termination. A run whose outp still drifts by more than a fifth of that band
+# over its last microsecond has not shown where it ends, so it gives no figure.
+TOLERANCE_LSB = 0.5
+END_SPAN_S = 1e-6
+END_WINDOW_S = 200e-9
+END_DRIFT_LSB = 0.1
+
 
 def level_limit(expected, lsb):
     # Accept a level within 10 LSB or 25 % of its ideal value, whichever is
-    # larger. The levels are hundreds of LSB apart, so this only has to catch a
-    # wrong code, mode or output. The floor leaves room for a slow tail on outn
-    # and for the leakage of the powered-down cells at the fast corner.
+    # larger. The levels are hundreds of LSB apart, so this coarse check only
+    # has to catch a wrong code, mode or output. The floor leaves room for the
+    # leakage of the powered-down cells on outn at the fast corner. The
+    # recovery of outp is judged against its ideal level in measure().
     return max(10 * lsb, 0.25 * abs(expected))
 
 
@@ -62,17 +71,29 @@ def measure(time, vectors, name, vdd):
     if wrong:
         return {"wrong": wrong}
 
-    # recovery of outp, vbc_core and iref steps, outp dip
+    # refuse an output that still moves at the end of the run
     outp = vectors["v(outp)"]
     final = waveform.settled_value(time, outp, *windows["final"])
-    recovery = waveform.settling_time(time, outp, edge, 0.5 * lsb, final=final, t_end=end)
+    earlier = waveform.settled_value(time, outp, end - END_SPAN_S - END_WINDOW_S, end - END_SPAN_S)
+    drift = (final - earlier) / lsb
+    if abs(drift) > END_DRIFT_LSB:
+        raise waveform.WaveformError(
+            f"outp still moves at the end of the run: {drift:+.3f} LSB over its last "
+            f"{END_SPAN_S * 1e6:.1f} us, more than {END_DRIFT_LSB} LSB")
+
+    # recovery to the ideal level, peak excursion, vbc_core and iref steps, outp dip
+    ideal = LEVELS[name]["final"]["v(outp)"] * lsb
+    recovery = waveform.settling_time(time, outp, edge, TOLERANCE_LSB * lsb, final=ideal, t_end=end)
+    after = (time >= edge) & (time <= end)
+    peak = float(np.max(np.abs(outp[after] - ideal))) / lsb
     steps = {}
     for probe in ("v(xdut.xcore.vbc_core)", "v(iref)"):
         start = waveform.settled_value(time, vectors[probe], *windows["before"])
         steps[probe] = waveform.excursion(time, vectors[probe], edge, end, start)
     lowest = float(np.min(outp[(time >= edge) & (time <= edge + 1e-6)]))
     return {"wrong": [], "recovery": recovery, "step": steps["v(xdut.xcore.vbc_core)"],
-            "iref_step": steps["v(iref)"], "dip": (final - lowest) / lsb}
+            "iref_step": steps["v(iref)"], "dip": (final - lowest) / lsb, "peak": peak,
+            "end_error": (final - ideal) / lsb}
 
 
 def main():
@@ -82,7 +103,7 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"modechange_post: environment lacks SIGNOFF_DIR or SIGNOFF_VDD ({error})", file=sys.stderr)
         return 2
-    worst_recovery = worst_step = worst_iref = 0.0
+    worst_recovery = worst_step = worst_iref = worst_peak = 0.0
     failed = False
     try:
         for name in RUNS:
@@ -98,9 +119,12 @@ def main():
             print(f"vbc_core_{name}_mv = {result['step'] * 1e3:.4f}")
             print(f"iref_{name}_mv = {result['iref_step'] * 1e3:.5f}")
             print(f"outp_dip_{name}_lsb = {result['dip']:.4f}")
+            print(f"peak_{name}_lsb = {result['peak']:.2f}")
+            print(f"end_error_{name}_lsb = {result['end_error']:+.4f}")
             worst_recovery = max(worst_recovery, result["recovery"])
             worst_step = max(worst_step, result["step"])
             worst_iref = max(worst_iref, result["iref_step"])
+            worst_peak = max(worst_peak, result["peak"])
     except waveform.WaveformError as error:
         print(f"modechange_post: {error}", file=sys.stderr)
         return 1
@@ -110,6 +134,7 @@ def main():
     print(f"recovery_us = {worst_recovery * 1e6:.4f}")
     print(f"vbc_core_step_mv = {worst_step * 1e3:.4f}")
     print(f"iref_step_mv = {worst_iref * 1e3:.5f}")
+    print(f"peak_lsb = {worst_peak:.2f}")
     return 0
 
 

@@ -429,14 +429,17 @@ def test_settling_short_run_fails(tmp_path, monkeypatch, capsys):
 MODE_EDGE = 300.5e-9
 
 
-def modechange_file(path, rising, tau=0.5e-6, bump=0.005, iref_bump=-20e-6, gain=1.0, swap=False, flat=False):
+def modechange_file(path, rising, tau=0.5e-6, bump=0.005, iref_bump=-20e-6, gain=1.0, swap=False, flat=False,
+                    tail_lsb=0.0, tail_tau=50e-6, ramp_lsb_per_us=0.0):
     time = np.arange(0, 6.3e-6, 2e-9)
     lsb_v = gain * LSB_V
     after = time >= MODE_EDGE
     settle = np.exp(-(time[after] - MODE_EDGE) / tau)
     if rising:
         outp = np.full_like(time, 255 * lsb_v)
-        outp[after] = 1023 * lsb_v - 768 * lsb_v * settle
+        outp[after] = (1023 * lsb_v - 768 * lsb_v * settle
+                       - tail_lsb * lsb_v * np.exp(-(time[after] - MODE_EDGE) / tail_tau)
+                       + ramp_lsb_per_us * lsb_v * (time[after] - time[-1]) * 1e6)
         outn = np.zeros_like(time)
     else:
         outp = np.full_like(time, 255 * lsb_v)
@@ -469,6 +472,59 @@ def test_mode_change_recovery_and_step(tmp_path):
     assert result["wrong"] == []
     assert result["recovery"] == pytest.approx(0.5e-6 * math.log(768 / 0.5), rel=0.02)
     assert result["step"] == pytest.approx(0.005, rel=1e-6)
+
+
+def test_mode_change_judged_against_ideal_level(tmp_path):
+    # A 0.3 us recovery followed by 2 LSB that decay over 50 us: outp ends
+    # about 1.8 LSB short, which the run's own last window would hide.
+    path = modechange_file(tmp_path / "up.txt", True, tau=0.3e-6, tail_lsb=2.0)
+    with pytest.raises(waveform.WaveformError, match="does not settle within"):
+        modechange_post.analyse(path, "up", VDD)
+
+
+def test_mode_change_slow_tail_fails_through_main(tmp_path, monkeypatch, capsys):
+    modechange_run(tmp_path, {"tau": 0.3e-6, "tail_lsb": 2.0})
+    status, out, err = run_main(modechange_post, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "recovery_us" not in out
+    assert "modechange_up.txt" in err
+
+
+@pytest.mark.parametrize("up, down", [({"ramp_lsb_per_us": 0.3}, None), (None, {"ramp_lsb_per_us": -0.3})])
+def test_mode_change_moving_end_fails_through_main(tmp_path, monkeypatch, capsys, up, down):
+    # Within 0.5 LSB of the ideal level at the end, but still moving 0.3 LSB a microsecond
+    if down:
+        modechange_run(tmp_path, None, None)
+        path = tmp_path / "modechange_down.txt"
+        time, vectors = waveform.read_wrdata(path)
+        after = time >= MODE_EDGE
+        vectors["v(outp)"][after] += down["ramp_lsb_per_us"] * LSB_V * (time[after] - time[-1]) * 1e6
+        write_wrdata(path, time, vectors)
+    else:
+        modechange_run(tmp_path, up, None)
+    status, out, err = run_main(modechange_post, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "outp still moves at the end of the run" in err
+    assert "recovery_us" not in out
+
+
+def test_mode_change_small_end_error_is_reported(tmp_path):
+    # 0.3 LSB short at the end, settled: within the band, and the error is printed signed
+    path = modechange_file(tmp_path / "up.txt", True, tail_lsb=0.3, tail_tau=1.0)
+    result = modechange_post.analyse(path, "up", VDD)
+    assert result["end_error"] == pytest.approx(-0.3, abs=0.01)
+    assert result["recovery"] == pytest.approx(0.5e-6 * math.log(768 / 0.2), rel=0.03)
+
+
+@pytest.mark.parametrize("up_tau, down_tau", [(0.5e-6, 0.4e-6), (0.4e-6, 0.5e-6)])
+def test_mode_change_peak_either_way(tmp_path, monkeypatch, capsys, up_tau, down_tau):
+    modechange_run(tmp_path, {"tau": up_tau}, {"tau": down_tau})
+    status, out, _ = run_main(modechange_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["peak_up_lsb"] == pytest.approx(768.0, rel=0.01)
+    assert found["peak_down_lsb"] == pytest.approx(20.0, rel=0.02)
+    assert found["peak_lsb"] == pytest.approx(768.0, rel=0.01)
 
 
 def test_mode_change_down_dip(tmp_path):
