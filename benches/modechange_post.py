@@ -85,15 +85,16 @@ def measure(time, vectors, name, vdd):
     ideal = LEVELS[name]["final"]["v(outp)"] * lsb
     recovery = waveform.settling_time(time, outp, edge, TOLERANCE_LSB * lsb, final=ideal, t_end=end)
     after = (time >= edge) & (time <= end)
-    peak = float(np.max(np.abs(outp[after] - ideal))) / lsb
+    peak = float(np.max(outp[after])) / lsb
+    overshoot = float(np.max(outp[after]) - ideal) / lsb
     steps = {}
     for probe in ("v(xdut.xcore.vbc_core)", "v(iref)"):
         start = waveform.settled_value(time, vectors[probe], *windows["before"])
         steps[probe] = waveform.excursion(time, vectors[probe], edge, end, start)
     lowest = float(np.min(outp[(time >= edge) & (time <= edge + 1e-6)]))
     return {"wrong": [], "recovery": recovery, "step": steps["v(xdut.xcore.vbc_core)"],
-            "iref_step": steps["v(iref)"], "dip": (final - lowest) / lsb, "peak": peak,
-            "end_error": (final - ideal) / lsb}
+            "iref_step": steps["v(iref)"], "dip": (final - lowest) / lsb, "peak": peak, "overshoot": overshoot,
+            "end_error": (final - ideal) / lsb, "end_drift": drift}
 
 
 def main():
@@ -120,7 +121,9 @@ def main():
             print(f"iref_{name}_mv = {result['iref_step'] * 1e3:.5f}")
             print(f"outp_dip_{name}_lsb = {result['dip']:.4f}")
             print(f"peak_{name}_lsb = {result['peak']:.2f}")
+            print(f"overshoot_{name}_lsb = {result['overshoot']:+.2f}")
             print(f"end_error_{name}_lsb = {result['end_error']:+.4f}")
+            print(f"end_drift_{name}_lsb = {result['end_drift']:+.4f}")
             worst_recovery = max(worst_recovery, result["recovery"])
             worst_step = max(worst_step, result["step"])
             worst_iref = max(worst_iref, result["iref_step"])

@@ -516,15 +516,24 @@ def test_mode_change_small_end_error_is_reported(tmp_path):
     assert result["recovery"] == pytest.approx(0.5e-6 * math.log(768 / 0.2), rel=0.03)
 
 
-@pytest.mark.parametrize("up_tau, down_tau", [(0.5e-6, 0.4e-6), (0.4e-6, 0.5e-6)])
-def test_mode_change_peak_either_way(tmp_path, monkeypatch, capsys, up_tau, down_tau):
-    modechange_run(tmp_path, {"tau": up_tau}, {"tau": down_tau})
+@pytest.mark.parametrize("up_over, down_over", [(300.0, 40.0), (40.0, 300.0)])
+def test_mode_change_peak_either_way(tmp_path, monkeypatch, capsys, up_over, down_over):
+    # An overshoot spike 100 ns after the change on top of the recovery
+    modechange_run(tmp_path)
+    for name, over, level in (("up", up_over, 1023), ("down", down_over, 255)):
+        path = tmp_path / f"modechange_{name}.txt"
+        time, vectors = waveform.read_wrdata(path)
+        spike = (time >= MODE_EDGE + 100e-9) & (time < MODE_EDGE + 110e-9)
+        vectors["v(outp)"][spike] = (level + over) * LSB_V
+        write_wrdata(path, time, vectors)
     status, out, _ = run_main(modechange_post, tmp_path, monkeypatch, capsys)
     found = figures(out)
     assert status == 0
-    assert found["peak_up_lsb"] == pytest.approx(768.0, rel=0.01)
-    assert found["peak_down_lsb"] == pytest.approx(20.0, rel=0.02)
-    assert found["peak_lsb"] == pytest.approx(768.0, rel=0.01)
+    assert found["peak_up_lsb"] == pytest.approx(1023 + up_over, rel=1e-3)
+    assert found["overshoot_up_lsb"] == pytest.approx(up_over, rel=1e-3)
+    assert found["peak_down_lsb"] == pytest.approx(255 + down_over, rel=1e-3)
+    assert found["overshoot_down_lsb"] == pytest.approx(down_over, rel=1e-3)
+    assert found["peak_lsb"] == pytest.approx(max(1023 + up_over, 255 + down_over), rel=1e-3)
 
 
 def test_mode_change_down_dip(tmp_path):
