@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists test signoff check typical plots transient crossings powerup datasheet-plots clean
+.PHONY: all cells netlists test signoff check typical plots transient crossings powerup vbp-hold bias-poles datasheet-plots clean
 
 all: cells build/slotmap/slotmap.csv
 
@@ -134,6 +134,17 @@ powerup: all
 	        && echo "$$corner: $$figure" || { echo "powerup: no figure at $$corner"; status=1; }; \
 	done; \
 	exit $$status
+
+# Hold the last 8-bit code on the core alone for 200 us at the fast corner,
+# from a source-stepped and from a tightly converged operating point, outside
+# the sign-off. A run holds about 3 GB.
+vbp-hold: all
+	signoff sim --out build/vbp_hold benches/vbp_hold/ragscale.toml vbp_hold --corner ff_1v90_70C
+
+# Measure the impedance and first pole of iref and vbp at 10-bit full scale,
+# outside the sign-off
+bias-poles: all
+	signoff sim --out build/bias_poles benches/bias_poles/ragscale.toml bias_poles --corner tt
 
 # Draw the datasheet plots from a sign-off run, for example
 # make datasheet-plots SIGNOFF_RUN=build/signoff/ragscale RUN_NAME="CI run of 80c8a7a"

@@ -22,6 +22,12 @@ FULL_SCALE = {10: 1023, 8: 255}
 VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore.vbp)"]
 POWER_WINDOW = (100e-9, 1700e-9)
 
+# vbp must have stopped moving by the end of the run, or its drift there is
+# not where it ends. The last code's window is compared with the 35 ns that
+# end 100 ns earlier, and a fifth of the vbp_drift row is allowed between them.
+END_SHIFT_S = 100e-9
+END_MOVE_UV = 5.0
+
 
 def window(index):
     end = 100e-9 + (index + 1) * 200e-9
@@ -54,6 +60,13 @@ def analyse(path, mode, vdd):
         vbp = vectors["v(xdut.xcore.vbp)"]
         drift = np.array([waveform.settled_value(time, vbp, *window(k)) - vbp[0] for k in range(len(codes))])
         drift_uv, drift_code = worst(drift * 1e6, codes)
+        last_start, last_end = window(len(codes) - 1)
+        moving = (waveform.settled_value(time, vbp, last_start, last_end)
+                  - waveform.settled_value(time, vbp, last_start - END_SHIFT_S, last_end - END_SHIFT_S)) * 1e6
+        if abs(moving) > END_MOVE_UV:
+            raise waveform.WaveformError(
+                f"vbp still moves at the end of the run: {moving:+.2f} uV over the last "
+                f"{END_SHIFT_S * 1e9:.0f} ns, more than {END_MOVE_UV} uV")
     except waveform.WaveformError as error:
         raise waveform.WaveformError(f"{path}: {error}") from None
     return {
@@ -63,7 +76,7 @@ def analyse(path, mode, vdd):
         "error_n": error_n, "code_n": code_n,
         "power_mw": -supply * vdd * 1e3,
         "vbp_op": float(vbp[0]), "drift_uv": drift * 1e6,
-        "drift_worst_uv": drift_uv, "drift_code": drift_code,
+        "drift_worst_uv": drift_uv, "drift_code": drift_code, "end_move_uv": moving,
     }
 
 
@@ -101,6 +114,7 @@ def main():
         print(f"# mode {mode} vbp {result['vbp_op'] * 1e3:.3f} mV at the operating point, drift at the end of each code: {drifts}")
         print(f"# mode {mode} largest vbp drift at code {result['drift_code']}")
         print(f"vbp_drift{mode}_uv = {result['drift_worst_uv']:.3f}")
+        print(f"vbp_end_move{mode}_uv = {result['end_move_uv']:+.3f}")
         largest = max(largest, abs(result["error_p"]), abs(result["error_n"]))
         drift_largest = max(drift_largest, abs(result["drift_worst_uv"]))
     print(f"error_lsb = {largest:.4f}")

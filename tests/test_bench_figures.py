@@ -77,7 +77,7 @@ def system_levels(mode, outp_error=None, outn_error=None, gain=1.0, swap=False, 
     return (outn, outp) if swap else (outp, outn)
 
 
-def system_file(path, mode, supply=-300e-6, flat=False, vbp_drift=None, **levels):
+def system_file(path, mode, supply=-300e-6, flat=False, vbp_drift=None, vbp_ramp_uv_per_us=0.0, **levels):
     time = np.arange(0, 1700e-9, 1e-9)
     outp_levels, outn_levels = system_levels(mode, **levels)
     outp = np.zeros_like(time)
@@ -91,6 +91,7 @@ def system_file(path, mode, supply=-300e-6, flat=False, vbp_drift=None, **levels
         vbp[time >= start] = VBP_V + (vbp_drift or {}).get(codes[index], 0.0) * 1e-6
     if flat:
         outp[:] = outp_levels[0]
+    vbp += vbp_ramp_uv_per_us * 1e-6 * time * 1e6
     return write_wrdata(path, time, {"v(outp)": outp, "v(outn)": outn,
                                      "i(vdd)": np.full_like(time, supply), "v(clk)": clock(time),
                                      "v(replica)": np.full_like(time, REPLICA_V),
@@ -223,6 +224,26 @@ def test_system_vbp_drift_worst_either_way(tmp_path, monkeypatch, capsys, drift1
     assert found["vbp_drift10_uv"] == pytest.approx(-20.0, abs=0.01)
     assert found["vbp_drift8_uv"] == pytest.approx(drift8[42], abs=0.01)
     assert found["vbp_drift_uv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("ramp10, ramp8", [(0.0, 60.0), (-60.0, 0.0)])
+def test_system_vbp_moving_at_the_end_fails(tmp_path, monkeypatch, capsys, ramp10, ramp8):
+    # 60 uV a microsecond moves vbp by 6 uV over the last 100 ns
+    system_run(tmp_path, mode10={"vbp_ramp_uv_per_us": ramp10}, mode8={"vbp_ramp_uv_per_us": ramp8})
+    status, out, err = run_main(system_post, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "vbp still moves at the end of the run" in err
+    assert f"system{10 if ramp10 else 8}.txt" in err
+    assert "vbp_drift_uv" not in out
+
+
+def test_system_vbp_slow_ramp_is_accepted(tmp_path, monkeypatch, capsys):
+    system_run(tmp_path, mode8={"vbp_ramp_uv_per_us": 20.0})
+    status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["vbp_end_move8_uv"] == pytest.approx(2.0, abs=0.05)
+    assert found["vbp_end_move10_uv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_system_file_without_vbp_fails(tmp_path, monkeypatch, capsys):
