@@ -23,9 +23,11 @@ VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore
 POWER_WINDOW = (100e-9, 1700e-9)
 
 # vbp must have stopped moving by the end of the run, or its drift there is
-# not where it ends. The last code's window is compared with the 35 ns that
-# end 100 ns earlier, and a fifth of the vbp_drift row is allowed between them.
-END_SHIFT_S = 100e-9
+# not where it ends. Each code step kicks vbp, which recovers within the code,
+# so the last code's window is compared with the window of the code before,
+# at the same phase of the clock, and a fifth of the vbp_drift row is allowed
+# between them.
+END_SHIFT_S = 200e-9
 END_MOVE_UV = 5.0
 
 

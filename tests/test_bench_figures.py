@@ -213,8 +213,8 @@ def test_system_vbp_drift(tmp_path, monkeypatch, capsys, drift, worst):
 
 
 @pytest.mark.parametrize("drift10, drift8, worst", [
-    ({149: 12.0, 870: -20.0}, {42: 15.0}, 20.0),
-    ({149: -20.0, 870: 12.0}, {42: 26.0}, 26.0),
+    ({149: 12.0, 579: -20.0}, {42: 15.0}, 20.0),
+    ({149: -20.0, 579: 12.0}, {42: 26.0}, 26.0),
 ])
 def test_system_vbp_drift_worst_either_way(tmp_path, monkeypatch, capsys, drift10, drift8, worst):
     system_run(tmp_path, mode10={"vbp_drift": drift10}, mode8={"vbp_drift": drift8})
@@ -228,7 +228,7 @@ def test_system_vbp_drift_worst_either_way(tmp_path, monkeypatch, capsys, drift1
 
 @pytest.mark.parametrize("ramp10, ramp8", [(0.0, 60.0), (-60.0, 0.0)])
 def test_system_vbp_moving_at_the_end_fails(tmp_path, monkeypatch, capsys, ramp10, ramp8):
-    # 60 uV a microsecond moves vbp by 6 uV over the last 100 ns
+    # 60 uV a microsecond moves vbp by 12 uV over the last code period
     system_run(tmp_path, mode10={"vbp_ramp_uv_per_us": ramp10}, mode8={"vbp_ramp_uv_per_us": ramp8})
     status, out, err = run_main(system_post, tmp_path, monkeypatch, capsys)
     assert status == 1
@@ -237,12 +237,29 @@ def test_system_vbp_moving_at_the_end_fails(tmp_path, monkeypatch, capsys, ramp1
     assert "vbp_drift_uv" not in out
 
 
+def test_system_vbp_kick_within_each_code_is_accepted(tmp_path, monkeypatch, capsys):
+    # A 100 uV kick at every code step that decays with 50 ns is back within
+    # 0.1 uV by each code's window, so the end does not move
+    system_run(tmp_path)
+    path = tmp_path / "system10.txt"
+    time, vectors = waveform.read_wrdata(path)
+    for index in range(1, 8):
+        edge = 100e-9 + index * 200e-9
+        after = time >= edge
+        vectors["v(xdut.xcore.vbp)"][after] += 100e-6 * np.exp(-(time[after] - edge) / 50e-9)
+    write_wrdata(path, time, vectors)
+    status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert abs(found["vbp_end_move10_uv"]) < 0.5
+
+
 def test_system_vbp_slow_ramp_is_accepted(tmp_path, monkeypatch, capsys):
     system_run(tmp_path, mode8={"vbp_ramp_uv_per_us": 20.0})
     status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
     found = figures(out)
     assert status == 0
-    assert found["vbp_end_move8_uv"] == pytest.approx(2.0, abs=0.05)
+    assert found["vbp_end_move8_uv"] == pytest.approx(4.0, abs=0.05)
     assert found["vbp_end_move10_uv"] == pytest.approx(0.0, abs=0.01)
 
 
