@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import flow_reports  # noqa: E402
+import logic  # noqa: E402
 
 FLOW = ROOT / "flow" / "flow.py"
 
@@ -28,13 +30,18 @@ def main():
         return 1
 
     # Print the figures
+    # The routed netlist's figures are read again from the logs, each bench held to
+    # the RTL's count of checks, so an empty or cut log fails here.
     try:
         values = flow_reports.figures(work)
-    except flow_reports.FlowReportError as error:
+        failures, unknowns = logic.routed_figures(work / "routed")
+    except (flow_reports.FlowReportError, logic.LogicError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
     for line in flow_reports.lines(values):
         print(line)
+    print(f"routed_bench_failures = {failures}")
+    print(f"routed_reset_unknowns = {unknowns}")
     return 0
 
 

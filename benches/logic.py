@@ -23,6 +23,7 @@ BENCHES = {
               re.compile(r"ragscale_reset_tb: (\d+) samples, (\d+) unknown outputs"), ("samples", "unknown outputs")),
 }
 VIEWS = ["rtl", "gates"]
+ROUTED = "routed"
 
 
 class LogicError(Exception):
@@ -51,23 +52,43 @@ def read_result(path, pattern):
     return total, count
 
 
+def results(directory, view):
+    """Return the count of checks and the count found by each bench on one view."""
+    found = {}
+    for bench, (_, pattern, words) in BENCHES.items():
+        path = Path(directory) / f"{bench}_{view}.log"
+        total, count = read_result(path, pattern)
+        print(f"logic: {bench} bench on {view}: {total} {words[0]}, {count} {words[1]}", flush=True)
+        found[bench] = (total, count)
+    return found
+
+
 def figures(directory):
     """Sum the failures and the unknown outputs of both views."""
-    sums = {}
-    for bench, (_, pattern, words) in BENCHES.items():
-        sums[bench] = 0
-        for view in VIEWS:
-            path = Path(directory) / f"{bench}_{view}.log"
-            total, count = read_result(path, pattern)
-            print(f"logic: {bench} bench on {view}: {total} {words[0]}, {count} {words[1]}", flush=True)
+    sums = {bench: 0 for bench in BENCHES}
+    for view in VIEWS:
+        for bench, (_, count) in results(directory, view).items():
             sums[bench] += count
     return sums["model"], sums["reset"]
 
 
-def sources(bench, view):
+def routed_figures(directory):
+    """Return the failures and unknown outputs of the routed netlist, each bench held to the checks of the RTL."""
+    reference = results(directory, "rtl")
+    routed = results(directory, ROUTED)
+    for bench, (_, pattern, words) in BENCHES.items():
+        if routed[bench][0] != reference[bench][0]:
+            path = Path(directory) / f"{bench}_{ROUTED}.log"
+            raise LogicError(f"{path}: {routed[bench][0]} {words[0]} on the routed netlist, "
+                             f"where the RTL gave {reference[bench][0]}")
+    return routed["model"][1], routed["reset"][1]
+
+
+def sources(bench, view, netlist=None):
     if view == "rtl":
         return ["-g2012", str(BENCHES[bench][0]), str(MODEL), str(RTL)]
-    return ["-g2012"] + GATE_DEFINES + [str(BENCHES[bench][0]), str(MODEL), str(GATES)] + [str(path) for path in KIT_MODELS]
+    netlist = netlist or GATES
+    return ["-g2012"] + GATE_DEFINES + [str(BENCHES[bench][0]), str(MODEL), str(netlist)] + [str(path) for path in KIT_MODELS]
 
 
 def run(command, log, what):
@@ -80,6 +101,16 @@ def run(command, log, what):
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-5:])
         raise LogicError(f"{what} exited with {result.returncode}, see {log}\n{tail}")
+
+
+def simulate(directory, view, netlist=None):
+    """Compile and run each bench on one view, a log each."""
+    for bench in BENCHES:
+        simulation = Path(directory) / f"{bench}_{view}.vvp"
+        run(["iverilog", "-o", str(simulation)] + sources(bench, view, netlist),
+            Path(directory) / f"{bench}_{view}.iverilog.log", f"iverilog for the {bench} bench on {view}")
+        run(["vvp", "-n", str(simulation)], Path(directory) / f"{bench}_{view}.log",
+            f"the {bench} bench on {view}")
 
 
 def main():
@@ -98,14 +129,9 @@ def main():
         return 2
 
     try:
-        # Compile and run each bench on each view
-        for bench in BENCHES:
-            for view in VIEWS:
-                simulation = directory / f"{bench}_{view}.vvp"
-                run(["iverilog", "-o", str(simulation)] + sources(bench, view),
-                    directory / f"{bench}_{view}.iverilog.log", f"iverilog for the {bench} bench on {view}")
-                run(["vvp", "-n", str(simulation)], directory / f"{bench}_{view}.log",
-                    f"the {bench} bench on {view}")
+        # Run both benches on each view
+        for view in VIEWS:
+            simulate(directory, view)
         failures, unknowns = figures(directory)
     except LogicError as error:
         print(f"logic: error: {error}", file=sys.stderr)

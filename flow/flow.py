@@ -10,13 +10,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import flow_reports  # noqa: E402
+import logic  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "ragscale_logic.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
-TOOLS = ["make", "yosys", "openroad", "klayout"]
+NETLIST_SCRIPT = ROOT / "flow" / "netlist.tcl"
+NETLIST = "ragscale_logic_routed.v"
+SIMULATION = "routed"
+TOOLS = ["make", "yosys", "openroad", "klayout", "iverilog", "vvp"]
 LIBRARIES = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_FOLDERS = ["logs", "objects", "reports", "results"]
 
@@ -47,8 +52,10 @@ def check_work(work, flow_home):
 
 
 def clear(work):
-    for name in FLOW_FOLDERS:
+    for name in FLOW_FOLDERS + [SIMULATION]:
         shutil.rmtree(work / name, ignore_errors=True)
+    for name in (NETLIST, "netlist.log"):
+        (work / name).unlink(missing_ok=True)
     for corner in LIBRARIES:
         for suffix in ("rpt", "paths", "log"):
             (work / f"timing_{corner}.{suffix}").unlink(missing_ok=True)
@@ -115,6 +122,34 @@ def time_corner(work, corner, liberty):
             corner, status, log_path, "\n".join(tail)))
 
 
+def write_netlist(work):
+    netlist = work / NETLIST
+    log_path = work / "netlist.log"
+    settings = {
+        "RAGSCALE_ODB": str(work / "results" / flow_reports.STAGE / "6_final.odb"),
+        "RAGSCALE_NETLIST": str(netlist),
+    }
+    print(f"flow: writing the routed netlist {netlist}", flush=True)
+    with open(log_path, "w") as log:
+        status = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                                 str(NETLIST_SCRIPT)], cwd=work, env=dict(os.environ, **settings),
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not netlist.is_file() or netlist.stat().st_size == 0:
+        tail = log_path.read_text().splitlines()[-20:]
+        raise FlowError("writing the routed netlist exited with {}, last lines of {}:\n{}".format(
+            status, log_path, "\n".join(tail)))
+    return netlist
+
+
+def simulate_routed(work, netlist):
+    """Run the logic benches on the RTL and on the routed netlist, and return the routed figures."""
+    folder = work / SIMULATION
+    folder.mkdir()
+    logic.simulate(folder, "rtl")
+    logic.simulate(folder, logic.ROUTED, netlist)
+    return logic.routed_figures(folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("work", type=Path, help="work folder, created if missing and emptied of earlier runs")
@@ -134,9 +169,12 @@ def main(argv=None):
         for corner, liberty in libraries.items():
             time_corner(work, corner, liberty)
 
+        # Simulate the routed netlist
+        failures, unknowns = simulate_routed(work, write_netlist(work))
+
         # Read the figures back
         values = flow_reports.figures(work)
-    except (FlowError, flow_reports.FlowReportError) as error:
+    except (FlowError, flow_reports.FlowReportError, logic.LogicError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
@@ -144,6 +182,7 @@ def main(argv=None):
     for corner in flow_reports.CORNERS:
         print(f"flow: {corner} corner, worst setup slack {values[f'setup_slack_{corner}_ns']:.4f} ns, "
               f"worst hold slack {values[f'hold_slack_{corner}_ns']:.4f} ns")
+    print(f"flow: routed netlist, {failures} bench failures, {unknowns} unknown outputs after reset")
     return 0
 
 
