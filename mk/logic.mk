@@ -63,6 +63,6 @@ test-logic-spice: $(LOGIC_SPICE)
 	PDK_ROOT=$(PDK_ROOT) python3 tests/logic/spice_smoke.py \
 	    --netlist $(LOGIC_SPICE) --out $(LOGIC_BUILD)/smoke
 
-# Route and time the logic in the stock OpenROAD flow
+# Route, time and simulate the logic in the stock OpenROAD flow
 flow:
 	PDK_ROOT=$(PDK_ROOT) python3 flow/flow.py build/flow

@@ -1,6 +1,8 @@
 # Stock flow reports and scripts
 
+import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +15,7 @@ import flow_reports
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TIMING = ROOT / "flow" / "timing.tcl"
+NETLIST = ROOT / "flow" / "netlist.tcl"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SLOW_LIBERTY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"
 
@@ -227,6 +230,42 @@ def test_timing_script_missing_database(tmp_path):
     assert not (tmp_path / "timing.rpt").exists()
 
 
+# Netlist script on two flip-flops
+
+def write_pair_netlist(odb, netlist):
+    settings = {"RAGSCALE_ODB": str(odb), "RAGSCALE_NETLIST": str(netlist)}
+    print(f"openroad: writing the netlist of {odb.name}")
+    return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(NETLIST)],
+                          env=dict(os.environ, **settings), capture_output=True, text=True, timeout=120)
+
+
+def test_netlist_script_writes_every_instance_without_supplies(pair_odb, tmp_path):
+    netlist = tmp_path / "pair.v"
+    result = write_pair_netlist(pair_odb, netlist)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "wrote 2 instances of pair.odb" in result.stdout
+    text = netlist.read_text()
+    assert re.search(r"^module pair \(", text, re.MULTILINE)
+    assert len(re.findall(r"^\s*sky130_fd_sc_hd__dfxtp_1 (first|second) ", text, re.MULTILINE)) == 2
+    assert ".Q(middle)" in text and ".D(middle)" in text
+    assert "VPWR" not in text and "VGND" not in text
+
+
+def test_netlist_script_missing_database(tmp_path):
+    require_openroad()
+    missing = tmp_path / "missing.odb"
+    result = write_pair_netlist(missing, tmp_path / "pair.v")
+    assert result.returncode != 0
+    assert f"missing file {missing}" in result.stdout + result.stderr
+    assert not (tmp_path / "pair.v").exists()
+
+
+def test_netlist_script_needs_its_output(pair_odb, tmp_path):
+    result = write_pair_netlist(pair_odb, "")
+    assert result.returncode != 0
+    assert "RAGSCALE_NETLIST is not set" in result.stdout + result.stderr
+
+
 # Flow script and bench
 
 def test_flow_refuses_a_work_folder_in_the_sources():
@@ -267,3 +306,59 @@ def test_bench_fails_when_the_flow_fails(tmp_path):
     assert "holds no stock flow Makefile" in result.stderr
     assert "flow/flow.py exited with 1" in result.stderr
     assert result.stdout == ""
+
+
+# Bench figures from a finished work folder
+
+def load_flow_bench():
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def finished_bench(tmp_path, monkeypatch, routed_model="logic_model_pass.log",
+                   routed_reset="logic_reset_pass.log"):
+    """Lay out a finished flow with its routed logs, and stand a script that does nothing in for the flow."""
+    work = work_folder(tmp_path / "run" / "flow")
+    routed = work / "routed"
+    routed.mkdir()
+    for name, source in {"model_rtl": "logic_model_pass.log", "reset_rtl": "logic_reset_pass.log",
+                         "model_routed": routed_model, "reset_routed": routed_reset}.items():
+        shutil.copy(CASES / source, routed / f"{name}.log")
+    finished = tmp_path / "finished.py"
+    finished.write_text("print('flow: already run')\n")
+    module = load_flow_bench()
+    monkeypatch.setattr(module, "FLOW", finished)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return module
+
+
+def test_bench_prints_the_routed_figures(tmp_path, monkeypatch, capfd):
+    module = finished_bench(tmp_path, monkeypatch, routed_model="logic_model_failures.log",
+                            routed_reset="logic_reset_unknowns.log")
+    assert module.main() == 0
+    printed = [line for line in capfd.readouterr().out.splitlines() if " = " in line]
+    assert printed[-2:] == ["routed_bench_failures = 2865", "routed_reset_unknowns = 112"]
+    assert printed[0] == "route_violations = 0"
+
+
+@pytest.mark.parametrize("routed, case_name, message", [
+    ("model", "logic_model_truncated.log", "model_routed.log:12: last line is not a result line"),
+    ("reset", "logic_model_pass.log", "reset_routed.log:14: last line is not a result line"),
+])
+def test_bench_refuses_a_cut_or_wrong_routed_log(tmp_path, monkeypatch, capfd, routed, case_name, message):
+    module = finished_bench(tmp_path, monkeypatch, **{f"routed_{routed}": case_name})
+    assert module.main() == 1
+    output = capfd.readouterr()
+    assert message in output.err
+    assert " = " not in output.out
+
+
+def test_bench_refuses_an_empty_routed_log(tmp_path, monkeypatch, capfd):
+    module = finished_bench(tmp_path, monkeypatch)
+    (tmp_path / "run" / "flow" / "routed" / "model_routed.log").write_text("")
+    assert module.main() == 1
+    output = capfd.readouterr()
+    assert "model_routed.log: the log is empty" in output.err
+    assert " = " not in output.out

@@ -254,3 +254,135 @@ def test_make_target_passes():
     lines = result.stdout.splitlines()
     assert "failures = 0" in lines and "reset_unknowns = 0" in lines
     assert lines[-1] == "test-model-logic: passed"
+
+
+# Routed netlist, held to the checks of the RTL
+
+def place_routed(directory, routed_model="logic_model_pass.log", routed_reset="logic_reset_pass.log",
+                 rtl_model="logic_model_pass.log", rtl_reset="logic_reset_pass.log"):
+    place_logs(directory, {"model_rtl": rtl_model, "reset_rtl": rtl_reset,
+                           "model_routed": routed_model, "reset_routed": routed_reset})
+
+
+def test_routed_figures_pass(tmp_path):
+    place_routed(tmp_path)
+    assert load_bench().routed_figures(tmp_path) == (0, 0)
+
+
+def test_routed_figures_take_the_routed_counts(tmp_path):
+    place_routed(tmp_path, routed_model="logic_model_failures.log", routed_reset="logic_reset_unknowns.log")
+    assert load_bench().routed_figures(tmp_path) == (2865, 112)
+
+
+def test_routed_figures_leave_out_the_rtl_counts(tmp_path):
+    place_routed(tmp_path, rtl_model="logic_model_failures.log", rtl_reset="logic_reset_unknowns.log")
+    assert load_bench().routed_figures(tmp_path) == (0, 0)
+
+
+def test_routed_truncated_log_fails(tmp_path):
+    module = load_bench()
+    place_routed(tmp_path, routed_model="logic_model_truncated.log")
+    path = tmp_path / "model_routed.log"
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}:12: last line is not a result line")):
+        module.routed_figures(tmp_path)
+
+
+def test_routed_empty_log_fails(tmp_path):
+    module = load_bench()
+    place_routed(tmp_path)
+    (tmp_path / "reset_routed.log").write_text("")
+    with pytest.raises(module.LogicError, match=re.escape(f"{tmp_path / 'reset_routed.log'}: the log is empty")):
+        module.routed_figures(tmp_path)
+
+
+def test_routed_missing_log_fails(tmp_path):
+    module = load_bench()
+    place_routed(tmp_path)
+    (tmp_path / "model_routed.log").unlink()
+    with pytest.raises(module.LogicError, match="model_routed.log: cannot read the log"):
+        module.routed_figures(tmp_path)
+
+
+def test_routed_missing_reference_fails(tmp_path):
+    module = load_bench()
+    place_routed(tmp_path)
+    (tmp_path / "reset_rtl.log").unlink()
+    with pytest.raises(module.LogicError, match="reset_rtl.log: cannot read the log"):
+        module.routed_figures(tmp_path)
+
+
+@pytest.mark.parametrize("bench, line, message", [
+    ("model", "ragscale_model_tb: 5729 checks, 0 failures", "5729 checks on the routed netlist, where the RTL gave 5730"),
+    ("reset", "ragscale_reset_tb: 118 samples, 0 unknown outputs", "118 samples on the routed netlist, where the RTL gave 117"),
+])
+def test_routed_checks_must_match_the_rtl(tmp_path, bench, line, message):
+    module = load_bench()
+    place_routed(tmp_path)
+    path = tmp_path / f"{bench}_routed.log"
+    path.write_text(line + "\n")
+    with pytest.raises(module.LogicError, match=re.escape(f"{path}: {message}")):
+        module.routed_figures(tmp_path)
+
+
+# Broken netlists in the routed view
+
+@pytest.fixture(scope="module")
+def gate_netlist():
+    require_tools()
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    target = "build/logic/ragscale_logic.v"
+    print(f"make -f mk/logic.mk {target}", flush=True)
+    result = subprocess.run(["make", "--no-print-directory", "-f", "mk/logic.mk", target], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return (ROOT / target).read_text()
+
+
+def routed_run(directory, text, module=None):
+    """Run both benches on the RTL and on a netlist in the routed view, and read the routed figures."""
+    module = module or load_bench()
+    netlist = Path(directory) / "routed.v"
+    netlist.write_text(text)
+    module.simulate(directory, "rtl")
+    module.simulate(directory, module.ROUTED, netlist)
+    return module.routed_figures(directory)
+
+
+def flip_flop(name):
+    return re.compile(r"  sky130_fd_sc_hd__dfrtp_1 \S+ \(\n(?:    \..*\n)*?    \.Q\(" + re.escape(name) + r"\),\n(?:    \..*\n)*?  \);\n")
+
+
+def test_routed_view_passes_the_gate_netlist(gate_netlist, tmp_path):
+    assert routed_run(tmp_path, gate_netlist) == (0, 0)
+
+
+def test_routed_view_counts_a_lost_flip_flop(gate_netlist, tmp_path):
+    text, count = flip_flop("binary_on[2]").subn("", gate_netlist)
+    assert count == 1
+    failures, unknowns = routed_run(tmp_path, text)
+    assert failures > 0 and unknowns > 0
+
+
+# The nominal model weighs every unary cell alike, so two unary outputs swapped
+# would give the same currents. Two binary weights are swapped instead.
+def test_routed_view_counts_two_swapped_outputs(gate_netlist, tmp_path):
+    assert gate_netlist.count(".Q(binary_on[0])") == 1 and gate_netlist.count(".Q(binary_on[3])") == 1
+    text = gate_netlist.replace(".Q(binary_on[0])", ".Q(swap)").replace(".Q(binary_on[3])", ".Q(binary_on[0])")
+    text = text.replace(".Q(swap)", ".Q(binary_on[3])")
+    assert text != gate_netlist
+    failures, unknowns = routed_run(tmp_path, text)
+    assert failures > 0 and unknowns == 0
+
+
+def test_routed_view_counts_an_empty_module(gate_netlist, tmp_path):
+    header = gate_netlist[:gate_netlist.index(");") + 2]
+    ports = re.findall(r"^\s*((?:input|output)\b.*;)$", gate_netlist, re.MULTILINE)
+    failures, unknowns = routed_run(tmp_path, header + "\n" + "\n".join(ports) + "\nendmodule\n")
+    assert failures > 0 and unknowns > 0
+
+
+def test_routed_view_fails_without_a_module(tmp_path):
+    require_tools()
+    module = load_bench()
+    with pytest.raises(module.LogicError, match="iverilog for the model bench on routed exited with"):
+        routed_run(tmp_path, "", module)
