@@ -76,7 +76,7 @@ def routed_figures(directory):
     """Return the failures and unknown outputs of the routed netlist, each bench held to the checks of the RTL."""
     reference = results(directory, "rtl")
     routed = results(directory, ROUTED)
-    for bench, (_, pattern, words) in BENCHES.items():
+    for bench, (_, _, words) in BENCHES.items():
         if routed[bench][0] != reference[bench][0]:
             path = Path(directory) / f"{bench}_{ROUTED}.log"
             raise LogicError(f"{path}: {routed[bench][0]} {words[0]} on the routed netlist, "
