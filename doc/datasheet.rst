@@ -105,7 +105,7 @@ The plots and the characteristics table come from the CI run of commit ed6b699 o
 Limitations
 -----------
 
-The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench in the CI run of commit ed6b699), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to: as outp goes from 0.2 to 0.8 V, the cascode's margin over Vdsat falls from 568 to 366 mV at tt, 400 to 284 mV at ss_1v70_0C and 727 to 411 mV at ff_1v90_70C (headroom bench, same CI run, extracted matrix), so the drain rises by about 0.12 to 0.32 V. The drawn matrix keeps the output tracks to 9.95 fF of coupling into vbp behind a vdd plane (capacitance-only extraction of commit aa03765, whose matrix is the one of this release), and the 128-unit bias diode restores vbp within a fraction of a code period, so the whole-circuit error stays under 0.27 LSB (function row of the same CI run).
+The on switch is in triode when outp is near the top of its range, at every corner (Vsd - Vdsat of -305 mV at tt, -177 mV at ss_1v70_0C and -456 mV at ff_1v90_70C with outp at 0.8 V, from the headroom bench in the CI run of commit ed6b699), so the headroom row is not met. The cascode above it stays saturated, and the full-scale shift over the output range is within its row. Each cell's cascode drain follows the output that it steers to: as outp goes from 0.2 to 0.8 V, the cascode's margin over Vdsat falls from 568 to 366 mV at tt, 400 to 284 mV at ss_1v70_0C and 727 to 411 mV at ff_1v90_70C (headroom bench, same CI run, extracted matrix), so the drain rises by about 0.12 to 0.32 V. The drawn matrix keeps the output tracks to 9.95 fF of coupling into vbp behind a vdd plane (capacitance-only extraction of commit aa03765, whose matrix is the one of this release), and the 128-unit bias diode restores vbp with a time constant of 200 ns at tt (3.63 kOhm and 55 pF, AC run of the core with the extracted matrix, ``make bias-poles`` on commit 4deef09), about one 200 ns code period. The kick of a code step has mostly decayed by the end of the code, so the whole-circuit error stays under 0.27 LSB (function row of the same CI run).
 
 The full-scale current spreads under mismatch by 0.27 % (sigma of the 16 fixed-seed samples at tt) in 10-bit mode and 0.30 % in 8-bit mode, so every sample stays well inside the 3 % window (full-scale mismatch rows of the CI run of commit ed6b699).
 

@@ -109,7 +109,7 @@ The gate cell's own testbench holds vbc_ext through 100 kOhm and loads vbc_gate 
 Reference mirror gain under mismatch
 ------------------------------------
 
-The first two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. The sixteen samples of the sign-off's linearity run at tt then spread from 240.1 to 263.9 nA, a mean of 248.1 nA and a sigma of 6.4 nA (2.5 %), so the shift is random, and the first two samples only happened to fall low. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though, and an untrimmed part will miss the 3 % window in about one case in four. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision.
+The first two mismatch samples of the linearity bench at tt gave a fitted LSB of 241.0 and 241.8 nA, and the full-scale bench with two mismatch samples at tt gave 246.5 and 247.4 uA, against 255.97 uA at nominal and a window that starts at 248.32 uA. The sixteen samples of the sign-off's linearity run at tt then spread from 240.1 to 263.9 nA, a mean of 248.1 nA and a sigma of 6.4 nA (2.5 %), so the shift is random, and the first two samples only happened to fall low. A probe deck of the 1:64 NMOS mirror alone gave output-to-input ratios of 0.971, 0.967, 0.978 and 0.995 for seeds 1 to 4, while 64 PMOS units alone varied by only 0.3 %. The mirror's single input device (W 2 um, L 7 um at 250 nA, in weak inversion) sets every current, so its threshold mismatch moves the gain by a few percent. This is a gain error and does not enter INL or DNL, and the full-scale rows are held at nominal, so no row fails. The plan's 0.3 % gain budget is not met, though, and an untrimmed part will miss the 3 % window in about one case in four. The fix is a larger, more strongly inverted input device, or several input devices averaged, and it is left for the bias's next revision. That revision came with the cascoded sinks below. With the 1:128 sinks of this release, the 16 samples at tt spread by 0.27 % (10-bit) and 0.30 % (8-bit) sigma, and every sample lies inside the 3 % window at every corner (full-scale mismatch rows of the CI run of commit ed6b699, extracted matrix), so the one case in four no longer applies.
 
 Matrix layout
 -------------
@@ -191,7 +191,7 @@ Bias generator with cascoded sinks
 
 The bias now takes iref into a stack of four nfet_01v8 of W 2 um and L 20 um under a cascode of W 8 um and L 1.5 um. Every sink is a copy of that cell (64 for vbp, 16 each for vbc_core and vbc_ext), and the copies of one sink share their inner nodes. The cascode gates sit on vcas, the Vgs of a replica stack that carries 7/4 of iref through a PMOS mirror (4 and 7 unit PMOS) from a further copy of the reference stack. The block is fed by iref alone, so it has no zero-current state and needs no start-up circuit.
 
-The stack has a Vov near 0.3 V and a gm/Id of 6.5 /V at tt (5.9 to 6.9 over the corners). The kit's threshold mismatch of 3.356 mV um over the square root of the area, with its narrow-width factor, gives 0.57 mV for one device and about 0.29 mV for the stack, so the 1:64 ratio has a sigma of 0.19 %. A deck of the reference and the vbp sink alone gave 0.18 % over 16 seeds at tt. With the 64-unit PMOS diode (about 0.2 %), the full scale is expected to spread by about 0.28 %.
+The stack has a Vov near 0.3 V and a gm/Id of 6.5 /V at tt (5.9 to 6.9 over the corners). The kit's threshold mismatch of 3.356 mV um over the square root of the area, with its narrow-width factor, gives 0.57 mV for one device and about 0.29 mV for the stack, so the 1:64 ratio has a sigma of 0.19 %. A deck of the reference and the vbp sink alone gave 0.18 % over 16 seeds at tt. With the 64-unit PMOS diode (about 0.2 %), the full scale is expected to spread by about 0.28 %. These are the figures of the first cascoded bias. Its vbp sink later went to 128 copies at 32 uA with the 128-unit diode (1:128), and the CI run of commit ed6b699 measured a full-scale sigma of 0.27 % at tt over the 16 samples.
 
 The table gives the full scale from the schematic with estimated wire loads. The nominal rows come from ``signoff sim ... fullscale`` (build/sim_fullscale), the rows under mismatch from the 16 samples of ``signoff sim ... linearity --samples 16`` (build/sim_lin), where the full scale is the sum of the 63 unary cells and the four binary weights in each sample's cells.txt. Deviations are against the specification's 256 uA and 64 uA.
 
@@ -249,7 +249,7 @@ With vcas taken from a replica at iref itself, the stacks kept only 8 mV over Vd
 
 Sinks for vbc_core made of four single devices of L 20 um carry 1.05 to 1.09 times the 4 uA, but their Vdsat of 0.27 V left 45 mV of margin. Copies of the reference cell keep 85 mV and carry exactly 4 uA, at the cost of 144 more devices.
 
-iref now carries about 73 pF of stack gates, against 6.9 pF before, and the input's gm is 1.6 uS (620 kOhm at tt), so the reference pole sits at 3.1 kHz (an AC run of the bias alone). The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates. At power-up the pin must charge first. A transient of the bias alone, with vdd ramped from 0 in 10 us and 60 pF on vbp, brought iref within 77 uV of its operating point (0.05 % of the current) after 564, 543 and 601 us at tt, ss_1v70_0C and ff_1v90_70C, and vbp within 0.2 mV after 501, 483 and 532 us.
+iref now carries about 73 pF of stack gates, against 6.9 pF before, and the input's gm is 1.6 uS (620 kOhm at tt), so the reference pole sits at 3.1 kHz (an AC run of the bias alone). That estimate counts the stack gates alone. An AC run of the core at 10-bit full scale with the extracted matrix (``make bias-poles`` on commit 4deef09, build/sim_bias_poles_tt, tt) reads 620 kOhm on iref and its first pole at 1.87 kHz, a time constant of 85 us and an effective 137 pF, which is the 85 to 90 us tail of the power-up bench. The cascodes keep the steps of vbp and vbc_ext at a mode change away from these gates. At power-up the pin must charge first. A transient of the bias alone, with vdd ramped from 0 in 10 us and 60 pF on vbp, brought iref within 77 uV of its operating point (0.05 % of the current) after 564, 543 and 601 us at tt, ss_1v70_0C and ff_1v90_70C, and vbp within 0.2 mV after 501, 483 and 532 us.
 
 The first of those runs fed iref from a fixed 250 nA while vdd started at 0. The operating point at time 0 then put iref at 1.3 kV, since nothing could sink the current, and the run never reached the bias point at tt and ss. The source in that run now rises with vdd, as a real reference does.
 

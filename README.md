@@ -81,7 +81,7 @@ Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone
 | matrix_weights (matrix, extracted) | at most 0.5 LSB | 0.0098 | 0.0112 | 0.0084 | met |
 | matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | 0.217, 16 samples | | | met |
 
-The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, rising by about 0.12 to 0.32 V over the corners as outp goes from 0.2 to 0.8 V (the fall of the cascode's margin in the headroom bench of that run). The drawn matrix keeps that movement away from the bias lines. Its met3 vdd plane over the units is one net, tied to vdd between every pair of units, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate (capacitance-only extraction of commit aa03765, whose matrix is the one of this release). The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of about 190 ns, an estimate from the diode's 276 uS at tt and the 53 pF of unit gates, not a simulated figure. The 8-bit power stretch row is missed by 1.5 uW because of that diode current. The four planted faults are each caught in that run: the vbc diode drawn at the cascode's size by output_compliance, the bias's vbp sink left at 64 units by full_scale_10bit (a patched copy run once at tt outside CI also read 127.88 uA of full scale on the model bench), a row and a column thermometer swapped in the RTL by logic_bench, and the binary slot moved off the centre of the drawn matrix by the layout test. The design notes record each failure met and its fix, and the three attempts at the headroom row.
+The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, rising by about 0.12 to 0.32 V over the corners as outp goes from 0.2 to 0.8 V (the fall of the cascode's margin in the headroom bench of that run). The drawn matrix keeps that movement away from the bias lines. Its met3 vdd plane over the units is one net, tied to vdd between every pair of units, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate (capacitance-only extraction of commit aa03765, whose matrix is the one of this release). The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of 200 ns at tt, about one code period (3.63 kOhm and 55 pF from an AC run of the core with the extracted matrix, `make bias-poles` on commit 4deef09). The 8-bit power stretch row is missed by 1.5 uW because of that diode current. The four planted faults are each caught in that run: the vbc diode drawn at the cascode's size by output_compliance, the bias's vbp sink left at 64 units by full_scale_10bit (a patched copy run once at tt outside CI also read 127.88 uA of full scale on the model bench), a row and a column thermometer swapped in the RTL by logic_bench, and the binary slot moved off the centre of the drawn matrix by the layout test. The design notes record each failure met and its fix, and the three attempts at the headroom row.
 
 Outside CI, the model over 1000 mismatch draws (`make model-yield` on commit 28ee77d) met the 8-bit DNL and 10-bit INL limits in every draw and the 1 LSB INL stretch goal in 995 of them (worst 1.087 LSB), and the power-up bench (`make powerup` on commit 767b4bc, same circuit) puts outp within 0.5 LSB 925, 895 and 977 us after vdd at tt, ss_1v70_0C and ff_1v90_70C. The datasheet (doc/datasheet.rst) holds the characteristics table of the same CI run, its curves and these records.
 
