@@ -77,24 +77,11 @@ set wr_singlescale
 set wr_vecnames
 
 * 10-bit mode
-* Source stepping leaves the operating point only as close as the tolerance,
-* some hundreds of uV on a slow node, which then relaxes through the run and
-* reads as vbp drift. A direct Newton solve from there at tight tolerances
-* settles it, and the transient starts from that point.
-op
-option noopiter=0 reltol=1e-6 vntol=1e-9
-op
-option reltol=1e-3 vntol=1e-6
 tran 5n 1.7u
 wrdata system10.txt v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)
 
 * 8-bit mode, from its own operating point
 alter vmode dc=0
-option noopiter gminsteps=0
-op
-option noopiter=0 reltol=1e-6 vntol=1e-9
-op
-option reltol=1e-3 vntol=1e-6
 tran 5n 1.7u
 wrdata system8.txt v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)
 quit
