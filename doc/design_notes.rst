@@ -882,3 +882,21 @@ Planted fault in the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The planted fault of the bias leaves the NMOS sink of the vbp diode at 64 copies of the reference cell after the diode was doubled to 128 units. In a patched copy the fullscale bench read 127.88 uA at tt, and the model bench read a model full scale of 127.88 uA against 255.74 uA and a full-scale output resistance of 148 MOhm against 41 MOhm (build/sim_fs and build/sim_model of the copy). The sign-off aims the fault at the fullscale bench, the shortest run that shows it.
+
+Margin on the whole circuit
+---------------------------
+
+Bias fault on a model figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model_agreement compares the endpoint-normalised INL of the model and of the transistors of one draw, so it stays near zero when every current halves, and the bias fault never reached the model in the sign-off. The own row model_full_scale_10bit now holds the model's 10-bit full scale at tt to the specification's 3 % window, from one nominal run of the model bench, and a second entry of the same patch is aimed at it. The row read 255.74 uA at tt (``signoff sim ... model --corner tt --samples 0`` on commit 7976eba, build/sim_model_nominal, extracted matrix).
+
+Mode-change recovery against the ideal level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mode-change post script timed recovery against the mean of the run's own last 200 ns and accepted any final level within 10 LSB or 25 %, so a 0.3 us recovery with a 2 LSB tail of 50 us read 2.29 us with outp still 1.77 LSB short. Recovery is now timed against code x 250 nA x the replica's termination, within 0.5 LSB, and a run whose outp moves by more than 0.1 LSB over its last microsecond gives no figure. The post script also prints the highest level of outp after each change and the settled error at the end of the run. At tt on commit 5595ce3 (build/sim_mc_tt, extracted matrix) the recovery reads 1.60 us up and 1.37 us down, the end error -0.035 and +0.018 LSB, the end drift under 0.002 LSB, and outp peaks at 1350.9 LSB (0.95 V) after the change to 10-bit mode at code 1023, 328 LSB above its final level, and at 266.9 LSB after the change back at code 255.
+
+Routed logic in Icarus
+~~~~~~~~~~~~~~~~~~~~~~
+
+The flow routes and times 287 cells with hold buffers, while Icarus and ngspice simulated Yosys's 169. The flow bench now writes the routed database as a Verilog netlist (flow/netlist.tcl, 731 instances with fill and tap cells) and runs the logic bench and the reset test on it with the kit's functional cell models. The own rows routed_bench and routed_reset read 0 failures in 5730 checks and 0 unknown outputs in 117 samples (``signoff sim ... flow --corner tt`` on commit 0c08919, build/mysim_flow of that worktree). Each routed bench must report as many checks as the same bench on the RTL, so a bench that ran short cannot read zero. The row-and-column fault in a patched copy read 4700 failures on the routed netlist as well as 9400 on the RTL and gates. A test that swapped the outputs of unary cells 0 and 9 read no failure, because the nominal model weighs every unary cell alike, so a permutation of unary cells cannot be seen by the model testbench. The test swaps binary weights 1 and 8 instead.
