@@ -73,6 +73,12 @@ option method=gear
 * rung fails on this circuit.
 option klu
 option noopiter gminsteps=0
+* Source stepping stops at the default reltol of 1e-3 with vbp about 100 uV
+* off at ff_1v90_70C, and the reference's 85 us pole then drags it back
+* through the run, which read as 20 uV of vbp drift in 8-bit mode. reltol of
+* 1e-4 converges the operating point, and trtol of 70 keeps the truncation
+* error test, and so the time step, as it was.
+option reltol=1e-4 trtol=70
 set wr_singlescale
 set wr_vecnames
 
