@@ -900,3 +900,12 @@ Routed logic in Icarus
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The flow routes and times 287 cells with hold buffers, while Icarus and ngspice simulated Yosys's 169. The flow bench now writes the routed database as a Verilog netlist (flow/netlist.tcl, 731 instances with fill and tap cells) and runs the logic bench and the reset test on it with the kit's functional cell models. The own rows routed_bench and routed_reset read 0 failures in 5730 checks and 0 unknown outputs in 117 samples (``signoff sim ... flow --corner tt`` on commit 0c08919, build/mysim_flow of that worktree). Each routed bench must report as many checks as the same bench on the RTL, so a bench that ran short cannot read zero. The row-and-column fault in a patched copy read 4700 failures on the routed netlist as well as 9400 on the RTL and gates. A test that swapped the outputs of unary cells 0 and 9 read no failure, because the nominal model weighs every unary cell alike, so a permutation of unary cells cannot be seen by the model testbench. The test swaps binary weights 1 and 8 instead.
+
+vbp drift from a loosely converged operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_1v90_70C in 8-bit mode vbp rose by 5.9, 13.0, 16.7, 18.2, 19.0, 19.5, 19.7 and 20.3 uV at the ends of the eight codes, with no step at the codes, against 25 uV for vbp_drift. The same figures came again from ``signoff sim ... system --corner ff_1v90_70C`` on commit 401e505 (build/sim_sys_ff_base, extracted matrix), whose 8-bit outputs read 0.18 and 0.21 LSB of error.
+
+The vbp hold bench (``make vbp-hold``, commit 401e505, build/sim_vbp_hold_ff2) holds code 255 in 8-bit mode on the core alone for 200 us at ff_1v90_70C. From an operating point reached by source stepping at the default reltol of 1e-3, as the whole-circuit benches reach theirs, vbp starts 111.9 uV below the operating point converged at reltol 1e-6 and climbs by 8.5, 13.5, 28.4, 51.8, 77.1 and 100.2 uV after 1, 5, 20, 50, 100 and 200 us. From the tight operating point it stays within 0.001 uV over 20 us. The error sits mostly on the reference node, whose first pole is at 1.87 kHz (85 us), so the run saw only the start of a slow relaxation. A first attempt ran a tight ``op`` before each transient, but each analysis solves its own operating point from nothing, and the figures did not change (build/sim_sys_ff_tight).
+
+The system deck now runs at reltol 1e-4 with trtol 70, which converges the operating point and keeps the truncation error test as it was. The 8-bit half of the deck at ff_1v90_70C, run alone (build/f3_variants), took 214 s against 206 s, started vbp at 791.933 mV (the tight value of the hold bench) against 791.847 mV, and read a vbp drift of at most 1.8 uV and 0.047 LSB of error on both outputs. At reltol 1e-4 with the default trtol the same half had not finished after 15 minutes and was stopped. system_post now also refuses a run whose vbp moves by more than 5 uV between the last two codes, at the same phase of the clock, so a drift that has not ended gives no figure. A window 100 ns apart inside the last code was tried first and refused every 10-bit run, because each code step kicks vbp by up to about 110 uV, which decays within the code.
