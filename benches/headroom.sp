@@ -34,6 +34,9 @@ xrep_cascode_binary cb_d cc_g ub8_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 ad
 * and the copies share the reference's inner node voltages.
 .control
 set num_threads=1
+* Plain Newton from the start fails its 100 iterations on the core, so go
+* straight to the gmin steps, which reach the same point.
+option noopiter
 let worst = 1
 
 * outp at 0.2 V

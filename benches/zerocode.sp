@@ -9,6 +9,9 @@ xload_n outn 0 front_end_load
 
 .control
 set num_threads=1
+* Plain Newton from the start fails its 100 iterations on the core, so go
+* straight to the gmin steps, which reach the same point.
+option noopiter
 
 * LSB and outn from the 10-bit full scale
 * Each op opens a new plot, so values are carried in variables.
