@@ -13,28 +13,8 @@ import core_deck  # noqa: E402
 import linearity  # noqa: E402
 import waveform  # noqa: E402
 
-# Sweep steps of each mode: 0 is code 0, 1 to N turn on the first N unary
-# cells in sequence order, and the next four turn on one binary weight alone.
+# Unary cells of each mode
 MODES = {10: 63, 8: 15}
-
-
-def labels(unary_count):
-    return (["zero"] + [f"u{n}" for n in range(1, unary_count + 1)]
-            + [f"b{bit}" for bit in range(4)])
-
-
-def stimulus():
-    """Driver inputs as a function of the step voltage and the unary limit."""
-    lines = []
-    for cell in range(63):
-        lines.append(f"bstep_{cell} drive_{cell} 0 V = {{vdd}} * u(v(step) - {cell} - 0.5)"
-                     f" * u(v(unary_limit) + 0.5 - v(step))")
-        lines.append(f"rdrive_{cell} drive_{cell} unary_on_{cell} 1k")
-    for bit in range(4):
-        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * u(v(step) - v(unary_limit) - {bit} - 0.5)"
-                     f" * u(v(unary_limit) + {bit} + 1.5 - v(step))")
-        lines.append(f"rdrive_b{bit} drive_b{bit} binary_on_{bit} 1k")
-    return lines
 
 
 def deck(header, netlist, directory):
@@ -42,20 +22,18 @@ def deck(header, netlist, directory):
                               header, netlist)
     lines += [
         "",
-        "* mode, step and limit",
+        "* mode and step",
         "vmode mode_source 0 {vdd}",
         "rmode mode_source ext_on 1k",
         "vstep step 0 0",
-        "vlimit unary_limit 0 63",
     ]
-    lines += stimulus()
+    lines += core_deck.driver_sources()
     lines += core_deck.control_start(directory)
     lines += [
-        "dc vstep 0 67 1",
+        f"dc vstep 0 {len(core_deck.sweep_labels(MODES[10])) - 1} 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
         "alter vmode dc=0",
-        "alter vlimit dc=15",
-        "dc vstep 0 19 1",
+        f"dc vstep 0 {len(core_deck.sweep_labels(MODES[8])) - 1} 1",
         f"wrdata {directory}/steps8.txt i(vmeas_p)",
         "quit",
         ".endc",
@@ -70,14 +48,9 @@ def records(directory):
     for mode, unary_count in MODES.items():
         path = Path(directory) / f"steps{mode}.txt"
         step, vectors = waveform.read_wrdata(path, ["i(vmeas_p)"], single_scale=True)
-        current = vectors["i(vmeas_p)"]
-        names = labels(unary_count)
-        if len(step) != len(names):
-            raise RuntimeError(f"{path}: {len(step)} points, expected {len(names)}")
-        for index, (value, name) in enumerate(zip(step, names)):
-            if abs(value - index) > 1e-6:
-                raise RuntimeError(f"{path}: point {index} is at step {value}")
-            out.append(f"{mode} {name} {current[index]:.9e}")
+        currents = core_deck.point_currents(step, vectors["i(vmeas_p)"], unary_count, path)
+        for name in linearity.expected_labels(mode):
+            out.append(f"{mode} {name} {currents[name]:.9e}")
     return out
 
 

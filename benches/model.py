@@ -23,20 +23,8 @@ REFERENCE_VOLTAGE = 0.4
 REPLICA_CURRENT = 100e-6
 LOAD = 3e-12
 COMPLIANCE = (0.2, 0.8, 0.1)
-STEPS = len(model_parameters.step_labels())
-
-
-def stimulus():
-    """Driver inputs as in the linearity bench, with every binary weight on while binary_all is 1."""
-    lines = []
-    for cell in range(63):
-        lines.append(f"bstep_{cell} drive_{cell} 0 V = {{vdd}} * u(v(step) - {cell} - 0.5) * u(63.5 - v(step))")
-        lines.append(f"rdrive_{cell} drive_{cell} unary_on_{cell} 1k")
-    for bit in range(4):
-        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * max(v(binary_all),"
-                     f" u(v(step) - {63 + bit} - 0.5) * u({64 + bit} + 0.5 - v(step)))")
-        lines.append(f"rdrive_b{bit} drive_b{bit} binary_on_{bit} 1k")
-    return lines
+UNARY_CELLS = 63
+POINTS = len(core_deck.sweep_labels(UNARY_CELLS))
 
 
 def deck(header, netlist, directory):
@@ -60,24 +48,24 @@ def deck(header, netlist, directory):
         "vstep step 0 0",
         "vbinary_all binary_all 0 0",
     ]
-    lines += stimulus()
+    lines += core_deck.driver_sources(binary_all=True)
     lines += core_deck.control_start(directory)
     lines += [
         "",
         "* cells with outp held",
-        f"dc vstep 0 {STEPS - 1} 1",
+        f"dc vstep 0 {POINTS - 1} 1",
         f"wrdata {directory}/held.txt i(vmeas_p) v(replica)",
         "",
         "* full scale against output voltage",
         "alter vbinary_all dc=1",
-        "alter vstep dc=63",
+        f"alter vstep dc={POINTS - 1}",
         f"dc vhold {low} {high} {step}",
         f"wrdata {directory}/compliance.txt i(vmeas_p)",
         "",
         "* cells into the termination",
         "alter vbinary_all dc=0",
         "alter rhold r=1e15",
-        f"dc vstep 0 {STEPS - 1} 1",
+        f"dc vstep 0 {POINTS - 1} 1",
         f"wrdata {directory}/terminated.txt i(vmeas_p)",
         "quit",
         ".endc",
@@ -87,13 +75,13 @@ def deck(header, netlist, directory):
 
 
 def read_steps(path, names):
+    """Return the outp current at each step label, in step_labels order, and the other vectors."""
     step, vectors = waveform.read_wrdata(path, names, single_scale=True)
-    if len(step) != STEPS:
-        raise model_parameters.ModelError(f"{path}: {len(step)} points, expected {STEPS}")
-    for index, value in enumerate(step):
-        if abs(value - index) > 1e-6:
-            raise model_parameters.ModelError(f"{path}: point {index} is at step {value}")
-    return vectors
+    try:
+        currents = core_deck.point_currents(step, vectors["i(vmeas_p)"], UNARY_CELLS, path)
+    except RuntimeError as error:
+        raise model_parameters.ModelError(str(error)) from None
+    return [currents[label] for label in model_parameters.step_labels()], vectors
 
 
 def run(command, log, what):
@@ -125,10 +113,10 @@ def main():
         run(["ngspice", "-b", str(deck_path)], directory / "ngspice.log", f"ngspice on {deck_path}")
 
         # Take the model's parameters
-        held = read_steps(directory / "held.txt", ["i(vmeas_p)", "v(replica)"])
+        held, held_vectors = read_steps(directory / "held.txt", ["i(vmeas_p)", "v(replica)"])
         voltages, sweep = waveform.read_wrdata(directory / "compliance.txt", ["i(vmeas_p)"], single_scale=True)
-        termination = float(held["v(replica)"][0]) / REPLICA_CURRENT
-        records = model_parameters.parameters(held["i(vmeas_p)"], voltages, sweep["i(vmeas_p)"],
+        termination = float(held_vectors["v(replica)"][0]) / REPLICA_CURRENT
+        records = model_parameters.parameters(held, voltages, sweep["i(vmeas_p)"],
                                               termination, REFERENCE_VOLTAGE, LOAD)
         parameter_path = directory / "parameters.txt"
         model_parameters.write_parameters(parameter_path, records,
@@ -145,7 +133,7 @@ def main():
         model_curve = model_parameters.read_sweep(codes_path)[0, 10]
 
         # Compare with the transistors
-        terminated = read_steps(directory / "terminated.txt", ["i(vmeas_p)"])["i(vmeas_p)"]
+        terminated = read_steps(directory / "terminated.txt", ["i(vmeas_p)"])[0]
         currents = dict(zip(model_parameters.step_labels(), terminated))
         result = model_parameters.agreement(model_curve, currents)
     except (model_parameters.ModelError, waveform.WaveformError, linearity.LinearityError) as error:

@@ -76,6 +76,9 @@ option noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 
+* Keep only the vectors that system_post reads
+save v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)
+
 * 10-bit mode
 tran 5n 1.7u
 wrdata system10.txt v(outp) v(outn) i(vdd) v(clk) v(replica) v(xdut.xcore.vbp)

@@ -24,13 +24,15 @@ def write_steps(path, currents):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sweep(unary_count, lsb=250e-9, bow_cell=None, bow=0.0):
-    currents = [1e-12]
-    total = 1e-12
+def sweep(unary_count, lsb=250e-9, bow_cell=None, bow=0.0, zero=1e-12):
+    """Currents in the bench's point order: zero, each binary weight between zeros, then the unary steps."""
+    currents = [zero]
+    for weight in (1, 2, 4, 8):
+        currents += [zero + weight * lsb, zero]
+    total = zero
     for cell in range(unary_count):
         total += 16 * lsb + (bow if cell == bow_cell else 0.0)
         currents.append(total)
-    currents += [1e-12 + weight * lsb for weight in (1, 2, 4, 8)]
     return currents
 
 
@@ -65,7 +67,7 @@ def test_short_sweep_fails(tmp_path):
     module = load_bench()
     write_steps(tmp_path / "steps10.txt", sweep(63)[:-1])
     write_steps(tmp_path / "steps8.txt", sweep(15))
-    with pytest.raises(RuntimeError, match="67 points, expected 68"):
+    with pytest.raises(RuntimeError, match="71 points, expected 72"):
         module.records(tmp_path)
 
 
@@ -78,3 +80,64 @@ def test_misplaced_step_fails(tmp_path):
     write_steps(tmp_path / "steps8.txt", sweep(15))
     with pytest.raises(RuntimeError, match="point 2 is at step 2.5"):
         module.records(tmp_path)
+
+
+def test_zero_repeat_that_moves_fails(tmp_path):
+    module = load_bench()
+    currents = sweep(63)
+    currents[6] += 5e-12
+    write_steps(tmp_path / "steps10.txt", currents)
+    write_steps(tmp_path / "steps8.txt", sweep(15))
+    with pytest.raises(RuntimeError, match="point 6 reads .* at zero"):
+        module.records(tmp_path)
+
+
+def test_each_point_flips_one_driver():
+    module = load_bench()
+    labels = module.core_deck.sweep_labels(63)
+    assert len(labels) == 72 and labels[0] == "zero" and labels[-1] == "u63"
+    # count the drivers that differ between neighbouring points
+    def state(label):
+        if label == "zero":
+            return frozenset()
+        if label.startswith("b"):
+            return frozenset([label])
+        return frozenset(f"u{n}" for n in range(1, int(label[1:]) + 1))
+    for before, after in zip(labels, labels[1:]):
+        assert len(state(before) ^ state(after)) == 1, (before, after)
+
+
+def driver_levels(lines, step, binary_all=0.0):
+    """Evaluate the behavioural driver inputs at one step, 1 for on."""
+    levels = {}
+    for line in lines:
+        if not line.startswith("b"):
+            continue
+        name, node, _, expression = line.split(" ", 3)
+        expression = expression.split("=", 1)[1].replace("{vdd}", "1").replace("v(step)", repr(float(step)))
+        expression = expression.replace("v(binary_all)", repr(binary_all))
+        levels[node] = eval(expression, {"u": lambda x: 1.0 if x > 0 else 0.0, "max": max})
+    return levels
+
+
+def test_driver_sources_follow_the_labels():
+    module = load_bench()
+    lines = module.core_deck.driver_sources()
+    for point, label in enumerate(module.core_deck.sweep_labels(63)):
+        on = sorted(node for node, level in driver_levels(lines, point).items() if level == 1.0)
+        if label == "zero":
+            expected = []
+        elif label.startswith("b"):
+            expected = [f"drive_{label}"]
+        else:
+            expected = sorted(f"drive_{cell}" for cell in range(int(label[1:])))
+        assert on == expected, (point, label)
+
+
+def test_binary_all_holds_every_weight():
+    module = load_bench()
+    lines = module.core_deck.driver_sources(binary_all=True)
+    levels = driver_levels(lines, 71, binary_all=1.0)
+    assert all(levels[f"drive_b{bit}"] == 1.0 for bit in range(4))
+    assert all(levels[f"drive_{cell}"] == 1.0 for cell in range(63))
+    assert driver_levels(lines, 71)["drive_b0"] == 0.0

@@ -14,6 +14,67 @@ FRONT_END = ROOT / "benches" / "front_end.spice"
 PORTS = " ".join(["iref", "ext_on"] + [f"unary_on_{k}" for k in range(63)]
                  + [f"binary_on_{j}" for j in range(4)] + ["outp_core", "outn_core", "vdd", "0"])
 
+BINARY_BITS = 4
+
+
+def sweep_labels(unary_count):
+    """Return the cell state at each point of a step sweep.
+
+    Every point differs from the one before it by exactly one driver. When two or
+    more drivers flip inside one Newton solve, as when the last unary cell and a
+    binary weight swap, the sweep's continuation fails and ngspice starts the
+    point again through gmin stepping, which costs as much as a dozen plain
+    points. Each binary weight is therefore taken alone between two zero points,
+    and the unary cells follow in sequence order.
+    """
+    labels = ["zero"]
+    for bit in range(BINARY_BITS):
+        labels += [f"b{bit}", "zero"]
+    return labels + [f"u{n}" for n in range(1, unary_count + 1)]
+
+
+def driver_sources(binary_all=False):
+    """Return the behavioural driver inputs, each as a function of v(step).
+
+    Unary cell k is on from point 2 * BINARY_BITS + 1 + k of sweep_labels, and
+    binary bit j at point 2 * j + 1 alone, or throughout while v(binary_all) is
+    high if binary_all is set.
+    """
+    first_unary = 2 * BINARY_BITS + 1
+    lines = []
+    for cell in range(63):
+        lines.append(f"bstep_{cell} drive_{cell} 0 V = {{vdd}} * u(v(step) - {first_unary + cell - 0.5})")
+        lines.append(f"rdrive_{cell} drive_{cell} unary_on_{cell} 1k")
+    for bit in range(BINARY_BITS):
+        alone = f"u(v(step) - {2 * bit + 0.5}) * u({2 * bit + 1.5} - v(step))"
+        level = f"max(v(binary_all), {alone})" if binary_all else alone
+        lines.append(f"bbit_{bit} drive_b{bit} 0 V = {{vdd}} * {level}")
+        lines.append(f"rdrive_b{bit} drive_b{bit} binary_on_{bit} 1k")
+    return lines
+
+
+def point_currents(step, current, unary_count, where, tolerance=1e-12):
+    """Return {label: current} from a step sweep written in sweep_labels order.
+
+    The zero point is taken five times. The repeats must agree within the
+    tolerance, since a DC state that depends on the path would make every cell
+    current uncertain by as much.
+    """
+    labels = sweep_labels(unary_count)
+    if len(step) != len(labels):
+        raise RuntimeError(f"{where}: {len(step)} points, expected {len(labels)}")
+    currents = {}
+    for index, (value, label) in enumerate(zip(step, labels)):
+        if abs(value - index) > 1e-6:
+            raise RuntimeError(f"{where}: point {index} is at step {value}")
+        if label in currents:
+            if abs(current[index] - currents[label]) > tolerance:
+                raise RuntimeError(f"{where}: point {index} reads {current[index]:.6e} A at {label},"
+                                   f" against {currents[label]:.6e} A at point 0")
+            continue
+        currents[label] = float(current[index])
+    return currents
+
 
 def circuit(title, header, netlist):
     """Return the deck's title, includes, supply, reference, core, terminations and loads."""
