@@ -84,6 +84,9 @@ option noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 
+* Keep only the vectors that modechange_post reads
+save v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
+
 * 8-bit to 10-bit
 tran 10n 5.8u
 wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
@@ -91,11 +94,12 @@ wrdata modechange_up.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_cor
 * 10-bit to 8-bit, from its own operating point
 * The circuit is read again first, so the second operating point starts from
 * nothing as the first does. Source stepping from the first run's end state
-* failed at ss_1v70_0C. The reset drops the solver options with it.
+* failed at ss_1v70_0C. The reset drops the solver options and the saved vectors with it.
 reset
 option method=gear
 option klu
 option noopiter gminsteps=0
+save v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 alter vdirection dc=0
 tran 10n 5.8u
 wrdata modechange_down.txt v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)

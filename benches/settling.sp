@@ -81,6 +81,9 @@ option noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 
+* Keep only the vectors that settling_post reads
+save v(outp) v(outn) v(clk) v(replica) v(xdut.xcore.src_0) v(xdut.xcore.src_7) v(xdut.xcore.src_31) v(xdut.xcore.src_62) v(xdut.xcore.src_b8)
+
 * 10-bit carries
 tran 1n 1.9u 0 4n
 wrdata settling10.txt v(outp) v(outn) v(clk) v(replica) v(xdut.xcore.src_0) v(xdut.xcore.src_7) v(xdut.xcore.src_31) v(xdut.xcore.src_62) v(xdut.xcore.src_b8)
