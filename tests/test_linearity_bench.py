@@ -1,16 +1,13 @@
 # Linearity bench records
 
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 
 
-
-
+# Load the bench by its path, since benches/linearity.py would hide tools/linearity.py on sys.path
 def load_bench():
     import importlib.util
     spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
