@@ -20,12 +20,12 @@ BINARY_BITS = 4
 def sweep_labels(unary_count):
     """Return the cell state at each point of a step sweep.
 
-    Every point differs from the one before it by exactly one driver. When two or
-    more drivers flip inside one Newton solve, as when the last unary cell and a
-    binary weight swap, the sweep's continuation fails and ngspice starts the
-    point again through gmin stepping, which costs as much as a dozen plain
-    points. Each binary weight is therefore taken alone between two zero points,
-    and the unary cells follow in sequence order.
+    Every point differs from the one before it by exactly one driver, and a
+    flip costs about 20 Newton iterations. Where the old order switched 63
+    unary drivers off and a binary weight on in one step, the continuation
+    failed and the point went through gmin stepping, about ten points' worth.
+    Each binary weight is taken alone between two zero points, and the unary
+    cells follow in sequence order.
     """
     labels = ["zero"]
     for bit in range(BINARY_BITS):
@@ -121,11 +121,12 @@ def control_start(directory):
         "option klu",
         # Bypass the load of every device whose terminals have not moved since
         # the last iteration. One driver flips at a point and the rest of the
-        # core stands still, so the load, four fifths of the DC time, drops to
-        # about a quarter. The tighter vntol keeps every level within 0.25 nA of
-        # a sweep without bypass. A point whose continuation fails goes
-        # straight to gmin stepping, since the direct attempt of itl1
-        # iterations from the junction guesses has almost never converged here.
+        # core stands still, so the load, four fifths of the DC time, falls to
+        # about a quarter. Tighten vntol, because outp sits at 0.3 uV at code 0
+        # and 0.7 mV at b0, where the default 1 uV would let the current err by
+        # 0.4 nA. Send a point whose continuation fails straight to gmin
+        # stepping, since the direct attempt from the junction guesses has
+        # almost never converged on this core.
         "option noopiter bypass=1 vntol=1e-8",
     ]
 
