@@ -20,12 +20,12 @@ BINARY_BITS = 4
 def sweep_labels(unary_count):
     """Return the cell state at each point of a step sweep.
 
-    Every point differs from the one before it by exactly one driver, and a
-    flip costs about 20 Newton iterations. Where the old order switched 63
-    unary drivers off and a binary weight on in one step, the continuation
-    failed and the point went through gmin stepping, about ten points' worth.
-    Each binary weight is taken alone between two zero points, and the unary
-    cells follow in sequence order.
+    Every point differs from the one before it by exactly one driver. A flip
+    costs about 20 Newton iterations, and a point whose continuation fails
+    costs about ten times that in gmin stepping, which happens more often
+    where several drivers flip at once. Each binary weight is therefore taken
+    alone between two zero points, and the unary cells follow in sequence
+    order.
     """
     labels = ["zero"]
     for bit in range(BINARY_BITS):
