@@ -81,6 +81,11 @@ option method=gear
 * they step with the supplies and never jump.
 option klu
 option noopiter gminsteps=0
+* Source stepping stops at the default reltol of 1e-3 some tens of uV off on
+* vbp, which the reference's 85 us pole then drags back through the run.
+* reltol of 1e-4 converges the operating point, and trtol of 70 keeps the
+* truncation error test, and so the time step, as it was.
+option reltol=1e-4 trtol=70
 set wr_singlescale
 set wr_vecnames
 
@@ -99,6 +104,7 @@ reset
 option method=gear
 option klu
 option noopiter gminsteps=0
+option reltol=1e-4 trtol=70
 save v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 alter vdirection dc=0
 tran 10n 5.8u

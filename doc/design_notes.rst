@@ -909,3 +909,14 @@ At ff_1v90_70C in 8-bit mode vbp rose by 5.9, 13.0, 16.7, 18.2, 19.0, 19.5, 19.7
 The vbp hold bench (``make vbp-hold``, commit 401e505, build/sim_vbp_hold_ff2) holds code 255 in 8-bit mode on the core alone for 200 us at ff_1v90_70C. From an operating point reached by source stepping at the default reltol of 1e-3, as the whole-circuit benches reach theirs, vbp starts 111.9 uV below the operating point converged at reltol 1e-6 and climbs by 8.5, 13.5, 28.4, 51.8, 77.1 and 100.2 uV after 1, 5, 20, 50, 100 and 200 us. From the tight operating point it stays within 0.001 uV over 20 us. The climb goes on for hundreds of microseconds, as slow as the reference node's first pole at 1.87 kHz (85 us), so the 1.7 us system run saw only its start. Which node holds most of the error was not probed. A first attempt ran a tight ``op`` before each transient, but each analysis solves its own operating point from nothing, and the figures did not change (build/sim_sys_ff_tight).
 
 The system deck now runs at reltol 1e-4 with trtol 70, which converges the operating point and keeps the truncation error test as it was. The 8-bit half of the deck at ff_1v90_70C, run alone (build/f3_variants), took 214 s against 206 s, started vbp at 791.933 mV (the tight value of the hold bench) against 791.847 mV, and read a vbp drift of at most 1.8 uV and 0.047 LSB of error on both outputs. The whole system bench at ff_1v90_70C with the change (commit b875ce2, build/sim_sys_ff_rel4, extracted matrix) reads vbp_drift 8.1 uV, now at 10-bit code 149 just after the first large step, 1.8 uV in 8-bit mode, and a function error of 0.157 LSB against 0.210. At reltol 1e-4 with the default trtol the same half had not finished after 15 minutes and was stopped. system_post now also refuses a run whose vbp moves by more than 5 uV between the last two codes, at the same phase of the clock, so a drift that has not ended gives no figure. A window 100 ns apart inside the last code was tried first and refused every 10-bit run, because each code step kicks vbp by up to about 110 uV, which decays within the code.
+
+Cost of each sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI of commit 9acfd79 took 40.2 minutes and 141.5 CPU-minutes, and the linearity runs were half of it. A rerun of the linearity deck of tt sample 1 (unchanged bench, ``rusage all``) spent 99 s in analysis for 5,806 Newton iterations over 88 points (66 a point), 81 s of it in loading the device equations, and logged ten dynamic gmin steppings. The first point of each sweep always steps, because it starts from the junction guesses. The old step order switched 63 drivers off and one binary driver on at the b0 step, then swapped two drivers at each binary step. One driver alone costs about 20 iterations to flip, which is the floor of a step sweep.
+
+The linearity and model sweeps now change exactly one driver from each point to the next (zero, b0, zero, b1, zero, b2, zero, b3, zero, u1 to uN), and the bench fails if a repeat of the zero point moves by more than 1 pA. The DC preamble adds ``option noopiter bypass=1 vntol=1e-8``. Bypass skips the load of every device whose terminals have not moved, which is nearly all of them at each point, noopiter skips the 100 plain Newton iterations before the gmin steps where a point fails, and vntol of 10 nV keeps outp's 0.3 uV at code 0 and 0.7 mV at b0 resolved. The deck of tt sample 1 then took 39.4 s of CPU against 112.0 s (build/exp/lin_base and lin_vntol of the cost worktree). Every figure of both tt samples agrees to four digits except dnl10 of sample 1 (0.2449 against 0.2447), the cells within 0.243 nA and the INL and DNL curves within 0.001 LSB a code. The unchanged bench repeats only to that level, since single levels move by 0.1 to 0.6 nA from run to run at the default reltol, about 1e-6 of a 130 uA level. Runs at reltol 1e-4 and 1e-5 agree within 0.012 nA and move inl10 of tt sample 1 from 0.8192 to 0.8167 LSB, at 12 % more CPU, and were not taken. Six gmin steppings remain in a run. They fall at scattered steps and move when the sweep starts elsewhere, and ngspice names no node for a DC point that runs out of iterations, so their cause was not found. An itl2 of 200 cut them from seven to five and saved no time.
+
+The DC benches (fullscale, zerocode, headroom) took their two to four operating points through 100 failing plain Newton iterations and a failed dynamic gmin ladder each. They now start with ``option noopiter``, and the three took 2 min 19 s of CPU at tt together (build/sim_dc_noop) with the same figures as the CI run of commit ed6b699 (255.74 uA, 0.00049 LSB, -304.8 mV).
+
+The transient decks save only the vectors that their post scripts read. The written files are byte-identical at tt, the CPU time fell by 22 to 27 % (system 501.8 to 385.3 s, settling 381.1 to 284.4 s, mode change 327.6 to 236.8 s, build/mysim_base_* and mysim_new_* of the cost worktree), and peak memory fell only from about 5.0 to 4.65 GB, because each kit MOS instance carries its own model bins. The sign-off therefore still runs four runs at once. The mode-change deck repeats its save after ``reset``, which drops the saved-vector list.
