@@ -192,3 +192,33 @@ The circuit with the drawn matrix was reviewed after it landed. The Magic script
      - serious
      - A profile of the system deck put most of the time in factoring the 32,390-equation matrix. The transient benches run with KLU (factor 3.8 ms against 70 ms an iteration) and reach their operating point by source stepping, with reset held low and the behavioural pin sources stepping with the supplies. The mode-change deck reads the circuit again before its second run, so that operating point starts from nothing. The mode-change clock is written out as four pulses so that its breakpoints end with it.
      - the CPU table in the README, from the CI run of commit 80c8a7a on a clean clone (44.3 minutes, 158 CPU-minutes)
+
+Review of the built specification
+---------------------------------
+
+The circuit was reviewed again once every row but headroom was met: the change since the review of the drawn matrix was read, a one-slot replica of the switch and an AC deck of the reference node were run, and the whole CI was run on a clean clone of commit 9acfd79 (40.2 minutes, 141.5 CPU-minutes). Findings F are in the circuit and its verification, and E2 in the cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - F1
+     - The bias fault (vbp sink left at 64 copies) was aimed only at full_scale_10bit, a transistor row. model_agreement compares endpoint-normalised INL of one draw and stays near zero when every current halves, so no fault moved a figure of the model in CI.
+     - serious
+     - An own row holds the model's 10-bit full scale at tt to the specification's 3 % window, and a second fault entry of the same patch is aimed at it.
+     - own row model_full_scale_10bit (model bench, tt, nominal) and its fault entry in the sign-off
+   * - F2
+     - Mode change to 10-bit at code 1023. Recovery was timed against the run's own last 200 ns, and any final level within 25 % passed, so a 2 LSB tail of 50 us read 2.29 us with outp 1.77 LSB short.
+     - serious
+     - Recovery is timed against code x 250 nA x the replica's termination within 0.5 LSB. A run whose outp moves by more than 0.1 LSB over its last microsecond gives no figure. The highest level after each change and the end error are printed.
+     - tests/test_bench_figures.py feeds a slow tail and a moving end in either run through main(), and both fail; modechange_recovery at every corner
+   * - F3
+     - System bench at ff_1v90_70C, 8-bit mode: vbp rose monotonically to 20.3 uV against 25 uV.
+     - serious
+     - Source stepping left the operating point about 100 uV off on vbp, and the reference's 85 us pole dragged it back through the run (vbp hold bench, 200 us on the core alone). The transient decks converge their operating points at reltol 1e-4 with trtol 70, at about 4 % more CPU. system_post refuses a run whose vbp moves by more than 5 uV between its last two codes.
+     - vbp_drift and function at every corner; ``make vbp-hold``; tests of system_post with vbp still moving in either mode
