@@ -61,7 +61,7 @@ FIGURES = {
              "bias_load_0v3_pa", "bias_load_0v6_pa", "bias_load_1v0_pa", "bbm_on_ps", "bbm_off_ps",
              "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns", "enable_low_mv", "enable_high_drop_mv",
              "order_on_ps", "order_off_ps"],
-    "bias": ["vbp_v", "vbc_core_v", "idd_ua", "gvbp_us"],
+    "bias": ["vbp_v", "vbc_core_v", "vbc_ext_v", "vbc_ext_offset_mv", "idd_ua", "gvbp_us"],
 }
 
 
@@ -111,6 +111,8 @@ LIMITS = [
     Limit("gate", "leak_0v6_pa", ("ff",), high=100.0, magnitude=True),
     Limit("gate", "leak_1v0_pa", ("ff",), high=100.0, magnitude=True),
     Limit("bias", "gvbp_us", PVT, low=240.0),
+    Limit("bias", "vbc_ext_offset_mv", PVT, high=3.0, magnitude=True),
+    Limit("bias", "idd_ua", PVT, high=39.5),
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

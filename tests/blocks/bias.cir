@@ -20,9 +20,13 @@ op
 * print the levels and the supply current
 let vbp = v(vbp)
 let vbc_core = v(vbc_core)
+let vbc_ext = v(vbc_ext)
+let ext_offset = (v(vbc_ext) - v(vbc_core)) * 1e3
 let idd = -i(vdd) * 1e6
 echo vbp_v = $&vbp
 echo vbc_core_v = $&vbc_core
+echo vbc_ext_v = $&vbc_ext
+echo vbc_ext_offset_mv = $&ext_offset
 echo idd_ua = $&idd
 
 * find the conductance that restores vbp
