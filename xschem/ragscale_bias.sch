@@ -611,7 +611,7 @@ C {devices/lab_pin.sym} 1160 1220 0 1 {name=n99 sig_type=std_logic lab=vss}
 N 1080 1220 1040 1220 {lab=iref}
 C {devices/lab_pin.sym} 1040 1220 0 0 {name=n100 sig_type=std_logic lab=iref}
 T {MCC and MNC1 to MNC4, 16 copies, 4 uA for the vbc_core diode.} 1200 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MCE[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MCE[9:0]
 W=8
 L=1.5
 nf=1
@@ -634,7 +634,7 @@ N 1920 700 1960 700 {lab=vss}
 C {devices/lab_pin.sym} 1960 700 0 1 {name=n103 sig_type=std_logic lab=vss}
 N 1880 700 1840 700 {lab=vcas}
 C {devices/lab_pin.sym} 1840 700 0 0 {name=n104 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 860 0 0 {name=MNE1[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1900 860 0 0 {name=MNE1[9:0]
 W=2
 L=20
 nf=1
@@ -657,7 +657,7 @@ N 1920 860 1960 860 {lab=vss}
 C {devices/lab_pin.sym} 1960 860 0 1 {name=n107 sig_type=std_logic lab=vss}
 N 1880 860 1840 860 {lab=iref}
 C {devices/lab_pin.sym} 1840 860 0 0 {name=n108 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 980 0 0 {name=MNE2[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1900 980 0 0 {name=MNE2[9:0]
 W=2
 L=20
 nf=1
@@ -680,7 +680,7 @@ N 1920 980 1960 980 {lab=vss}
 C {devices/lab_pin.sym} 1960 980 0 1 {name=n111 sig_type=std_logic lab=vss}
 N 1880 980 1840 980 {lab=iref}
 C {devices/lab_pin.sym} 1840 980 0 0 {name=n112 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=MNE3[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=MNE3[9:0]
 W=2
 L=20
 nf=1
@@ -703,7 +703,7 @@ N 1920 1100 1960 1100 {lab=vss}
 C {devices/lab_pin.sym} 1960 1100 0 1 {name=n115 sig_type=std_logic lab=vss}
 N 1880 1100 1840 1100 {lab=iref}
 C {devices/lab_pin.sym} 1840 1100 0 0 {name=n116 sig_type=std_logic lab=iref}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1220 0 0 {name=MNE4[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1220 0 0 {name=MNE4[9:0]
 W=2
 L=20
 nf=1
@@ -726,9 +726,9 @@ N 1920 1220 1960 1220 {lab=vss}
 C {devices/lab_pin.sym} 1960 1220 0 1 {name=n119 sig_type=std_logic lab=vss}
 N 1880 1220 1840 1220 {lab=iref}
 C {devices/lab_pin.sym} 1840 1220 0 0 {name=n120 sig_type=std_logic lab=iref}
-T {MCE and MNE1 to MNE4, 8 copies, 2 uA for the vbc_ext
+T {MCE and MNE1 to MNE4, 10 copies, 2.5 uA for the vbc_ext
 replica. The replica serves nothing in 8-bit mode, so it
-runs at half the core's current. The cascode takes the
+runs below the core's current. The cascode takes the
 replica's 0.9 V step at a mode change away from iref.} 2000 640 0 0 0.25 0.25 {}
 C {ragscale_unit.sym} 720 -700 0 0 {name=XU[127:0]}
 N 720 -750 720 -770 {lab=vdd}
@@ -798,7 +798,7 @@ Its Vsg exceeds the cascode's by the unit Vsd,
 0.35 to 0.42 V over the corners, 0.15 V over Vdsat.} 1200 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MPE
 W=1.2
-L=6.9
+L=5.6
 nf=1
 mult=1
 ad=0.348
@@ -820,9 +820,9 @@ C {devices/lab_pin.sym} 1560 -600 0 1 {name=l30 sig_type=std_logic lab=vdd}
 N 1480 -600 1440 -600 {lab=vbc_ext}
 C {devices/lab_pin.sym} 1440 -600 0 0 {name=l31 sig_type=std_logic lab=vbc_ext}
 T {MPE replica of MPD for the extension cascodes, so their
-charge never lands on vbc_core. W 1.2 um L 6.9 um at 2 uA
-gives MPD's Vsg within 0.8 mV over the corners. L 7.2 um
-sits 13 mV lower because of the threshold's length term.} 1600 -560 0 0 0.25 0.25 {}
+charge never lands on vbc_core. W 1.2 um L 5.6 um at 2.5 uA
+gives MPD's Vsg within 1.1 mV over the corners, shorter than
+the scaled 5.76 um because of the threshold's length term.} 1600 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -850 0 0 {name=CCORE
 W=35
 L=35
