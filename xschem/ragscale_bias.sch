@@ -134,7 +134,10 @@ At 250 nA it has a Vov near 0.3 V and a gm/Id of 6.5 /V
 (5.9 to 6.9 over the corners). The kit's Vth mismatch,
 3.356 mV um over sqrt(WL) with its narrow-width factor,
 gives 0.57 mV a device and 0.29 mV for the stack, so
-the 1:64 ratio has a sigma of 0.19 %. L 20 um is the
+the 1:128 ratio into the vbp sink has a sigma of about
+0.19 % from this stack alone. With the PMOS diode and
+the array, full scale spread by 0.27 % over 16 samples
+at tt (CI run of commit ed6b699). L 20 um is the
 longest in the kit's last length bin, so the stack
 stands in for one device of L 80 um.} 400 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -40 0 0 {name=MNA1
