@@ -1,0 +1,309 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ragscale switch on level} 40 -1340 0 0 0.5 0.5 {}
+C {devices/ipin.sym} 40 -1260 0 0 {name=p1 lab=vbp}
+C {devices/ipin.sym} 40 -1220 0 0 {name=p2 lab=vbc_core}
+C {devices/opin.sym} 40 -1180 0 1 {name=p3 lab=on_level}
+C {devices/iopin.sym} 40 -1140 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} 40 -1100 0 1 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=MUF[3:0]
+W=1.2
+L=7.2
+nf=1
+mult=1
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -930 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -870 0 1 {name=l2 sig_type=std_logic lab=follow}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 -900 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -700 0 0 {name=MF
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -730 0 1 {name=l5 sig_type=std_logic lab=follow}
+C {devices/lab_pin.sym} 320 -670 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 -700 0 0 {name=l7 sig_type=std_logic lab=vbc_core}
+C {devices/lab_pin.sym} 320 -700 0 1 {name=l8 sig_type=std_logic lab=follow}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -820 0 0 {name=R1
+L=320
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 -850 0 1 {name=l9 sig_type=std_logic lab=follow}
+C {devices/lab_pin.sym} 700 -790 0 1 {name=l10 sig_type=std_logic lab=shifted}
+C {devices/lab_pin.sym} 680 -820 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -620 0 0 {name=MG
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -650 0 1 {name=l12 sig_type=std_logic lab=shifted}
+C {devices/lab_pin.sym} 720 -590 0 1 {name=l13 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 680 -620 0 0 {name=l14 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 720 -620 0 1 {name=l15 sig_type=std_logic lab=shifted}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MNX[2:0]
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -450 0 1 {name=l16 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 720 -390 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -420 0 0 {name=l18 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 720 -420 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -900 0 0 {name=MUS
+W=1.2
+L=7.2
+nf=1
+mult=1
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -930 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -870 0 1 {name=l21 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1080 -900 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1120 -900 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=MNS
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -450 0 1 {name=l24 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1120 -390 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 -420 0 0 {name=l26 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1120 -420 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -900 0 0 {name=MUR
+W=1.2
+L=7.2
+nf=1
+mult=1
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -930 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 -870 0 1 {name=l29 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1480 -900 0 0 {name=l30 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1520 -900 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -620 0 0 {name=MR
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -650 0 1 {name=l32 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1520 -590 0 1 {name=l33 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1480 -620 0 0 {name=l34 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1520 -620 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -900 0 0 {name=M1[31:0]
+W=1
+L=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -930 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -870 0 1 {name=l37 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1880 -900 0 0 {name=l38 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1920 -900 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -900 0 0 {name=MUK
+W=1.2
+L=7.2
+nf=1
+mult=1
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -930 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 -870 0 1 {name=l41 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 2280 -900 0 0 {name=l42 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2320 -900 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -420 0 0 {name=MNK
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -450 0 1 {name=l44 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 2320 -390 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 -420 0 0 {name=l46 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 2320 -420 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -620 0 0 {name=RG
+L=300
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 -650 0 1 {name=l48 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 2300 -590 0 1 {name=l49 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 2280 -620 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -620 0 0 {name=CC
+W=40
+L=40
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 -650 0 1 {name=l51 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2600 -590 0 1 {name=l52 sig_type=std_logic lab=sink_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -420 0 0 {name=M2[31:0]
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -450 0 1 {name=l53 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1920 -390 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -420 0 0 {name=l55 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 1920 -420 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -620 0 0 {name=CX[1:0]
+W=35
+L=35
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2900 -650 0 1 {name=l57 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2900 -590 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 300 160 0 0 {name=Cwire_follow
+m=1
+value=1f}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l59 sig_type=std_logic lab=follow}
+C {devices/lab_pin.sym} 300 190 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 520 160 0 0 {name=Cwire_shifted
+m=1
+value=1f}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l61 sig_type=std_logic lab=shifted}
+C {devices/lab_pin.sym} 520 190 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 740 160 0 0 {name=Cwire_xr
+m=1
+value=1f}
+C {devices/lab_pin.sym} 740 130 0 1 {name=l63 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 960 160 0 0 {name=Cwire_nbias
+m=1
+value=1f}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l65 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 960 190 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1180 160 0 0 {name=Cwire_vin
+m=1
+value=1f}
+C {devices/lab_pin.sym} 1180 130 0 1 {name=l67 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1180 190 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1400 160 0 0 {name=Cwire_sink_bias
+m=1
+value=1f}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l69 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 1400 190 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1620 160 0 0 {name=Cwire_sink_gate
+m=1
+value=1f}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l71 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l72 sig_type=std_logic lab=vss}
