@@ -35,7 +35,7 @@ PORTS = {
     "ragscale_term": ["out", "vss"],
     "ragscale_switch": ["src", "gate_p", "gate_n", "outp", "outn", "vdd"],
     "ragscale_driver": ["d", "gate_p", "gate_n", "on_level", "enable", "vdd", "vss"],
-    "ragscale_onlevel": ["vbp", "vbc_core", "on_level", "vdd", "vss"],
+    "ragscale_onlevel": ["vbp", "vbc_core", "ext_on", "on_level", "vdd", "vss"],
     "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "switch_enable", "vdd", "vss"],
     "ragscale_clamp": ["node", "clamp_on", "vss"],
     "ragscale_bias": ["iref", "vbp", "vbc_core", "vbc_ext", "vdd", "vss"],
@@ -441,9 +441,9 @@ def test_onlevel_has_no_loop(netlists):
 
     # followers and sinks of the rail, at the replica's density
     followers = [nodes for name, nodes, _ in found if nodes[-1] == "sky130_fd_pr__nfet_01v8"
-                 and nodes[:3] == ["vdd", "vin", "on_level"]]
+                 and nodes[1:3] == ["vin", "on_level"]]
     sinks = [nodes for name, nodes, _ in found if nodes[-1] == "sky130_fd_pr__nfet_01v8"
-             and nodes[0] == "on_level" and nodes[2] == "vss"]
+             and nodes[:2] == ["on_level", "sink_gate"]]
     assert followers and len(followers) == len(sinks), f"{path}: {len(followers)} followers, {len(sinks)} sinks"
 
     # decoupling on the rail, and the sink's gate coupled to it

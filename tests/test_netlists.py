@@ -49,7 +49,7 @@ def test_every_driver_pulls_to_the_one_on_level():
     cells, binary = netlists.read_slot_map(SLOTMAP)
     core = netlists.core_netlist(cells, binary, "map")
     joined = re.sub(r"\n\+ ", " ", core)
-    assert joined.count("\nxonlevel vbp vbc_core on_level vdd vss ragscale_onlevel\n") == 1
+    assert joined.count("\nxonlevel vbp vbc_core ext_on on_level vdd vss ragscale_onlevel\n") == 1
     drivers = [line.split() for line in joined.splitlines() if line.startswith("xdriver_")]
     assert len(drivers) == 67
     for words in drivers:

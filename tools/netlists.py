@@ -157,7 +157,7 @@ def core_netlist(cells, binary, source):
 
     # on level of the switch gates
     lines.append("* on level of the switch gates")
-    lines.append("xonlevel vbp vbc_core on_level vdd vss ragscale_onlevel")
+    lines.append("xonlevel vbp vbc_core ext_on on_level vdd vss ragscale_onlevel")
     lines.append("")
 
     # matrix

@@ -14,12 +14,12 @@ vdd vdd 0 {supply}
 iref_source vdd iref 250n
 rref_source vdd iref 100G
 xbias iref vbp vbc_core vbc_ext vdd 0 ragscale_bias
-xon vbp vbc_core on_level vdd 0 ragscale_onlevel
+xon vbp vbc_core vdd on_level vdd 0 ragscale_onlevel
 cwire_on on_level 0 60f
 
 * the other drivers pull to a rail of their own, so the first one's rail
 * sees only its own gate
-xon_aux vbp vbc_core on_level_aux vdd 0 ragscale_onlevel
+xon_aux vbp vbc_core vdd on_level_aux vdd 0 ragscale_onlevel
 cwire_on_aux on_level_aux 0 60f
 
 * drive d from a 200 ps edge through 1 kOhm

@@ -30,7 +30,7 @@ cwire vbc_gate 0 100f
 iref_source vdd iref 250n
 rref_source vdd iref 100G
 xbias iref vbp vbc_core vbc_ext_bias vdd 0 ragscale_bias
-xon vbp vbc_core on_level vdd 0 ragscale_onlevel
+xon vbp vbc_core vdd on_level vdd 0 ragscale_onlevel
 xdriver 0 gate_p gate_n on_level switch_enable vdd 0 ragscale_driver
 cwire_p gate_p 0 3f
 cwire_n gate_n 0 3f

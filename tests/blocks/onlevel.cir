@@ -14,7 +14,7 @@ vdd_on vdd_on vdd 0
 iref_source vdd iref 250n
 rref_source vdd iref 100G
 xbias iref vbp vbc_core vbc_ext vdd 0 ragscale_bias
-xon vbp vbc_core on_level vdd_on 0 ragscale_onlevel
+xon vbp vbc_core vdd on_level vdd_on 0 ragscale_onlevel
 cwire_on on_level 0 60f
 
 * every driver of the core toggles together, each with its switch, a cell current and 3 fF of gate wire

@@ -12,7 +12,7 @@ vdd vdd 0 pwl(0 0 10u {supply})
 iref_source vdd iref pwl(0 0 10u 250n)
 rref_source vdd iref 100G
 xbias iref vbp vbc_core vbc_ext vdd 0 ragscale_bias
-xon vbp vbc_core on_level vdd 0 ragscale_onlevel
+xon vbp vbc_core vdd on_level vdd 0 ragscale_onlevel
 cwire_on on_level 0 60f
 cvbp vbp 0 60p
 
@@ -21,7 +21,7 @@ vdd_ref vdd_ref 0 {supply}
 iref_ref vdd_ref iref_ref 250n
 rref_ref vdd_ref iref_ref 100G
 xbias_ref iref_ref vbp_ref vbc_core_ref vbc_ext_ref vdd_ref 0 ragscale_bias
-xon_ref vbp_ref vbc_core_ref on_level_ref vdd_ref 0 ragscale_onlevel
+xon_ref vbp_ref vbc_core_ref vdd_ref on_level_ref vdd_ref 0 ragscale_onlevel
 cwire_ref on_level_ref 0 60f
 
 .control
