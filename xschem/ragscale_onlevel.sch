@@ -19,16 +19,16 @@ R1: res_high_po_0p35, L 320 um, about 320 kOhm, the 160 mV step.} 3300 -1000 0 0
 T {M1, M1E: W 1 / L 1 as MR, so at 250 nA each they sit at xr.
 M2, M2E: W 1 / L 2 as MNK, 250 nA each, 8 uA in all in 10-bit mode.
 The sinks take their gate from CC, so a falling gate's charge raises their
-current at once and the rail recovers through both followers and sinks in
-about 20 ns. RG, about 300 kOhm with CC, sets their mean at MNK's level over
-about 1 us, so the rail's DC level is the followers' alone.} 3300 -880 0 0 0.25 0.25 {}
+current at once, and the rail recovers through both followers and sinks.
+RG, about 300 kOhm with CC, sets their mean at MNK's level over about 1 us,
+so the rail's DC level is the followers' alone.} 3300 -880 0 0 0.25 0.25 {}
 T {M1E, M2E: 24 of the 32 pairs, off in 8-bit mode through MSP and MSN, where at
 most 19 gates change at once. The 8 pairs left keep the same density, so the
 level does not move with the mode. MIP, MIN invert ext_on.} 3300 -670 0 0 0.25 0.25 {}
 T {CC: cap_mim_m3_1 40 um square, 3.2 pF, about 9 times the sinks' gates.
 CX: two cap_mim_m3_1 of 35 um square, about 5 pF. 67 falling gates put about
-0.85 pC on the rail, a bump of about 150 mV that is back within 1 mV in
-about 100 ns.} 3300 -550 0 0 0.25 0.25 {}
+0.85 pC on the rail. Injected in 1 ns it gave a bump of 154 mV, 10.5 mV left
+after 40 ns and -3.6 mV after 90 ns, at tt.} 3300 -550 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 40 -1260 0 0 {name=p1 lab=vbp}
 C {devices/ipin.sym} 40 -1220 0 0 {name=p2 lab=vbc_core}
 C {devices/ipin.sym} 40 -1180 0 0 {name=p3 lab=ext_on}
