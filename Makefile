@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CORNER ?= tt
 
-CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_onlevel ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
+CELLS := ragscale_unit ragscale_bias ragscale_gate ragscale_matrix ragscale_driver ragscale_switch ragscale_clamp ragscale_term ragscale_logic
 CELL_FILES := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 .PHONY: all cells netlists test signoff check typical plots transient crossings powerup vbp-hold bias-poles datasheet-plots clean

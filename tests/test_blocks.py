@@ -34,8 +34,7 @@ PORTS = {
     "ragscale_unit": ["drain", "vbp", "vdd"],
     "ragscale_term": ["out", "vss"],
     "ragscale_switch": ["src", "gate_p", "gate_n", "outp", "outn", "vdd"],
-    "ragscale_driver": ["d", "gate_p", "gate_n", "on_level", "enable", "vdd", "vss"],
-    "ragscale_onlevel": ["vbp", "vbc_core", "ext_on", "on_level", "vdd", "vss"],
+    "ragscale_driver": ["d", "gate_p", "gate_n", "enable", "vdd", "vss"],
     "ragscale_gate": ["ext_on", "vbc_ext", "vbc_gate", "clamp_on", "switch_enable", "vdd", "vss"],
     "ragscale_clamp": ["node", "clamp_on", "vss"],
     "ragscale_bias": ["iref", "vbp", "vbc_core", "vbc_ext", "vdd", "vss"],
@@ -46,8 +45,6 @@ BENCHES = {
     "term": PVT + ("hh", "ll"),
     "switch": PVT,
     "driver": PVT,
-    "onlevel": PVT,
-    "onlevel_startup": PVT,
     "gate": PVT,
     "bias": PVT,
 }
@@ -56,14 +53,10 @@ FIGURES = {
     "unit": ["vsg_v", "copy_error_pct", "rout_mohm"],
     "term": ["r_ohm", "r_small_ohm", "v_full_v", "f3db_mhz"],
     "switch": ["src_16u_d0v2_v", "src_16u_d0v8_v", "src_250n_d0v2_v", "src_250n_d0v8_v", "leak_pa"],
-    "driver": ["on_level_v", "gate_fall_ps", "gap_rise_ps", "gap_fall_ps", "cross_rise_v", "cross_fall_v",
-               "delay_rise_ns", "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v",
-               "src_rise_mv", "on_level_bump_mv", "off_drop_mv", "enable_off_ns", "enable_on_ns",
-               "enable_on_p_min_v", "cin_enable_ff", "leak_disabled_pa", "leak_enabled_pa"],
-    "onlevel": ["on_level_v", "below_vbc_core_mv", "supply_ua", "bump_rise_mv", "bump_fall_mv",
-                "left_50ns_mv", "left_100ns_mv", "left_190ns_mv", "left_fall_190ns_mv", "src_rise_mv"],
-    "onlevel_startup": ["on_level_v", "startup_50us_mv", "startup_400us_mv", "startup_800us_mv",
-                        "startup_1200us_mv"],
+    "driver": ["gate_fall_ps", "gap_rise_ps", "gap_fall_ps", "cross_rise_v", "cross_fall_v", "delay_rise_ns",
+               "delay_fall_ns", "cin_ff", "cin_two_inv_ff", "cin_ratio", "src_max_v", "off_drop_mv",
+               "enable_off_ns", "enable_on_ns", "enable_on_p_min_v", "cin_enable_ff",
+               "leak_disabled_pa", "leak_enabled_pa"],
     "gate": ["leak_0v3_pa", "leak_0v6_pa", "leak_1v0_pa", "ron_0v3_kohm", "ron_0v6_kohm", "ron_1v0_kohm",
              "bias_load_0v3_pa", "bias_load_0v6_pa", "bias_load_1v0_pa", "bbm_on_ps", "bbm_off_ps",
              "settle_on_ns", "settle_on_stiff_ns", "settle_off_ns", "enable_low_mv", "enable_high_drop_mv",
@@ -99,15 +92,6 @@ LIMITS = [
     Limit("driver", "delay_rise_ns", ("ss",), high=3.0),
     Limit("driver", "delay_fall_ns", ("ss",), high=3.0),
     Limit("driver", "cin_ratio", PVT, high=1.0),
-    # on-level window in which both the cascode and the on switch keep 50 mV at outp 0.8 V
-    Limit("onlevel", "on_level_v", ("tt",), 0.43, 0.58),
-    Limit("onlevel", "on_level_v", ("ss",), 0.27, 0.375),
-    Limit("onlevel", "on_level_v", ("ff",), 0.625, 0.78),
-    Limit("onlevel", "supply_ua", PVT, high=12.0),
-    # back within a few mV well inside the 150 ns settling limit, after every gate falls at once
-    Limit("onlevel", "left_190ns_mv", PVT, high=5.0, magnitude=True),
-    Limit("onlevel", "left_fall_190ns_mv", PVT, high=5.0, magnitude=True),
-    Limit("onlevel_startup", "startup_800us_mv", PVT, high=1.0, magnitude=True),
     Limit("driver", "gate_fall_ps", ("ss",), high=375.0),
     Limit("driver", "off_drop_mv", PVT, high=50.0),
     Limit("driver", "enable_off_ns", PVT, high=1.0),
@@ -368,7 +352,7 @@ def test_switch_pair(netlists):
     assert len(sizes) == 1, f"{path}: the two switches differ in size {sizes}"
 
 
-@pytest.mark.parametrize("cell", ["ragscale_driver", "ragscale_gate", "ragscale_onlevel"])
+@pytest.mark.parametrize("cell", ["ragscale_driver", "ragscale_gate"])
 def test_internal_wire_loads(netlists, cell):
     path, lines = read_netlist(cell)
     found = elements(lines)
@@ -409,51 +393,6 @@ def test_driver_uses_plain_devices(netlists):
     path, lines = read_netlist("ragscale_driver")
     models = {nodes[-1] for name, nodes, _ in elements(lines) if name.upper().startswith("X")}
     assert models <= {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"}, f"{path}: models {models}"
-
-
-def test_driver_pulls_to_the_on_level(netlists):
-    path, lines = read_netlist("ragscale_driver")
-    input_stage = {"XM1N", "XM2N"}
-    nor_feet = {"XM3NA": "nor_p_foot", "XM3NB": "nor_p_foot", "XM4NA": "nor_n_foot", "XM4NB": "nor_n_foot"}
-    nmos = [(name, nodes) for name, nodes, _ in elements(lines) if nodes[-1] == "sky130_fd_pr__nfet_01v8"]
-    assert len(nmos) == 12, f"{path}: expected 12 NMOS, found {len(nmos)}"
-    for name, (drain, gate, source, body, _) in nmos:
-        expected = "vss" if name in input_stage else nor_feet.get(name, "on_level")
-        assert source == expected, f"{path}: {name} has its source on {source}, expected {expected}"
-        assert body == "vss", f"{path}: {name} has its body on {body}"
-
-
-def test_onlevel_has_no_loop(netlists):
-    path, lines = read_netlist("ragscale_onlevel")
-    found = elements(lines)
-    models = {nodes[-1] for name, nodes, _ in found if name.upper().startswith("X")}
-    allowed = {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8",
-               "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__cap_mim_m3_1"}
-    assert models <= allowed, f"{path}: models {models - allowed}"
-
-    # lvt devices sit in their own well on their source, so the two Vsg cancel
-    lvt = [(name, nodes) for name, nodes, _ in found if nodes[-1] == "sky130_fd_pr__pfet_01v8_lvt"]
-    assert len(lvt) == 2, f"{path}: expected the follower and the diode, found {len(lvt)} lvt devices"
-    for name, nodes in lvt:
-        assert nodes[3] == nodes[2], f"{path}: {name} has its body on {nodes[3]}, source {nodes[2]}"
-
-    # no device takes its gate from the rail, so the rail closes no loop at DC
-    gates = [name for name, nodes, _ in found if "fet" in nodes[-1] and nodes[1] == "on_level"]
-    assert not gates, f"{path}: {gates} take their gate from on_level"
-
-    # followers and sinks of the rail, at the replica's density
-    followers = [nodes for name, nodes, _ in found if nodes[-1] == "sky130_fd_pr__nfet_01v8"
-                 and nodes[1:3] == ["vin", "on_level"]]
-    sinks = [nodes for name, nodes, _ in found if nodes[-1] == "sky130_fd_pr__nfet_01v8"
-             and nodes[:2] == ["on_level", "sink_gate"]]
-    assert followers and len(followers) == len(sinks), f"{path}: {len(followers)} followers, {len(sinks)} sinks"
-
-    # decoupling on the rail, and the sink's gate coupled to it
-    def mim_area(a, b):
-        return sum(float(params["w"]) * float(params["l"]) for name, nodes, params in found
-                   if nodes[-1] == "sky130_fd_pr__cap_mim_m3_1" and sorted(nodes[:2]) == sorted([a, b]))
-    assert mim_area("on_level", "vss") >= 2000, f"{path}: too little MIM from on_level to vss"
-    assert mim_area("on_level", "sink_gate") >= 1000, f"{path}: too little MIM from on_level to sink_gate"
 
 
 # check the simulated figures

@@ -45,26 +45,13 @@ def test_core_calls_match_their_definitions(tmp_path):
     assert joined.count("ragscale_switch\n") == 67
 
 
-def test_every_driver_pulls_to_the_one_on_level():
-    cells, binary = netlists.read_slot_map(SLOTMAP)
-    core = netlists.core_netlist(cells, binary, "map")
-    joined = re.sub(r"\n\+ ", " ", core)
-    assert joined.count("\nxonlevel vbp vbc_core ext_on on_level vdd vss ragscale_onlevel\n") == 1
-    drivers = [line.split() for line in joined.splitlines() if line.startswith("xdriver_")]
-    assert len(drivers) == 67
-    for words in drivers:
-        assert words[4] == "on_level" and words[6:] == ["vdd", "vss", "ragscale_driver"], f"driver call {words}"
-        assert words[2].startswith("gate_p_") and words[3].startswith("gate_n_"), f"driver call {words}"
-    assert "cw_on_level on_level vss 1.2e-13" in core
-
-
 def test_extension_drivers_take_the_switch_enable():
     cells, binary = netlists.read_slot_map(SLOTMAP)
     core = netlists.core_netlist(cells, binary, "map")
     joined = re.sub(r"\n\+ ", " ", core)
     assert "xgate ext_on vbc_ext vbc_gate clamp_on switch_enable vdd vss ragscale_gate" in joined
     enables = {}
-    for match in re.finditer(r"^xdriver_(b?\d+) \S+ \S+ \S+ on_level (\S+) vdd vss ragscale_driver$", joined, re.M):
+    for match in re.finditer(r"^xdriver_(b?\d+) \S+ \S+ \S+ (\S+) vdd vss ragscale_driver$", joined, re.M):
         enables[match.group(1)] = match.group(2)
     assert len(enables) == 67
     for cell in range(63):

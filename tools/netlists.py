@@ -14,8 +14,8 @@ BINARY_WEIGHTS = (1, 2, 4, 8)
 # 100 um of its planned length. The matrix itself comes extracted, with every
 # output on a full-height track to its lower edge, so a slot's cascode drain is
 # estimated only from that edge to the switch row below and along the row.
-# clamp_on, switch_enable, on_level and the output buses run the length of the
-# switch row, and iref, vbc_ext and the three matrix gates join the bias and the
+# clamp_on, switch_enable and the output buses run the length of the switch
+# row, and iref, vbc_ext and the three matrix gates join the bias and the
 # extension gate beside the matrix.
 SLOT_PITCH_UM = 19.6
 FARAD_PER_UM = 0.1e-15
@@ -28,7 +28,6 @@ PLANNED_UM = {
     "clamp_on": 1200.0,
     "switch_enable": 1200.0,
     "reference": 300.0,
-    "on_level": 1200.0,
 }
 
 
@@ -155,11 +154,6 @@ def core_netlist(cells, binary, source):
     lines.append("xgate ext_on vbc_ext vbc_gate clamp_on switch_enable vdd vss ragscale_gate")
     lines.append("")
 
-    # on level of the switch gates
-    lines.append("* on level of the switch gates")
-    lines.append("xonlevel vbp vbc_core ext_on on_level vdd vss ragscale_onlevel")
-    lines.append("")
-
     # matrix
     lines.append("* matrix")
     words = (["xmatrix"] + [f"src_{k}" for k in range(UNARY_CELLS)]
@@ -174,13 +168,12 @@ def core_netlist(cells, binary, source):
     lines.append("* unary drivers and switches")
     for cell in range(UNARY_CELLS):
         enable = "vdd" if cell < CORE_CELLS else "switch_enable"
-        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} on_level {enable} vdd vss "
-                     "ragscale_driver")
+        lines.append(f"xdriver_{cell} unary_on_{cell} gate_p_{cell} gate_n_{cell} {enable} vdd vss ragscale_driver")
         lines.append(f"xswitch_{cell} src_{cell} gate_p_{cell} gate_n_{cell} outp outn vdd ragscale_switch")
     lines.append("")
     lines.append("* binary drivers and switches")
     for bit, weight in enumerate(BINARY_WEIGHTS):
-        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} on_level vdd vdd vss "
+        lines.append(f"xdriver_b{weight} binary_on_{bit} gate_p_b{weight} gate_n_b{weight} vdd vdd vss "
                      "ragscale_driver")
         lines.append(f"xswitch_b{weight} src_b{weight} gate_p_b{weight} gate_n_b{weight} outp outn vdd ragscale_switch")
     lines.append("")
@@ -214,7 +207,6 @@ def core_netlist(cells, binary, source):
     lines.append(capacitor("switch_enable", "switch_enable", PLANNED_UM["switch_enable"]))
     lines.append(capacitor("iref", "iref", PLANNED_UM["reference"]))
     lines.append(capacitor("vbc_ext", "vbc_ext", PLANNED_UM["reference"]))
-    lines.append(capacitor("on_level", "on_level", PLANNED_UM["on_level"]))
     lines.append(".ends ragscale_core")
     return "\n".join(lines) + "\n"
 

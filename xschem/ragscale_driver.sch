@@ -14,11 +14,8 @@ A gate can rise only once the delayed copy of
 the other gate is low, so the switches are never
 off together.} 1200 -1060 0 0 0.25 0.25 {}
 T {M5* to M8*: W 0.42 um, L 0.5 um. The long channel slows the feedback,
-so the falling gate is within 0.15 V of on_level at least 1.2 ns before
-the other gate leaves that level.
-Every NMOS after the input inverters pulls to on_level, not vss, so an
-on gate sits at on_level and no delay inverter sees an input above its
-own source. Their bodies stay on vss.} 260 -440 0 0 0.25 0.25 {}
+so the falling gate is below 0.15 V at least 350 ps before the other
+gate leaves 0.15 V.} 260 -440 0 0 0.25 0.25 {}
 T {Wire loads, 10 fF per 100 um of planned route} 340 20 0 0 0.25 0.25 {}
 T {wire load
 15 um} 360 230 0 0 0.25 0.25 {}
@@ -89,7 +86,7 @@ N 2300 -690 2300 -650 {lab=gate_n}
 N 2300 -690 2380 -690 {lab=gate_n}
 N 360 -350 360 -370 {lab=vdd}
 N 360 -320 480 -320 {lab=vdd}
-N 360 -170 360 -150 {lab=on_level}
+N 360 -170 360 -150 {lab=vss}
 N 360 -200 480 -200 {lab=vss}
 N 360 -290 360 -230 {lab=p_delayed_bar}
 N 320 -320 300 -320 {lab=gate_p}
@@ -99,7 +96,7 @@ N 300 -260 240 -260 {lab=gate_p}
 N 360 -260 640 -260 {lab=p_delayed_bar}
 N 700 -350 700 -370 {lab=vdd}
 N 700 -320 820 -320 {lab=vdd}
-N 700 -170 700 -150 {lab=on_level}
+N 700 -170 700 -150 {lab=vss}
 N 700 -200 820 -200 {lab=vss}
 N 700 -290 700 -230 {lab=p_delayed}
 N 660 -320 640 -320 {lab=p_delayed_bar}
@@ -108,7 +105,7 @@ N 640 -320 640 -200 {lab=p_delayed_bar}
 N 700 -260 780 -260 {lab=p_delayed}
 N 1220 -350 1220 -370 {lab=vdd}
 N 1220 -320 1340 -320 {lab=vdd}
-N 1220 -170 1220 -150 {lab=on_level}
+N 1220 -170 1220 -150 {lab=vss}
 N 1220 -200 1340 -200 {lab=vss}
 N 1220 -290 1220 -230 {lab=n_delayed_bar}
 N 1180 -320 1160 -320 {lab=gate_n}
@@ -118,7 +115,7 @@ N 1160 -260 1100 -260 {lab=gate_n}
 N 1220 -260 1500 -260 {lab=n_delayed_bar}
 N 1560 -350 1560 -370 {lab=vdd}
 N 1560 -320 1680 -320 {lab=vdd}
-N 1560 -170 1560 -150 {lab=on_level}
+N 1560 -170 1560 -150 {lab=vss}
 N 1560 -200 1680 -200 {lab=vss}
 N 1560 -290 1560 -230 {lab=n_delayed}
 N 1520 -320 1500 -320 {lab=n_delayed_bar}
@@ -142,7 +139,7 @@ N 1660 190 1660 210 {lab=vss}
 N 1880 130 1880 110 {lab=nor_n_stack}
 N 1880 190 1880 210 {lab=vss}
 N 2720 -650 2720 -670 {lab=nor_p_foot}
-N 2720 -590 2720 -570 {lab=on_level}
+N 2720 -590 2720 -570 {lab=vss}
 N 2720 -620 2840 -620 {lab=vss}
 N 2680 -620 2640 -620 {lab=enable}
 N 2720 -890 2720 -910 {lab=vdd}
@@ -156,7 +153,7 @@ N 2980 -860 2940 -860 {lab=enable}
 N 2100 130 2100 110 {lab=nor_p_foot}
 N 2100 190 2100 210 {lab=vss}
 N 3320 -650 3320 -670 {lab=nor_n_foot}
-N 3320 -590 3320 -570 {lab=on_level}
+N 3320 -590 3320 -570 {lab=vss}
 N 3320 -620 3440 -620 {lab=vss}
 N 3280 -620 3240 -620 {lab=enable}
 N 2320 130 2320 110 {lab=nor_n_foot}
@@ -164,10 +161,9 @@ N 2320 190 2320 210 {lab=vss}
 C {devices/ipin.sym} 40 -1060 0 0 {name=p1 lab=d}
 C {devices/opin.sym} 40 -1020 0 0 {name=p2 lab=gate_p}
 C {devices/opin.sym} 40 -980 0 0 {name=p3 lab=gate_n}
-C {devices/ipin.sym} 40 -940 0 0 {name=p6 lab=on_level}
-C {devices/iopin.sym} 40 -900 0 1 {name=p4 lab=vdd}
-C {devices/iopin.sym} 40 -860 0 1 {name=p5 lab=vss}
-C {devices/ipin.sym} 40 -820 0 0 {name=p7 lab=enable}
+C {devices/ipin.sym} 40 -860 0 0 {name=p6 lab=enable}
+C {devices/iopin.sym} 40 -940 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} 40 -900 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -760 0 0 {name=M1P
 W=1
 L=0.15
@@ -417,7 +413,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 360 -150 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -260 0 0 {name=l42 sig_type=std_logic lab=gate_p}
 C {devices/lab_wire.sym} 620 -260 0 0 {name=l43 sig_type=std_logic lab=p_delayed_bar}
@@ -453,7 +449,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 700 -150 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -260 0 1 {name=l48 sig_type=std_logic lab=p_delayed}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=M7P
@@ -488,7 +484,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 -200 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -260 0 0 {name=l53 sig_type=std_logic lab=gate_n}
 C {devices/lab_wire.sym} 1480 -260 0 0 {name=l54 sig_type=std_logic lab=n_delayed_bar}
@@ -524,7 +520,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 1560 -150 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -200 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -260 0 1 {name=l59 sig_type=std_logic lab=n_delayed}
 C {devices/capa.sym} 340 160 0 0 {name=Cwire_d_bar
@@ -583,7 +579,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -670 0 1 {name=l201 sig_type=std_logic lab=nor_p_foot}
-C {devices/lab_pin.sym} 2720 -570 0 1 {name=l202 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 2720 -570 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2840 -620 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 -620 0 0 {name=l204 sig_type=std_logic lab=enable}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -860 0 0 {name=M10P
@@ -631,7 +627,7 @@ C {devices/lab_pin.sym} 2100 110 0 1 {name=l213 sig_type=std_logic lab=nor_p_foo
 C {devices/lab_pin.sym} 2100 210 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {wire load
 10 um} 2120 230 0 0 0.25 0.25 {}
-T {M9A, M9B enable feet, from on_level, W 4 um, four times one pull-down, so the
+T {M9A, M9B enable feet, W 4 um, four times one pull-down, so the
 falling gate is within 25 ps of its time without a foot at every
 corner. Each NOR has its own foot. A shared one lifts the gate that
 is held low while the other falls, and the cascode node of a
@@ -654,7 +650,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3320 -670 0 1 {name=l261 sig_type=std_logic lab=nor_n_foot}
-C {devices/lab_pin.sym} 3320 -570 0 1 {name=l262 sig_type=std_logic lab=on_level}
+C {devices/lab_pin.sym} 3320 -570 0 1 {name=l262 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3440 -620 0 1 {name=l263 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3240 -620 0 0 {name=l264 sig_type=std_logic lab=enable}
 C {devices/capa.sym} 2320 160 0 0 {name=Cwire_nor_n_foot

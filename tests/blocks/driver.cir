@@ -1,31 +1,16 @@
 ragscale_driver crossing bench
 .lib @KIT_LIB@ @CORNER@
 .include @STDCELLS@
-.include @NETLIST_DIR@/ragscale_unit.spice
-.include @NETLIST_DIR@/ragscale_bias.spice
-.include @NETLIST_DIR@/ragscale_onlevel.spice
 .include @NETLIST_DIR@/ragscale_driver.spice
 .include @NETLIST_DIR@/ragscale_switch.spice
 .temp @TEMP@
 .param supply=@VDD@
 
-* bias and on level, with the rail's planned wire
-vdd vdd 0 {supply}
-iref_source vdd iref 250n
-rref_source vdd iref 100G
-xbias iref vbp vbc_core vbc_ext vdd 0 ragscale_bias
-xon vbp vbc_core vdd on_level vdd 0 ragscale_onlevel
-cwire_on on_level 0 60f
-
-* the other drivers pull to a rail of their own, so the first one's rail
-* sees only its own gate
-xon_aux vbp vbc_core vdd on_level_aux vdd 0 ragscale_onlevel
-cwire_on_aux on_level_aux 0 60f
-
 * drive d from a 200 ps edge through 1 kOhm
+vdd vdd 0 {supply}
 vin in 0 pulse(0 {supply} 2n 200p 200p 10n 40n)
 rin in d 1k
-xdut d gate_p gate_n on_level vdd vdd 0 ragscale_driver
+xdut d gate_p gate_n vdd vdd 0 ragscale_driver
 
 * load each gate with one switch and 20 fF of wire
 cwire_p gate_p 0 20f
@@ -38,7 +23,7 @@ xsw src gate_p gate_n out out vdd ragscale_switch
 xbuf_low 0 0 0 vdd vdd enable_low sky130_fd_sc_hd__buf_1
 voff off_source 0 pulse(0 {supply} 2n 200p 200p 10n 40n)
 roff off_source d_off 1k
-xoff d_off gate_p_off gate_n_off on_level_aux enable_low vdd 0 ragscale_driver
+xoff d_off gate_p_off gate_n_off enable_low vdd 0 ragscale_driver
 cwire_p_off gate_p_off 0 20f
 cwire_n_off gate_n_off 0 20f
 vout_off out_off 0 0.8
@@ -47,7 +32,7 @@ xsw_off out_off gate_p_off gate_n_off out_off out_off vdd ragscale_switch
 * take the enable of a third driver low and high again, d low
 venable enable_source 0 pulse({supply} 0 2n 200p 200p 10n 40n)
 renable enable_source enable 1k
-xcycle 0 gate_p_cycle gate_n_cycle on_level_aux enable vdd 0 ragscale_driver
+xcycle 0 gate_p_cycle gate_n_cycle enable vdd 0 ragscale_driver
 cwire_p_cycle gate_p_cycle 0 20f
 cwire_n_cycle gate_n_cycle 0 20f
 
@@ -57,7 +42,7 @@ vclamped clamped 0 0
 vlow_out low_out 0 0.18
 xbuf_leak enable_leak_source 0 0 vdd vdd enable_leak sky130_fd_sc_hd__buf_1
 venable_leak enable_leak_source 0 0
-xleak 0 gate_p_leak gate_n_leak on_level_aux enable_leak vdd 0 ragscale_driver
+xleak 0 gate_p_leak gate_n_leak enable_leak vdd 0 ragscale_driver
 xsw_leak clamped gate_p_leak gate_n_leak low_out low_out vdd ragscale_switch
 
 * drive two kit inv_1 inputs the same way as the load limit
@@ -80,36 +65,26 @@ echo leak_enabled_pa = $&leak
 
 tran 2p 24n 0 10p
 
-* read the on level before the first edge
-* The conduction level is taken 0.15 V above the on level, and each crossing
-* is printed as its height above the on level.
-meas tran low find v(on_level) at=1.9n
-let conduct = low + 0.15
-let low_10 = low + 0.1 * (@VDD@ - low)
-let high_90 = low + 0.9 * (@VDD@ - low)
-
 * time the d rising edge
 meas tran d_rise when v(d)=@VDD@/2 rise=1
-meas tran p_below when v(gate_p)=$&conduct fall=1
-meas tran n_above when v(gate_n)=$&conduct rise=1
-meas tran p_done when v(gate_p)=$&low_10 fall=1
-meas tran n_done when v(gate_n)=$&high_90 rise=1
+meas tran p_below when v(gate_p)=0.15 fall=1
+meas tran n_above when v(gate_n)=0.15 rise=1
+meas tran p_done when v(gate_p)=0.1*@VDD@ fall=1
+meas tran n_done when v(gate_n)=0.9*@VDD@ rise=1
 meas tran cross_up find v(gate_p) when v(gate_p)=v(gate_n) cross=1
 
 * time the d falling edge
 meas tran d_fall when v(d)=@VDD@/2 fall=1
-meas tran n_below when v(gate_n)=$&conduct fall=1
-meas tran p_above when v(gate_p)=$&conduct rise=1
-meas tran n_low when v(gate_n)=$&low_10 fall=1
-meas tran p_high when v(gate_p)=$&high_90 rise=1
+meas tran n_below when v(gate_n)=0.15 fall=1
+meas tran p_above when v(gate_p)=0.15 rise=1
+meas tran n_low when v(gate_n)=0.1*@VDD@ fall=1
+meas tran p_high when v(gate_p)=0.9*@VDD@ rise=1
 meas tran cross_down find v(gate_n) when v(gate_p)=v(gate_n) cross=2
 
 * integrate the input charge over the rising edge
 meas tran q_dut integ i(vin) from=1.9n to=6n
 meas tran q_ref integ i(vref) from=1.9n to=6n
 meas tran src_max max v(src) from=1.9n to=24n
-meas tran src_settled find v(src) at=11.9n
-meas tran low_max max v(on_level) from=1.9n to=24n
 
 * check that the disabled driver holds both gates high
 meas tran off_p_min min v(gate_p_off) from=0.5n to=24n
@@ -119,9 +94,7 @@ meas tran off_n_min min v(gate_n_off) from=0.5n to=24n
 meas tran enable_fall when v(enable)=@VDD@/2 fall=1
 meas tran cycle_off when v(gate_n_cycle)=@VDD@/2 rise=1
 meas tran enable_rise when v(enable)=@VDD@/2 rise=1
-meas tran low_aux find v(on_level_aux) at=1.9n
-let aux_10 = low_aux + 0.1 * (@VDD@ - low_aux)
-meas tran cycle_n_back when v(gate_n_cycle)=$&aux_10 fall=1
+meas tran cycle_n_back when v(gate_n_cycle)=0.1*@VDD@ fall=1
 meas tran cycle_p_back when v(gate_p_cycle)=0.9*@VDD@ rise=1 from=12n
 meas tran cycle_p_min min v(gate_p_cycle) from=12n to=24n
 meas tran q_enable integ i(venable) from=1.9n to=6n
@@ -134,16 +107,11 @@ let delay_rise = ((p_done + n_done + abs(p_done - n_done)) / 2 - d_rise) * 1e9
 let delay_fall = ((n_low + p_high + abs(n_low - p_high)) / 2 - d_fall) * 1e9
 let cin = abs(q_dut) / @VDD@ * 1e15
 let cin_ref = abs(q_ref) / @VDD@ * 1e15
-let cross_rise = cross_up - low
-let cross_fall = cross_down - low
-let src_rise = (src_max - src_settled) * 1000
-let low_bump = (low_max - low) * 1000
-echo on_level_v = $&low
 echo gate_fall_ps = $&gate_fall
 echo gap_rise_ps = $&gap_rise
 echo gap_fall_ps = $&gap_fall
-echo cross_rise_v = $&cross_rise
-echo cross_fall_v = $&cross_fall
+echo cross_rise_v = $&cross_up
+echo cross_fall_v = $&cross_down
 echo delay_rise_ns = $&delay_rise
 echo delay_fall_ns = $&delay_fall
 echo cin_ff = $&cin
@@ -151,8 +119,6 @@ echo cin_two_inv_ff = $&cin_ref
 let cin_ratio = cin / cin_ref
 echo cin_ratio = $&cin_ratio
 echo src_max_v = $&src_max
-echo src_rise_mv = $&src_rise
-echo on_level_bump_mv = $&low_bump
 let off_drop = (@VDD@ - (off_p_min + off_n_min - abs(off_p_min - off_n_min)) / 2) * 1e3
 let off_time = (cycle_off - enable_fall) * 1e9
 let on_time = ((cycle_n_back + cycle_p_back + abs(cycle_n_back - cycle_p_back)) / 2 - enable_rise) * 1e9

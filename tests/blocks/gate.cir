@@ -1,9 +1,6 @@
 ragscale_gate bias gate bench
 .lib @KIT_LIB@ @CORNER@
 .include @STDCELLS@
-.include @NETLIST_DIR@/ragscale_unit.spice
-.include @NETLIST_DIR@/ragscale_bias.spice
-.include @NETLIST_DIR@/ragscale_onlevel.spice
 .include @NETLIST_DIR@/ragscale_gate.spice
 .include @NETLIST_DIR@/ragscale_driver.spice
 .include @NETLIST_DIR@/ragscale_switch.spice
@@ -27,11 +24,7 @@ cwire vbc_gate 0 100f
 
 * load switch_enable with one extension cell and its clamp, and the other 47
 * driver enables (cin_enable_ff of the driver bench, 14.4 fF at ff) with 1200 um of wire
-iref_source vdd iref 250n
-rref_source vdd iref 100G
-xbias iref vbp vbc_core vbc_ext_bias vdd 0 ragscale_bias
-xon vbp vbc_core vdd on_level vdd 0 ragscale_onlevel
-xdriver 0 gate_p gate_n on_level switch_enable vdd 0 ragscale_driver
+xdriver 0 gate_p gate_n switch_enable vdd 0 ragscale_driver
 cwire_p gate_p 0 3f
 cwire_n gate_n 0 3f
 rcell vdd src 200k
