@@ -920,3 +920,17 @@ The linearity and model sweeps now change exactly one driver from each point to 
 The DC benches (fullscale, zerocode, headroom) took their two to four operating points through 100 failing plain Newton iterations and a failed dynamic gmin ladder each. They now start with ``option noopiter``, and the three took 2 min 19 s of CPU at tt together (build/sim_dc_noop) with the same figures as the CI run of commit ed6b699 (255.74 uA, 0.00049 LSB, -304.8 mV).
 
 The transient decks save only the vectors that their post scripts read. The written files are byte-identical at tt, the CPU time fell by 22 to 27 % (system 501.8 to 385.3 s, settling 381.1 to 284.4 s, mode change 327.6 to 236.8 s, build/mysim_base_* and mysim_new_* of the cost worktree), and peak memory fell only from about 5.0 to 4.65 GB, because each kit MOS instance carries its own model bins. The sign-off therefore still runs four runs at once. The mode-change deck repeats its save after ``reset``, which drops the saved-vector list.
+
+On level for the switch gates, fourth attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A one-slot replica (bias, one unary slot, one switch with its gate on a swept source, outp at 0.8 V, schematic) gives the on levels at which both the on switch and the slot cascode keep 50 mV of Vsd - Vdsat: 0.43 to 0.58 V at tt, 0.27 to 0.375 V at ss_1v70_0C and 0.625 to 0.78 V at ff_1v90_70C. The window's centre sits 160 to 176 mV below vbc_core at all three corners, so the level of attempt 3 (vbc_core lifted by an lvt follower, dropped across res_high_po and lowered by an lvt diode) tracks the switch's threshold. At the crossing ff_1v70_70C the window is empty: the best level leaves about 3 mV on the switch and 6 mV on the cascode, so that case needs a change to the switch or the cascode as well.
+
+Attempt 4 (commit 42405d0, taken out again in commit 244b19b) kept that reference and gave the rail a low impedance with no loop. A new cell, ragscale_onlevel, drives on_level from 32 NMOS followers on vdd at the reference's level, each with an NMOS sink of 250 nA whose gate is coupled to the rail by 3.2 pF of MIM and held at its bias through about 300 kOhm, with 5 pF of MIM on the rail. No device takes its gate from on_level. In 8-bit mode 24 of the pairs are off, about 9.75 uA of design current in 10-bit mode and 3.75 uA in 8-bit mode. The drivers' NOR feet and delay-inverter NMOS have their sources on the rail. Two other forms were tried first on scratch decks at tt and dropped. A flipped voltage follower at 2 to 4 uA and 2.5 to 5 pF rang with a period of about 200 ns and undershot by 70 to 160 mV after 0.85 pC, the charge of 67 falling gates. A follower with a 2 uA coupled sink crept back with about 90 ns and stayed 40 mV high for microseconds, because the sink gate's kick reached the reference mirror.
+
+The headroom row was met at every corner (90.1, 83.2 and 97.8 mV at tt, ss_1v70_0C and ff_1v90_70C, limited by the bias's NMOS sinks, with 91 to 123 mV on the on switch and 88 to 102 mV on the cascode at outp 0.8 V), fullscale at tt read 255.69 and 63.743 uA, and two linearity samples at tt kept the sweep's continuation (7 and 8 gmin steppings against 10 and 10). The rail's recovery still missed its aim: 0.85 pC injected in 1 ns lifted it by 154 mV, and it was 10.5 mV off after 40 ns and -3.6 mV after 90 ns, against 1 mV well inside 150 ns. The whole circuit then failed. In 8-bit mode at tt the system bench read 0.323 LSB of error on outp and 0.250 on outn against 0.02 before, and 0.2058 mW. In 10-bit mode source stepping, the only method that the transient benches allow, did not reach an operating point, so the run fell back to a transient one with vbp at 0.231 V and iref at 7.66 V, and the system and settling runs gave no figure. The same failure appears on the DC core deck under the transient benches' options (72.99 uA of full scale against 255.69 with the default ladder) and with the extension pairs held off. The likely cause, not shown, is that the rail's DC sink is only the followers' 8 uA, which cannot hold the rail while the stepped supplies carry 67 drivers through their switching points. The cell was taken out, and the headroom row stays open with the figures of the unchanged switch. A next attempt needs a rail with a real DC sink (a resistive or diode-connected pull-down that the stepped supplies cannot overrun) and must meet the settling and system rows at every corner, and the crossing ff_1v70_70C needs a switch or cascode change besides.
+
+8-bit power stretch
+~~~~~~~~~~~~~~~~~~~
+
+The vbc_ext replica (MPE on 16 copies of the reference cell, 4 uA) serves nothing in 8-bit mode. Gating its current would change the channel charge of its NMOS stacks, whose gates sit on iref with its 85 us pole, by an estimated 8 mV on iref, so it was not tried. The replica now runs on 10 copies at 2.5 uA in both modes, with nothing switched. MPE, deep in strong inversion, would have put vbc_ext 174 to 197 mV above vbc_core at half its current, so it is now W 1.2 um L 5.6 um, which holds vbc_ext within 1.1 mV of vbc_core at every corner (bias testbench: -0.51, -1.03 and -0.75 mV, 39.44 uA against 40.94 uA). A first try with 8 copies at 2 uA and L 6.9 um (commit 35421d6) saved 3.6 uW, but the second operating point of the mode-change bench at ss_1v70_0C did not converge, and at tt the 10-bit vbp drift doubled to -15.2 uV, probably because the replica's source resistance doubled to 150 kOhm. With 10 copies the system bench at tt read 0.1988 mW in 8-bit mode and 0.5455 mW in 10-bit mode (commit 715550f, build/sim_p8b_sys_tt of that worktree, extracted matrix), and the mode change at tt and ss_1v70_0C recovered in 1.74 us with iref moving by at most 0.19 mV. With the converged operating points the merged circuit reads at ff_1v90_70C a function error of 0.167 LSB, a vbp drift of 13.3 uV (10-bit, code 149), a mode-change recovery of 1.80 us and end errors of +0.100 and +0.059 LSB (commit 85f7ea4, build/sim_sys_ff_p8 and build/sim_mc_ff_p8). The replica's higher source resistance about doubles the 10-bit vbp drift after the first large code step (8.1 uV before at ff_1v90_70C).
