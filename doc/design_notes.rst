@@ -933,4 +933,4 @@ The headroom row was met at every corner (90.1, 83.2 and 97.8 mV at tt, ss_1v70_
 8-bit power stretch
 ~~~~~~~~~~~~~~~~~~~
 
-The vbc_ext replica (MPE on 16 copies of the reference cell, 4 uA) serves nothing in 8-bit mode. Gating its current would change the channel charge of its NMOS stacks, whose gates sit on iref with its 85 us pole, by an estimated 8 mV on iref, so it was not tried. The replica now runs on 10 copies at 2.5 uA in both modes, with nothing switched. MPE, deep in strong inversion, would have put vbc_ext 174 to 197 mV above vbc_core at half its current, so it is now W 1.2 um L 5.6 um, which holds vbc_ext within 1.1 mV of vbc_core at every corner (bias testbench: -0.51, -1.03 and -0.75 mV, 39.44 uA against 40.94 uA). A first try with 8 copies at 2 uA and L 6.9 um (commit 35421d6) saved 3.6 uW, but the second operating point of the mode-change bench at ss_1v70_0C did not converge, and at tt the 10-bit vbp drift doubled to -15.2 uV, probably because the replica's source resistance doubled to 150 kOhm. With 10 copies the system bench at tt read 0.1988 mW in 8-bit mode and 0.5455 mW in 10-bit mode (commit 715550f, build/sim_p8b_sys_tt of that worktree, extracted matrix), and the mode change at tt and ss_1v70_0C recovered in 1.74 us with iref moving by at most 0.19 mV. With the converged operating points the merged circuit reads at ff_1v90_70C a function error of 0.167 LSB, a vbp drift of 13.3 uV (10-bit, code 149), a mode-change recovery of 1.80 us and end errors of +0.100 and +0.059 LSB (commit 85f7ea4, build/sim_sys_ff_p8 and build/sim_mc_ff_p8). The replica's higher source resistance about doubles the 10-bit vbp drift after the first large code step (8.1 uV before at ff_1v90_70C).
+The vbc_ext replica (MPE on 16 copies of the reference cell, 4 uA) serves nothing in 8-bit mode. Gating its current would change the channel charge of its NMOS stacks, whose gates sit on iref with its 85 us pole, by an estimated 8 mV on iref, so it was not tried. The replica now runs on 10 copies at 2.5 uA in both modes, with nothing switched. MPE, deep in strong inversion, would have put vbc_ext 174 to 197 mV above vbc_core at half its current, so it is now W 1.2 um L 5.6 um, which holds vbc_ext within 1.1 mV of vbc_core at every corner (bias testbench: -0.51, -1.03 and -0.75 mV, 39.44 uA against 40.94 uA). A first try with 8 copies at 2 uA and L 6.9 um (commit 35421d6) saved 3.6 uW, but the second operating point of the mode-change bench at ss_1v70_0C did not converge, and at tt the 10-bit vbp drift doubled to -15.2 uV, probably because the replica's source resistance doubled to 150 kOhm. With 10 copies the system bench at tt read 0.1988 mW in 8-bit mode and 0.5455 mW in 10-bit mode (commit 715550f, build/sim_p8b_sys_tt of that worktree, extracted matrix), and the mode change at tt and ss_1v70_0C recovered in 1.74 us with iref moving by at most 0.19 mV. With the converged operating points the merged circuit reads at ff_1v90_70C a function error of 0.167 LSB, a vbp drift of 13.3 uV (10-bit, code 149), a mode-change recovery of 1.80 us and end errors of +0.100 and +0.059 LSB (commit c18695d, build/sim_sys_ff_p8 and build/sim_mc_ff_p8). The replica's higher source resistance about doubles the 10-bit vbp drift after the first large code step (8.1 uV before at ff_1v90_70C).
