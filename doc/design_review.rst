@@ -222,3 +222,28 @@ The circuit was reviewed again once every row but headroom was met: the change s
      - serious
      - Source stepping left the operating point about 100 uV off on vbp, and the reference's 85 us pole dragged it back through the run (vbp hold bench, 200 us on the core alone). The transient decks converge their operating points at reltol 1e-4 with trtol 70, at about 4 % more CPU. system_post refuses a run whose vbp moves by more than 5 uV between its last two codes.
      - vbp_drift and function at every corner; ``make vbp-hold``; tests of system_post with vbp still moving in either mode
+   * - F4
+     - outp at 0.8 V, every corner: the on switch is in triode (headroom -305, -177 and -456 mV), so each cascode drain follows its output by 0.12 to 0.32 V and every capacitance from the drains to a bias line becomes a code-dependent error.
+     - serious
+     - A fourth attempt put the switch gates on a rail from NMOS followers with capacitively coupled sinks, 160 to 176 mV below vbc_core, which tracks the lvt threshold. It met the row at every corner and kept the DC sweep's continuation, but its recovery from 67 falling gates, its 8-bit error of 0.32 LSB and a 10-bit operating point that source stepping could not reach ruled it out, and it was taken out. The row stays pending with the unchanged switch's figures. At the crossing ff_1v70_70C no on level gives both the switch and the cascode 50 mV.
+     - headroom at every corner, on the pending list with its attempts; design notes (on level, fourth attempt)
+   * - F5
+     - The flow routes and times 287 cells with hold buffers, while Icarus and ngspice simulate Yosys's 169, and nothing ties the two.
+     - minor
+     - The flow bench writes the routed database as a netlist and runs the logic bench and the reset test on it in Icarus, and each routed bench must report as many checks as on the RTL.
+     - own rows routed_bench and routed_reset (flow bench); tests of the routed figures on cut, empty and broken netlists
+   * - F6
+     - 8-bit power stretch missed by 1.5 uW (0.2015 mW), with the vbc_ext replica drawing 4 uA in 8-bit mode for nothing.
+     - minor
+     - The replica runs on 10 copies at 2.5 uA in both modes, with a longer diode that keeps vbc_ext within 1.1 mV of vbc_core, and nothing is switched, so iref sees no change of stack charge at a mode change.
+     - power_8bit_stretch (stretch row); modechange_recovery and modechange_vbc_core at every corner; the bias testbench holds the offset and the bias current
+   * - F7
+     - Stale text: the bias notes gave a 1:64 ratio and 0.19 % of spread, one part in four missing 3 %, a reference pole of 3.1 kHz, and vbp restored within a fraction of a code period.
+     - minor
+     - Corrected from runs. An AC run of the core with the extracted matrix puts the reference's first pole at 1.87 kHz (85 us) and vbp's at 796 kHz (200 ns, about one code period), and the CI run of commit ed6b699 gives 0.27 % of full-scale spread.
+     - ``make bias-poles``; design notes, datasheet, README
+   * - E2
+     - `.ci/run` on a clean clone of commit 9acfd79 took 40.2 minutes and 141.5 CPU-minutes, against the specification's aim of 30 minutes, and a later machine may have 2 cores.
+     - serious
+     - The DC sweeps change one driver a step with load bypass and no plain Newton start (112 to 39 s of CPU a linearity run), the DC benches skip the failing plain Newton start, and the transient decks save only what their post scripts read (22 to 27 % less CPU). Memory a run barely fell, so the sign-off still runs four runs at once.
+     - the CPU table in the README, from one CI run on a clean clone
