@@ -110,6 +110,8 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 | `make flow` | takes the logic through the stock OpenROAD flow into build/flow and prints its route violations and slacks (about 2 minutes) |
 | `make datasheet-plots SIGNOFF_RUN=... RUN_NAME=...` | draws the datasheet's plots from a sign-off run |
 | `make test-model-logic` | runs the self-checking logic testbench around the model and the reset test |
+| `make vbp-hold` | holds the last 8-bit code on the core alone for 200 us at ff_1v90_70C, from a source-stepped and from a tightly converged operating point, into build/vbp_hold (about 6 minutes) |
+| `make bias-poles` | measures the impedance and first pole of iref and vbp at 10-bit full scale at tt, into build/bias_poles (about 1 minute) |
  `make crossings` runs the DC, linearity and matrix benches at the crossings of the specification's ranges, outside the sign-off, and `make layout-plot` redraws doc/plots/matrix_layout.png from the built layout.
 
 ## Benches
