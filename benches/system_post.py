@@ -22,12 +22,12 @@ FULL_SCALE = {10: 1023, 8: 255}
 VECTORS = ["v(outp)", "v(outn)", "i(vdd)", "v(clk)", "v(replica)", "v(xdut.xcore.vbp)"]
 POWER_WINDOW = (100e-9, 1700e-9)
 
-# vbp must have stopped moving by the end of the run, or its drift there is
-# not where it ends. Each code step kicks vbp, which recovers within the code,
-# so the last code's window is compared with the window of the code before,
-# at the same phase of the clock, and a fifth of the vbp_drift row is allowed
-# between them.
-END_SHIFT_S = 200e-9
+# vbp must not be moving away from its operating point at the end of the run,
+# or its drift there is not where it ends. Each code step kicks vbp, which
+# decays back within the code, so only a move away counts: the last code's
+# window is compared with the 35 ns that end 100 ns earlier, and a fifth of the
+# vbp_drift row is allowed between their distances from the operating point.
+END_SHIFT_S = 100e-9
 END_MOVE_UV = 5.0
 
 
@@ -63,12 +63,13 @@ def analyse(path, mode, vdd):
         drift = np.array([waveform.settled_value(time, vbp, *window(k)) - vbp[0] for k in range(len(codes))])
         drift_uv, drift_code = worst(drift * 1e6, codes)
         last_start, last_end = window(len(codes) - 1)
-        moving = (waveform.settled_value(time, vbp, last_start, last_end)
-                  - waveform.settled_value(time, vbp, last_start - END_SHIFT_S, last_end - END_SHIFT_S)) * 1e6
-        if abs(moving) > END_MOVE_UV:
+        last = waveform.settled_value(time, vbp, last_start, last_end) - vbp[0]
+        earlier = waveform.settled_value(time, vbp, last_start - END_SHIFT_S, last_end - END_SHIFT_S) - vbp[0]
+        moving = (abs(last) - abs(earlier)) * 1e6
+        if moving > END_MOVE_UV:
             raise waveform.WaveformError(
-                f"vbp still moves at the end of the run: {moving:+.2f} uV over the last "
-                f"{END_SHIFT_S * 1e9:.0f} ns, more than {END_MOVE_UV} uV")
+                f"vbp still moves away from its operating point at the end of the run: {moving:+.2f} uV "
+                f"over the last {END_SHIFT_S * 1e9:.0f} ns, more than {END_MOVE_UV} uV")
     except waveform.WaveformError as error:
         raise waveform.WaveformError(f"{path}: {error}") from None
     return {

@@ -228,11 +228,11 @@ def test_system_vbp_drift_worst_either_way(tmp_path, monkeypatch, capsys, drift1
 
 @pytest.mark.parametrize("ramp10, ramp8", [(0.0, 60.0), (-60.0, 0.0)])
 def test_system_vbp_moving_at_the_end_fails(tmp_path, monkeypatch, capsys, ramp10, ramp8):
-    # 60 uV a microsecond moves vbp by 12 uV over the last code period
+    # 60 uV a microsecond moves vbp 6 uV further from its operating point over the last 100 ns
     system_run(tmp_path, mode10={"vbp_ramp_uv_per_us": ramp10}, mode8={"vbp_ramp_uv_per_us": ramp8})
     status, out, err = run_main(system_post, tmp_path, monkeypatch, capsys)
     assert status == 1
-    assert "vbp still moves at the end of the run" in err
+    assert "vbp still moves away from its operating point at the end of the run" in err
     assert f"system{10 if ramp10 else 8}.txt" in err
     assert "vbp_drift_uv" not in out
 
@@ -251,7 +251,24 @@ def test_system_vbp_kick_within_each_code_is_accepted(tmp_path, monkeypatch, cap
     status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
     found = figures(out)
     assert status == 0
-    assert abs(found["vbp_end_move10_uv"]) < 0.5
+    assert found["vbp_end_move10_uv"] < 0.0
+
+
+def test_system_vbp_large_kick_decaying_at_the_end_is_accepted(tmp_path, monkeypatch, capsys):
+    # A 100 uV kick at the last step that decays with 85 ns is still 12 uV off
+    # in the last window, but it is on its way back
+    system_run(tmp_path)
+    path = tmp_path / "system10.txt"
+    time, vectors = waveform.read_wrdata(path)
+    edge = 100e-9 + 7 * 200e-9
+    after = time >= edge
+    vectors["v(xdut.xcore.vbp)"][after] += 100e-6 * np.exp(-(time[after] - edge) / 85e-9)
+    write_wrdata(path, time, vectors)
+    status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
+    found = figures(out)
+    assert status == 0
+    assert found["vbp_end_move10_uv"] < -5.0
+    assert found["vbp_drift10_uv"] > 5.0
 
 
 def test_system_vbp_slow_ramp_is_accepted(tmp_path, monkeypatch, capsys):
@@ -259,7 +276,7 @@ def test_system_vbp_slow_ramp_is_accepted(tmp_path, monkeypatch, capsys):
     status, out, _ = run_main(system_post, tmp_path, monkeypatch, capsys)
     found = figures(out)
     assert status == 0
-    assert found["vbp_end_move8_uv"] == pytest.approx(4.0, abs=0.05)
+    assert found["vbp_end_move8_uv"] == pytest.approx(2.0, abs=0.05)
     assert found["vbp_end_move10_uv"] == pytest.approx(0.0, abs=0.01)
 
 
