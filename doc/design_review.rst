@@ -220,7 +220,7 @@ The circuit was reviewed again once every row but headroom was met: the change s
    * - F3
      - System bench at ff_1v90_70C, 8-bit mode: vbp rose monotonically to 20.3 uV against 25 uV.
      - serious
-     - Source stepping left the operating point about 100 uV off on vbp, and the reference's 85 us pole dragged it back through the run (vbp hold bench, 200 us on the core alone). The transient decks converge their operating points at reltol 1e-4 with trtol 70, at about 4 % more CPU. system_post refuses a run whose vbp moves by more than 5 uV between its last two codes.
+     - Source stepping left the operating point about 100 uV off on vbp, and the reference's 85 us pole dragged it back through the run (vbp hold bench, 200 us on the core alone). The transient decks converge their operating points at reltol 1e-4 with trtol 70, at about 4 % more CPU. system_post refuses a run whose vbp moves more than 5 uV further from its operating point over the last 100 ns.
      - vbp_drift and function at every corner; ``make vbp-hold``; tests of system_post with vbp still moving in either mode
    * - F4
      - outp at 0.8 V, every corner: the on switch is in triode (headroom -305, -177 and -456 mV), so each cascode drain follows its output by 0.12 to 0.32 V and every capacitance from the drains to a bias line becomes a code-dependent error.
