@@ -908,7 +908,7 @@ At ff_1v90_70C in 8-bit mode vbp rose by 5.9, 13.0, 16.7, 18.2, 19.0, 19.5, 19.7
 
 The vbp hold bench (``make vbp-hold``, commit 401e505, build/sim_vbp_hold_ff2) holds code 255 in 8-bit mode on the core alone for 200 us at ff_1v90_70C. From an operating point reached by source stepping at the default reltol of 1e-3, as the whole-circuit benches reach theirs, vbp starts 111.9 uV below the operating point converged at reltol 1e-6 and climbs by 8.5, 13.5, 28.4, 51.8, 77.1 and 100.2 uV after 1, 5, 20, 50, 100 and 200 us. From the tight operating point it stays within 0.001 uV over 20 us. The climb goes on for hundreds of microseconds, as slow as the reference node's first pole at 1.87 kHz (85 us), so the 1.7 us system run saw only its start. Which node holds most of the error was not probed. A first attempt ran a tight ``op`` before each transient, but each analysis solves its own operating point from nothing, and the figures did not change (build/sim_sys_ff_tight).
 
-The system deck now runs at reltol 1e-4 with trtol 70, which converges the operating point and keeps the truncation error test as it was. The 8-bit half of the deck at ff_1v90_70C, run alone (build/f3_variants), took 214 s against 206 s, started vbp at 791.933 mV (the tight value of the hold bench) against 791.847 mV, and read a vbp drift of at most 1.8 uV and 0.047 LSB of error on both outputs. The whole system bench at ff_1v90_70C with the change (commit b875ce2, build/sim_sys_ff_rel4, extracted matrix) reads vbp_drift 8.1 uV, now at 10-bit code 149 just after the first large step, 1.8 uV in 8-bit mode, and a function error of 0.157 LSB against 0.210. At reltol 1e-4 with the default trtol the same half had not finished after 15 minutes and was stopped. system_post now also refuses a run whose vbp moves more than 5 uV further from its operating point over the last 100 ns, so a drift that has not ended gives no figure. Two simpler checks failed on good runs. A plain difference of windows 100 ns apart inside the last code refused every 10-bit run, because each code step kicks vbp by up to about 110 uV, which decays within the code. A difference between the last two codes at the same phase of the clock refused the 10-bit run at ss_1v70_0C (build/sim_sys_ss_1v70_0C_p8, +6.86 uV), whose last step from code 870 to 1023 kicks vbp by 94 uV, still 9.7 uV off in the last window but on its way back. Only a move away from the operating point is refused now, and that run reads a function error of 0.281 LSB and a vbp drift of 12.8 uV.
+The system deck now runs at reltol 1e-4 with trtol 70, which converges the operating point and keeps the truncation error test as it was. The 8-bit half of the deck at ff_1v90_70C, run alone (build/f3_variants), took 214 s against 206 s, started vbp at 791.933 mV (the tight value of the hold bench) against 791.847 mV, and read a vbp drift of at most 1.8 uV and 0.047 LSB of error on both outputs. The whole system bench at ff_1v90_70C with the change (commit b875ce2, build/sim_sys_ff_rel4, extracted matrix) reads vbp_drift 8.1 uV, now at 10-bit code 149 just after the first large step, 1.8 uV in 8-bit mode, and a function error of 0.157 LSB against 0.210. At reltol 1e-4 with the default trtol the same half had not finished after 15 minutes and was stopped. system_post now also refuses a run whose vbp moves more than 5 uV further from its operating point over the last 100 ns, so a drift that has not ended gives no figure. Two simpler checks failed on good runs. A plain difference of windows 100 ns apart inside the last code refused every 10-bit run, because each code step kicks vbp by up to about 110 uV, which decays within the code. A difference between the last two codes at the same phase of the clock refused the 10-bit run at ss_1v70_0C (build/sim_sys_ss_1v70_0C_p8, +6.86 uV), whose last step from code 870 to 1023 kicks vbp by 94 uV, still 9.7 uV off in the last window but on its way back. Only a move away from the operating point is refused now, and that run reads a function error of 0.281 LSB and a vbp drift of 12.8 uV. The mode-change bench had the same fault. Judged against the ideal level, its 8-bit to 10-bit run at ff_1v90_70C started from vbp 86 uV below the converged value, ended with vbp still 63 uV low and outp 0.59 LSB high and steady, and gave no recovery figure (build/sim_mc_ff, commit 57f2371). The mode-change and settling decks now take the same options. At ff_1v90_70C the mode change then recovers in 1.68 us up and 1.40 us down, with end errors of +0.090 and +0.064 LSB (build/sim_mc_ff_rel4), and the settling bench at tt still reads 37.3 ns and a 0.35 mV cascode excursion (build/sim_settle_tt_rel4), both on the decks of commit acb273a, which brought the options, extracted matrix.
 
 Cost of each sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~~
