@@ -138,3 +138,58 @@ def test_binary_all_holds_every_weight():
     assert all(levels[f"drive_b{bit}"] == 1.0 for bit in range(4))
     assert all(levels[f"drive_{cell}"] == 1.0 for cell in range(63))
     assert driver_levels(lines, 71)["drive_b0"] == 0.0
+
+
+def test_bypass_only_where_asked():
+    module = load_bench()
+    assert "option bypass=1" in module.deck("header.spice", "netlist.spice", "/tmp/run", bypass=True)
+    assert "option bypass" not in module.deck("header.spice", "netlist.spice", "/tmp/run", bypass=False)
+
+
+def fake_runs(module, monkeypatch, tmp_path, sweeps):
+    """Make each ngspice run write the next pair of sweeps, and record the decks it was given."""
+    import subprocess
+    decks = []
+
+    def run(command, cwd, capture_output, text):
+        decks.append(Path(command[-1]).read_text())
+        steps10, steps8 = sweeps[len(decks) - 1]
+        write_steps(Path(cwd) / "steps10.txt", steps10)
+        write_steps(Path(cwd) / "steps8.txt", steps8)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(module.subprocess, "run", run)
+    monkeypatch.setattr(module.core_deck, "missing_inputs", lambda: [])
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return decks
+
+
+def test_false_point_under_bypass_runs_again_without(tmp_path, monkeypatch, capsys):
+    module = load_bench()
+    false = sweep(15)
+    false[0] = false[1] = false[2] = 631e-6
+    decks = fake_runs(module, monkeypatch, tmp_path, [(sweep(63), false), (sweep(63), sweep(15))])
+    assert module.main() == 0
+    out = capsys.readouterr().out
+    assert len(decks) == 2
+    assert "option bypass=1" in decks[0] and "option bypass" not in decks[1]
+    assert "running the deck again without device bypass" in out
+    assert "inl10_lsb" in out
+
+
+def test_false_point_without_bypass_fails(tmp_path, monkeypatch):
+    module = load_bench()
+    false = sweep(15)
+    false[0] = 631e-6
+    fake_runs(module, monkeypatch, tmp_path, [(sweep(63), false), (sweep(63), false)])
+    with pytest.raises(module.core_deck.RepeatError, match="point 2 reads"):
+        module.main()
+
+
+def test_good_sweep_runs_once(tmp_path, monkeypatch, capsys):
+    module = load_bench()
+    decks = fake_runs(module, monkeypatch, tmp_path, [(sweep(63), sweep(15))])
+    assert module.main() == 0
+    assert len(decks) == 1
