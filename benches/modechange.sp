@@ -104,7 +104,9 @@ reset
 option method=gear
 option klu
 option noopiter gminsteps=0
-option reltol=1e-4 trtol=70
+* Source stepping did not reach this operating point at tt with reltol 1e-4,
+* and does at 3e-4, whose error at code 255 in 8-bit mode is too small to see.
+option reltol=3e-4 trtol=23
 save v(outp) v(outn) v(mode) v(replica) v(xdut.xcore.vbc_core) v(xdut.xcore.vbp) v(iref)
 alter vdirection dc=0
 tran 10n 5.8u

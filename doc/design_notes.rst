@@ -934,3 +934,11 @@ The headroom row was met at every corner (90.1, 83.2 and 97.8 mV at tt, ss_1v70_
 ~~~~~~~~~~~~~~~~~~~
 
 The vbc_ext replica (MPE on 16 copies of the reference cell, 4 uA) serves nothing in 8-bit mode. Gating its current would change the channel charge of its NMOS stacks, whose gates sit on iref with its 85 us pole, by an estimated 8 mV on iref, so it was not tried. The replica now runs on 10 copies at 2.5 uA in both modes, with nothing switched. MPE, deep in strong inversion, would have put vbc_ext 174 to 197 mV above vbc_core at half its current, so it is now W 1.2 um L 5.6 um, which holds vbc_ext within 1.1 mV of vbc_core at every corner (bias testbench: -0.51, -1.03 and -0.75 mV, 39.44 uA against 40.94 uA). A first try with 8 copies at 2 uA and L 6.9 um (commit 35421d6) saved 3.6 uW, but the second operating point of the mode-change bench at ss_1v70_0C did not converge, and at tt the 10-bit vbp drift doubled to -15.2 uV, probably because the replica's source resistance doubled to 150 kOhm. With 10 copies the system bench at tt read 0.1988 mW in 8-bit mode and 0.5455 mW in 10-bit mode (commit 715550f, build/sim_p8b_sys_tt of that worktree, extracted matrix), and the mode change at tt and ss_1v70_0C recovered in 1.74 us with iref moving by at most 0.19 mV. With the converged operating points the merged circuit reads at ff_1v90_70C a function error of 0.167 LSB, a vbp drift of 13.3 uV (10-bit, code 149), a mode-change recovery of 1.80 us and end errors of +0.100 and +0.059 LSB (commit c18695d, build/sim_sys_ff_p8 and build/sim_mc_ff_p8). The replica's higher source resistance about doubles the 10-bit vbp drift after the first large code step (8.1 uV before at ff_1v90_70C).
+
+First clean-clone CI of these changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of commit 30ee950 (empty HOME) passed its tests (548 passed, 3 listed misses) and caught all four planted faults, but ended SIGNOFF FAIL on two runs that gave no value, in 34.3 minutes and 114.3 CPU-minutes.
+
+- Linearity, tt sample 12: the first three points of the 8-bit sweep read 631 uA, and the fourth point, a repeat of the zero point, 0.12 nA, so the bench refused the run. A copy of the deck with device bypass off read the right currents from the first point (build/exp_lin/b0 against b1 outside the project tree), so the false point came from bypass, which never loaded the skipped devices again. Bypass stays, because it cuts a linearity run's CPU to about a third, but when a repeated zero point moves, the bench now runs the deck again without it, and that run must pass the same check. The bench on that sample's netlist took the second run and read inl10 0.8263 and dnl8 0.2036 LSB. The model bench runs without bypass, since it has five runs.
+- Mode change, tt: source stepping failed for the second operating point (10-bit mode at code 0) at reltol 1e-4, so the run started from a transient operating point and outp read 129.5 LSB against 255 before the change. The same run alone failed again with gmin stepping allowed and with 100 source steps, and passed at reltol 3e-4 with trtol 23 (recovery 1.37 us, end error +0.023 LSB, build outside the project tree). The second run now takes those options. Its level in 8-bit mode at code 255 is a quarter of the first run's, so the looser operating point moves it by under 0.1 LSB by the estimate from the fast corner.
