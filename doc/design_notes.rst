@@ -938,7 +938,7 @@ The vbc_ext replica (MPE on 16 copies of the reference cell, 4 uA) serves nothin
 First clean-clone CI of these changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of commit 30ee950 (empty HOME) passed its tests (548 passed, 3 listed misses) and caught all four planted faults, but ended SIGNOFF FAIL on two runs that gave no value, in 34.3 minutes and 114.3 CPU-minutes.
+The clean-clone ``.ci/run`` of commit 30ee950 (empty HOME) passed its tests (548 passed, 3 listed misses) and caught every planted fault (four entries in the circuit's configuration and the layout fault of the matrix's), but ended SIGNOFF FAIL on two runs that gave no value, in 34.3 minutes and 114.3 CPU-minutes.
 
-- Linearity, tt sample 12: the first three points of the 8-bit sweep read 631 uA, and the fourth point, a repeat of the zero point, 0.12 nA, so the bench refused the run. A copy of the deck with device bypass off read the right currents from the first point (build/exp_lin/b0 against b1 outside the project tree), so the false point came from bypass, which never loaded the skipped devices again. Bypass stays, because it cuts a linearity run's CPU to about a third, but when a repeated zero point moves, the bench now runs the deck again without it, and that run must pass the same check. The bench on that sample's netlist took the second run and read inl10 0.8263 and dnl8 0.2036 LSB. The model bench runs without bypass, since it has five runs.
+- Linearity, tt sample 12: the first three points of the 8-bit sweep read 631 uA, and the fourth point, a repeat of the zero point, 0.12 nA, so the bench refused the run. A copy of the deck with device bypass off read the right currents from the first point (two copies of the run folder outside the project tree), so the false point came from bypass, which never loaded the skipped devices again. Bypass stays, because it cuts a linearity run's CPU to about a third, but when a repeated zero point moves, the bench now runs the deck again without it, and that run must pass the same check. The bench on that sample's netlist took the second run and read inl10 0.8263 and dnl8 0.2036 LSB. The model bench runs without bypass, since it has five runs.
 - Mode change, tt: source stepping failed for the second operating point (10-bit mode at code 0) at reltol 1e-4, so the run started from a transient operating point and outp read 129.5 LSB against 255 before the change. The same run alone failed again with gmin stepping allowed and with 100 source steps, and passed at reltol 3e-4 with trtol 23 (recovery 1.37 us, end error +0.023 LSB, build outside the project tree). The second run now takes those options. Its level in 8-bit mode at code 255 is a quarter of the first run's, so the looser operating point moves it by under 0.1 LSB by the estimate from the fast corner.
