@@ -17,7 +17,7 @@ import waveform  # noqa: E402
 MODES = {10: 63, 8: 15}
 
 
-def deck(header, netlist, directory, bypass=True):
+def deck(header, netlist, directory):
     lines = core_deck.circuit("ragscale linearity, cell currents at every unary step and binary weight",
                               header, netlist)
     lines += [
@@ -28,7 +28,7 @@ def deck(header, netlist, directory, bypass=True):
         "vstep step 0 0",
     ]
     lines += core_deck.driver_sources()
-    lines += core_deck.control_start(directory, bypass)
+    lines += core_deck.control_start(directory)
     lines += [
         f"dc vstep 0 {len(core_deck.sweep_labels(MODES[10])) - 1} 1",
         f"wrdata {directory}/steps10.txt i(vmeas_p)",
@@ -66,32 +66,21 @@ def main():
         print(f"linearity: {path} not found (run make first)", file=sys.stderr)
         return 2
 
-    # write and run the deck, with device bypass first
-    # A false point under bypass shows as a repeated zero point that moved, and
-    # the deck is then run again without bypass, whose answer must hold too.
+    # write and run the deck
     core_deck.write_compat(directory, "linearity")
     deck_path = Path(directory) / "linearity.sp"
-    for bypass in (True, False):
-        deck_path.write_text(deck(header, netlist, directory, bypass))
-        print("linearity: running ngspice on", deck_path, "with device bypass" if bypass else "without device bypass",
-              flush=True)
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
-                                capture_output=True, text=True)
-        (Path(directory) / "ngspice.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            print(f"linearity: ngspice failed with exit {result.returncode}, see ngspice.log", file=sys.stderr)
-            return 1
-        try:
-            cell_records = records(directory)
-            break
-        except core_deck.RepeatError as error:
-            if not bypass:
-                raise
-            print(f"linearity: {error}; running the deck again without device bypass", flush=True)
+    deck_path.write_text(deck(header, netlist, directory))
+    print("linearity: running ngspice on", deck_path, flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
+                            capture_output=True, text=True)
+    (Path(directory) / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print(f"linearity: ngspice failed with exit {result.returncode}, see ngspice.log", file=sys.stderr)
+        return 1
 
     # combine cell currents
     record_path = Path(directory) / "cells.txt"
-    record_path.write_text("# mode label outp current (A)\n" + "\n".join(cell_records) + "\n")
+    record_path.write_text("# mode label outp current (A)\n" + "\n".join(records(directory)) + "\n")
     return linearity.main([str(record_path), "--curve", str(Path(directory) / "curve.csv")])
 
 

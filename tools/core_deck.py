@@ -53,10 +53,6 @@ def driver_sources(binary_all=False):
     return lines
 
 
-class RepeatError(RuntimeError):
-    """A repeated point of a step sweep moved, so the DC state depends on the path."""
-
-
 def point_currents(step, current, unary_count, where, tolerance=1e-12):
     """Return {label: current} from a step sweep written in sweep_labels order.
 
@@ -73,7 +69,7 @@ def point_currents(step, current, unary_count, where, tolerance=1e-12):
             raise RuntimeError(f"{where}: point {index} is at step {value}")
         if label in currents:
             if abs(current[index] - currents[label]) > tolerance:
-                raise RepeatError(f"{where}: point {index} reads {current[index]:.6e} A at {label},"
+                raise RuntimeError(f"{where}: point {index} reads {current[index]:.6e} A at {label},"
                                    f" against {currents[label]:.6e} A at point 0")
             continue
         currents[label] = float(current[index])
@@ -107,9 +103,9 @@ def circuit(title, header, netlist):
     ]
 
 
-def control_start(directory, bypass=False):
+def control_start(directory):
     """Return the first lines of the control block, up to the first analysis."""
-    lines = [
+    return [
         "",
         ".control",
         "set num_threads=1",
@@ -123,23 +119,16 @@ def control_start(directory, bypass=False):
         "set ngbehavior=ps",
         f"source {directory}/compat.txt",
         "option klu",
-        # Tighten vntol, because outp sits at 0.3 uV at code 0 and 0.7 mV at
-        # b0, where the default 1 uV would let the current err by 0.4 nA. Send
-        # a point whose continuation fails straight to gmin stepping, since the
-        # direct attempt from the junction guesses has almost never converged
-        # on this core.
-        "option noopiter vntol=1e-8",
+        # Bypass the load of every device whose terminals have not moved since
+        # the last iteration. One driver flips at a point and the rest of the
+        # core stands still, so the load, four fifths of the DC time, falls to
+        # about a quarter. Tighten vntol, because outp sits at 0.3 uV at code 0
+        # and 0.7 mV at b0, where the default 1 uV would let the current err by
+        # 0.4 nA. Send a point whose continuation fails straight to gmin
+        # stepping, since the direct attempt from the junction guesses has
+        # almost never converged on this core.
+        "option noopiter bypass=1 vntol=1e-8",
     ]
-    if bypass:
-        # Skip the load of every device whose terminals have not moved. One
-        # driver flips at a point and the rest of the core stands still, so
-        # the load, four fifths of the DC time, falls to about a quarter. It
-        # can hold a false first point, though: one tt sample's 8-bit sweep
-        # started at 631 uA and kept it for three points, because the devices
-        # that it skipped were never loaded again. The repeated zero points
-        # catch that.
-        lines.append("option bypass=1")
-    return lines
 
 
 def write_compat(directory, bench):
