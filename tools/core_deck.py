@@ -119,15 +119,14 @@ def control_start(directory):
         "set ngbehavior=ps",
         f"source {directory}/compat.txt",
         "option klu",
-        # Bypass the load of every device whose terminals have not moved since
-        # the last iteration. One driver flips at a point and the rest of the
-        # core stands still, so the load, four fifths of the DC time, falls to
-        # about a quarter. Tighten vntol, because outp sits at 0.3 uV at code 0
-        # and 0.7 mV at b0, where the default 1 uV would let the current err by
-        # 0.4 nA. Send a point whose continuation fails straight to gmin
-        # stepping, since the direct attempt from the junction guesses has
-        # almost never converged on this core.
-        "option noopiter bypass=1 vntol=1e-8",
+        # Tighten vntol, because outp sits at 0.3 uV at code 0 and 0.7 mV at
+        # b0, where the default 1 uV would let the current err by 0.4 nA. Send
+        # a point whose continuation fails straight to gmin stepping, since the
+        # direct attempt from the junction guesses has almost never converged
+        # on this core. Device bypass is left off, although it cut a run's CPU
+        # to about a third: in two tt samples it held the first points of the
+        # 8-bit sweep at a false state of about 631 uA.
+        "option noopiter vntol=1e-8",
     ]
 
 
