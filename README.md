@@ -47,41 +47,45 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ed6b699 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). That run passed its tests (490 passed, 3 listed misses) and caught all four planted faults. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS. The commits after ed6b699 change the documents, the plots drawn from that run, the size of the matrix plot, which CI does not draw, and the way the linearity and model benches write their decks: the linearity deck is the same to the byte, and the model deck differs only in the order of its lines.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 7e4b776 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). The drawn matrix is extracted with capacitance only, and the other blocks are simulated on their schematics. That run passed its tests (548 passed, 3 listed misses) and caught every planted fault. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dnl_8bit | at most 0.5 LSB | 0.319 | 0.335 | 0.296 | met |
-| inl_10bit | at most 1.5 LSB | 0.819 | 0.849 | 0.767 | met |
-| inl_10bit_stretch | at most 1.0 LSB | 0.819 | 0.849 | 0.767 | met (stretch) |
-| full_scale_10bit | 248.32 to 263.68 uA | 255.74 | 255.69 | 255.77 | met |
+| dnl_8bit | at most 0.5 LSB | 0.233 | 0.241 | 0.220 | met |
+| inl_10bit | at most 1.5 LSB | 0.826 | 0.858 | 0.775 | met |
+| inl_10bit_stretch | at most 1.0 LSB | 0.826 | 0.858 | 0.775 | met (stretch) |
+| full_scale_10bit | 248.32 to 263.68 uA | 255.74 | 255.70 | 255.77 | met |
 | full_scale_8bit | 62.08 to 65.92 uA | 63.755 | 63.745 | 63.761 | met |
-| full_scale_10bit_mismatch (own) | 248.32 to 263.68 uA | 254.85 to 257.21 | 254.77 to 257.24 | 254.95 to 257.14 | met |
-| full_scale_8bit_mismatch (own) | 62.08 to 65.92 uA | 63.51 to 64.11 | 63.49 to 64.12 | 63.53 to 64.10 | met |
-| output_compliance | at most 0.5 LSB | 0.063 | 0.053 | 0.070 | met |
+| full_scale_10bit_mismatch (own) | 248.32 to 263.68 uA | 254.83 to 257.29 | 254.74 to 257.32 | 254.94 to 257.21 | met |
+| full_scale_8bit_mismatch (own) | 62.08 to 65.92 uA | 63.44 to 64.03 | 63.42 to 64.03 | 63.47 to 64.02 | met |
+| output_compliance | at most 0.5 LSB | 0.063 | 0.053 | 0.069 | met |
 | zero_code (at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
 | zero_code_outn (own, at 70 C) | at most 0.1 LSB | 0.00049 | 0.00046 | 0.00052 | met |
-| settling | at most 150 ns | 37.3 | 37.6 | 36.1 | met |
-| cascode_excursion (own) | at most 50 mV | 0.34 | 0.43 | 0.30 | met |
-| function_typical | at most 0.5 LSB | 0.047 | | | met |
-| function | at most 0.5 LSB | 0.047 | 0.265 | 0.210 | met |
-| vbp_drift (own) | at most 25 uV | 7.1 | 9.2 | 20.3 | met |
-| power_10bit | at most 1.0 mW | 0.548 | | | met |
-| power_8bit | at most 0.3 mW | 0.2015 | | | met |
-| power_8bit_stretch | at most 0.2 mW | 0.2015 | | | missed (stretch) |
-| modechange_recovery (own) | at most 5 us | 1.62 | 1.66 | 1.65 | met |
-| modechange_vbc_core (own) | at most 10 mV | 3.18 | 2.27 | 4.22 | met |
-| headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending after three attempts |
-| model_agreement (model against transistors, 4 samples) | at most 0.2 LSB | 0.0072 | | | met |
+| settling | at most 150 ns | 37.2 | 37.9 | 36.2 | met |
+| cascode_excursion (own) | at most 50 mV | 0.35 | 0.38 | 0.30 | met |
+| function_typical | at most 0.5 LSB | 0.063 | | | met |
+| function | at most 0.5 LSB | 0.063 | 0.281 | 0.167 | met |
+| vbp_drift (own) | at most 25 uV | 11.4 | 12.8 | 13.3 | met |
+| power_10bit | at most 1.0 mW | 0.5455 | | | met |
+| power_8bit | at most 0.3 mW | 0.1987 | | | met |
+| power_8bit_stretch | at most 0.2 mW | 0.1987 | | | met (stretch) |
+| modechange_recovery (own) | at most 5 us | 1.74 | 1.73 | 1.80 | met |
+| modechange_vbc_core (own) | at most 10 mV | 3.21 | 2.26 | 4.22 | met |
+| headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending after the attempts in the design notes |
+| model_agreement (model against transistors, 4 samples) | at most 0.2 LSB | 0.0064 to 0.0082 | | | met |
+| model_full_scale_10bit (own, model) | 248.32 to 263.68 uA | 255.74 | | | met |
 | logic_bench (RTL and gates, Icarus) | 0 failures | 0 | | | met |
 | logic_reset (RTL and gates, Icarus) | 0 unknown outputs | 0 | | | met |
+| routed_bench, routed_reset (own, routed netlist, Icarus) | 0 failures, 0 unknown outputs | 0, 0 | | | met |
 | flow_routing (OpenROAD, sky130hd) | 0 violations | 0 | | | met |
 | flow_setup_slow, flow_hold_slow (5 % derate) | at least 0 ns | 2.124, 0.927 | | | met |
 | flow_setup_fast, flow_hold_fast (5 % derate) | at least 0 ns | 3.725, 0.318 | | | met |
-| matrix_weights (matrix, extracted) | at most 0.5 LSB | 0.0098 | 0.0112 | 0.0084 | met |
-| matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | 0.217, 16 samples | | | met |
+| matrix_weights (matrix, extracted) | at most 0.5 LSB | 0.0098 | 0.0110 | 0.0083 | met |
+| matrix_weights_mismatch (matrix, extracted) | at most 0.5 LSB | 0.219, 16 samples | | | met |
 
-The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, rising by about 0.12 to 0.32 V over the corners as outp goes from 0.2 to 0.8 V (the fall of the cascode's margin in the headroom bench of that run). The drawn matrix keeps that movement away from the bias lines. Its met3 vdd plane over the units is one net, tied to vdd between every pair of units, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate (capacitance-only extraction of commit aa03765, whose matrix is the one of this release). The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of 200 ns at tt, about one code period (3.63 kOhm and 55 pF from an AC run of the core with the extracted matrix, `make bias-poles` on commit 4deef09). The 8-bit power stretch row is missed by 1.5 uW because of that diode current. The four planted faults are each caught in that run: the vbc diode drawn at the cascode's size by output_compliance, the bias's vbp sink left at 64 units by full_scale_10bit (a patched copy run once at tt outside CI also read 127.88 uA of full scale on the model bench), a row and a column thermometer swapped in the RTL by logic_bench, and the binary slot moved off the centre of the drawn matrix by the layout test. The design notes record each failure met and its fix, and the three attempts at the headroom row.
+The on switch is in triode at the top of the output range, at every corner, so the headroom row fails and each cell's cascode drain follows the output that it steers to, rising by about 0.12 to 0.32 V over the corners as outp goes from 0.2 to 0.8 V (the fall of the cascode's margin in the headroom bench of the CI run of commit ed6b699, whose switch is the one of this release). Three on levels for the switch gates have been tried and are recorded in the design notes with their figures: the last one met the headroom row at every corner but its rail recovered too slowly from the falling gates, and the whole circuit's 10-bit operating point could not be reached, so it was taken out. The drawn matrix keeps the drains' movement away from the bias lines. Its met3 vdd plane over the units is one net, so the output tracks couple only 9.95 fF into vbp, and a vdd line runs between every two bias lines, which leaves 7.7 fF between vbc_core and vbc_gate (capacitance-only extraction of commit aa03765, whose matrix is the one of this release). The vbp diode has 128 units at 32 uA, so vbp recovers from what remains with a time constant of 200 ns at tt, about one code period (3.63 kOhm and 55 pF from an AC run of the core with the extracted matrix, `make bias-poles` on commit 4deef09). The transient benches converge their operating points at reltol 1e-4 (3e-4 for the mode change's second run), because source stepping at the default tolerance left vbp about 100 uV off, which then crept back through the run as false drift. The vbc_ext replica runs at 2.5 uA in both modes, which meets the 8-bit power stretch goal at tt. The planted faults are each caught in that run: the vbc diode drawn at the cascode's size by output_compliance, the bias's vbp sink left at 64 units by full_scale_10bit and by the model's model_full_scale_10bit, a row and a column thermometer swapped in the RTL by logic_bench, and the binary slot moved off the centre of the drawn matrix by the layout test. The design notes record each failure met and its fix.
+
+After a change from 8-bit to 10-bit mode at code 1023, outp rises to 1280, 1274 and 1282 LSB at tt, ss_1v70_0C and ff_1v90_70C before it recovers, and after the change back at code 255 to 267, 271 and 265 LSB (mode-change bench of the same run). The datasheet shows the waveform.
 
 Outside CI, the model over 1000 mismatch draws (`make model-yield` on commit 28ee77d) met the 8-bit DNL and 10-bit INL limits in every draw and the 1 LSB INL stretch goal in 995 of them (worst 1.087 LSB), and the power-up bench (`make powerup` on commit 767b4bc, same circuit) puts outp within 0.5 LSB 925, 895 and 977 us after vdd at tt, ss_1v70_0C and ff_1v90_70C. The datasheet (doc/datasheet.rst) holds the characteristics table of the same CI run, its curves and these records.
 
@@ -118,19 +122,19 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells. The transient benches use KLU and reach their operating point by source stepping with reset held low.
 
-The time of each bench comes from the CI run of commit ed6b699, one ngspice thread a run with four runs at once, as the wall time of each run folder:
+The time of each bench comes from the CI run of commit 7e4b776, one ngspice thread a run with four runs at once, as the wall time of each run folder (from its first to its last file):
 
-| Bench | Runs in CI | Time a run | CPU time in all |
+| Bench | Runs in CI | Time a run | Time in all |
 |---|---|---|---|
-| linearity | 16 samples x 3 corners | 1.2 to 2.3 min | 74 min |
-| fullscale, compliance, zerocode, headroom | 3 corners each | 0.8 to 3.0 min | 22 min |
-| system | 3 corners | 6.5 to 8.0 min, both modes | 22 min |
-| settling | 3 corners | 4.7 to 5.4 min | 15 min |
-| modechange | 3 corners | 4.9 to 5.2 min | 15 min |
-| model | 4 samples at tt | 2.3 to 2.9 min | 11 min |
-| logic | once | 0.1 min | 0.1 min |
-| flow | once, two cores | 1.9 min | about 2 min |
-| planted faults (compliance, fullscale, logic) | 3 faults | | 4.8 min of wall time |
-| matrix (own configuration) | 3 corners and 16 samples at tt, with DRC, LVS and extraction | | 2.5 min of wall time |
+| linearity | 16 samples x 3 corners | 0.7 to 1.4 min | 45.6 min |
+| fullscale, compliance, zerocode, headroom | 3 corners each | 0.5 to 2.1 min | 10.5 min |
+| system | 3 corners | 4.8 to 6.0 min, both modes | 16.3 min |
+| settling | 3 corners | 3.9 to 4.4 min | 12.6 min |
+| modechange | 3 corners | 3.1 to 3.6 min | 10.1 min |
+| model | nominal and 4 samples at tt | 1.1 to 1.4 min | 6.6 min |
+| logic | once | 0.04 min | 0.04 min |
+| flow, with the routed netlist in Icarus | once, two cores | 1.2 min | about 1.5 min |
+| planted faults (compliance, fullscale, model, logic) | 4 faults, run side by side | | 182 s of wall time |
+| matrix (own configuration) | 3 corners and 16 samples at tt, with DRC, LVS and extraction | | 1.5 min of wall time |
 
-A linearity run holds about 3.4 GB and a whole-circuit transient run about 5 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit ed6b699 took 51.5 minutes on 8 cores and 181 CPU-minutes (user and system time of the run, tests 3.1 minutes of wall time), so a 2-core machine would take about 95 minutes.
+A linearity run holds about 3.4 GB and a whole-circuit transient run about 4.65 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit 7e4b776 took 34.0 minutes on 8 cores and 118.1 CPU-minutes (user and system time of the run, tests 2.9 minutes of wall time). That is over the 30 minutes that the specification aims at, and a 2-core machine would take about 65 minutes. The DC sweeps first ran with device bypass, which cut a linearity run to about a third of its CPU, but bypass held false points in two tt samples, so it was taken out again (design notes, cost of each sign-off run). The clean-clone CI of commit 9acfd79 had taken 40.2 minutes and 141.5 CPU-minutes.
