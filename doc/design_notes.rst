@@ -943,4 +943,4 @@ The clean-clone ``.ci/run`` of commit 30ee950 (empty HOME) passed its tests (548
 - Linearity, tt sample 12: the first three points of the 8-bit sweep read 631 uA, and the fourth point, a repeat of the zero point, 0.12 nA, so the bench refused the run. A copy of the deck with device bypass off read the right currents from the first point (two copies of the run folder outside the project tree), so the false point came from bypass, which never loaded the skipped devices again. Bypass stays, because it cuts a linearity run's CPU to about a third, but when a repeated zero point moves, the bench now runs the deck again without it, and that run must pass the same check. The bench on that sample's netlist took the second run and read inl10 0.8263 and dnl8 0.2036 LSB. The model bench runs without bypass, since it has five runs.
 - Mode change, tt: source stepping failed for the second operating point (10-bit mode at code 0) at reltol 1e-4, so the run started from a transient operating point and outp read 129.5 LSB against 255 before the change. The same run alone failed again with gmin stepping allowed and with 100 source steps, and passed at reltol 3e-4 with trtol 23 (recovery 1.37 us, end error +0.023 LSB, build outside the project tree). The second run now takes those options. Its level in 8-bit mode at code 255 is a quarter of the first run's, so the looser operating point moves it by under 0.1 LSB by the estimate from the fast corner.
 
-The clean-clone ``.ci/run`` of commit 7e4b776 (empty HOME) then exited 0 in 34.0 minutes and 118.1 CPU-minutes: tests 548 passed with 3 listed misses, ragscale SIGNOFF OPEN with 29 of 30 spec items met and headroom on the pending list, all four fault entries caught, and ragscale_matrix SIGNOFF PASS. Every figure outside the linearity rows equals that of the run of commit f305abc, whose decks differed only by device bypass in the DC sweeps. A second clean-clone run of commit f305abc, with bypass and its rerun on a moved zero point, had ended SIGNOFF FAIL because bypass held the b0 point of the 8-bit sweep at 632 uA in tt sample 6 and at about 597 uA in one ss_1v70_0C sample, where no repeated zero point could see it. Without bypass the linearity runs took 45.6 minutes of run time against 34.2, and the whole CI stays 4 minutes over the 30 minutes that the specification aims at. The longest fault, the vbc diode at the compliance bench's three corners, takes about 3 minutes after the runs, and the tests about 3 minutes before them.
+The clean-clone ``.ci/run`` of commit 7e4b776 (empty HOME) then exited 0 in 34.0 minutes and 118.1 CPU-minutes: tests 548 passed with 3 listed misses, ragscale SIGNOFF OPEN with 29 of 30 spec items met and headroom on the pending list, all four fault entries caught, and ragscale_matrix SIGNOFF PASS. Every figure outside the linearity rows equals that of the run of commit f305abc, whose decks differed only by device bypass in the DC sweeps. A second clean-clone run of commit f305abc, with bypass and its rerun on a moved zero point, had ended SIGNOFF FAIL because bypass held the b0 point of the 8-bit sweep at 632 uA in tt sample 6 and at 533 uA in ss_1v70_0C sample 16, where no repeated zero point could see it. Without bypass the linearity runs took 45.6 minutes of run time against 34.2, and the whole CI stays 4 minutes over the 30 minutes that the specification aims at. The longest fault, the vbc diode at the compliance bench's three corners, takes about 3 minutes after the runs, and the tests about 3 minutes before them.

@@ -124,8 +124,8 @@ def control_start(directory):
         # a point whose continuation fails straight to gmin stepping, since the
         # direct attempt from the junction guesses has almost never converged
         # on this core. Device bypass is left off, although it cut a run's CPU
-        # to about a third: in two tt samples it held the first points of the
-        # 8-bit sweep at a false state of about 631 uA.
+        # to about a third: in three samples it held points of the 8-bit sweep
+        # at false states of 533 to 632 uA.
         "option noopiter vntol=1e-8",
     ]
 
