@@ -245,5 +245,5 @@ The circuit was reviewed again once every row but headroom was met: the change s
    * - E2
      - `.ci/run` on a clean clone of commit 9acfd79 took 40.2 minutes and 141.5 CPU-minutes, against the specification's aim of 30 minutes, and a later machine may have 2 cores.
      - serious
-     - The DC sweeps change one driver a step with load bypass and no plain Newton start (112 to 39 s of CPU a linearity run), the DC benches skip the failing plain Newton start, and the transient decks save only what their post scripts read (22 to 27 % less CPU). Memory a run barely fell, so the sign-off still runs four runs at once.
+     - The DC sweeps change one driver a step and skip the plain Newton start (a linearity run from 112 to about 70 s of CPU), the DC benches skip the failing plain Newton start, and the transient decks save only what their post scripts read (22 to 27 % less CPU). Device bypass cut a linearity run to 39 s but held false points in three samples and was taken out. Memory a run barely fell, so the sign-off still runs four runs at once. The CI run of commit 7e4b776 took 34.0 minutes and 118.1 CPU-minutes, 4 minutes over the 30 minutes aimed at.
      - the CPU table in the README, from one CI run on a clean clone
