@@ -78,8 +78,8 @@ option method=gear
 * rung fails on this circuit.
 option klu
 option noopiter gminsteps=0
-* Source stepping stops at the default reltol of 1e-3 some tens of uV off on
-* vbp, which the reference's 85 us pole then drags back through the run.
+* Source stepping stops at the default reltol of 1e-3 about 100 uV off on
+* vbp at ff_1v90_70C, which the reference's 85 us pole drags back through the run.
 * reltol of 1e-4 converges the operating point, and trtol of 70 keeps the
 * truncation error test, and so the time step, as it was.
 option reltol=1e-4 trtol=70
