@@ -64,9 +64,9 @@ build/cells/ragscale_logic.spice: build/logic/ragscale_logic.spice tools/cellfil
 	$(PYTHON) tools/cellfile.py $@ $<:ragscale_logic \
 	    --library $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-# Run the project's own tests
+# Run the project's own tests, each file on one of four workers
 test: cells
-	$(PYTHON) -m pytest tests
+	$(PYTHON) -m pytest -n 4 --dist loadgroup tests
 
 # Run the sign-off
 # A whole-circuit transient run holds about 5 GB and a linearity run 3.4 GB,

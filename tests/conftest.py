@@ -15,6 +15,17 @@ def pytest_configure(config):
         config.option.verbose = 1
 
 
+# Both logic test files run make on mk/logic.mk, which writes the same build files
+SHARED_GROUPS = {"test_logic.py": "logic", "test_logic_bench.py": "logic"}
+
+
+def pytest_collection_modifyitems(items):
+    # Keep each file on one worker, so its module and session fixtures run once
+    for item in items:
+        name = item.path.name
+        item.add_marker(pytest.mark.xdist_group(SHARED_GROUPS.get(name, name)))
+
+
 @pytest.fixture
 def built_cells():
     """The cell files that make cells writes, which every sign-off netlist includes."""
