@@ -9,8 +9,17 @@ xload_n outn 0 front_end_load
 .control
 set num_threads=1
 
-* Start each point in gmin stepping, with large steps, because every DC point
-* is solved from scratch and plain Newton never converges on the drivers.
+* Leave HSPICE compatibility once the netlist is read. In that mode every
+* point of a DC sweep is solved from scratch through gmin stepping, while a
+* plain sweep starts each point from the last. The flags are set whenever a
+* file is read, so an empty script carries the new setting.
+set ngbehavior=ps
+source benches/compat_ps.txt
+* KLU factors the core's matrix at a small part of the cost of the default
+* solver, whose reordering took most of the time of each operating point.
+option klu
+* Start the first point in gmin stepping, with large steps, because plain
+* Newton never converges on the drivers from the junction guesses.
 option noopiter gminfactor=1000
 
 * sweep outp over the front end's input range

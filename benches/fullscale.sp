@@ -12,6 +12,9 @@ set num_threads=1
 * Plain Newton from the start fails its 100 iterations on the core, so go
 * straight to the gmin steps, which reach the same point.
 option noopiter
+* KLU factors the core's matrix at a small part of the cost of the default
+* solver, whose reordering took most of the time of each operating point.
+option klu
 
 * 10-bit full scale
 op
