@@ -69,11 +69,12 @@ test: cells
 	$(PYTHON) -m pytest -n 4 --dist loadgroup tests
 
 # Run the sign-off
-# A whole-circuit transient run holds about 5 GB and a linearity run 3.4 GB,
-# so at most four runs go at once to keep a 24 GB machine out of memory.
+# A whole-circuit transient run holds about 4.7 GB and a linearity run 3.3 GB,
+# so at most four runs go at once to keep a 24 GB machine out of memory. A run
+# of the matrix alone holds about 1.8 GB, so its configuration takes eight.
 signoff: all
 	signoff run -j 4 signoff/ragscale.toml; status=$$?; \
-	signoff run -j 4 signoff/ragscale_matrix.toml || status=1; \
+	signoff run -j 8 signoff/ragscale_matrix.toml || status=1; \
 	exit $$status
 
 # Run the tests, then the sign-off

@@ -38,8 +38,11 @@ vmode mode_source 0 {vdd}
 xbuffer_mode mode_source 0 0 vdrive vdrive mode sky130_fd_sc_hd__buf_2
 
 * code sequences, each code held for one clock from its falling edge
-vseq10 seq10 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 298 600n 298 600.01n 447 800n 447 800.01n 579 1000n 579 1000.01n 732 1200n 732 1200.01n 870 1400n 870 1400.01n 1023)
-vseq8 seq8 0 pwl(0 0 200n 0 200.01n 149 400n 149 400.01n 42 600n 42 600.01n 179 800n 179 800.01n 76 1000n 76 1000.01n 214 1200n 214 1200.01n 105 1400n 105 1400.01n 255)
+* Each code jumps within 1 fs, so no time point falls inside the step and no
+* bit passes through the codes in between. A 10 ps ramp put some 55 time
+* points into each large step as the bits toggled through every code.
+vseq10 seq10 0 pwl(0 0 200n 0 200.000001n 149 400n 149 400.000001n 298 600n 298 600.000001n 447 800n 447 800.000001n 579 1000n 579 1000.000001n 732 1200n 732 1200.000001n 870 1400n 870 1400.000001n 1023)
+vseq8 seq8 0 pwl(0 0 200n 0 200.000001n 149 400n 149 400.000001n 42 600n 42 600.000001n 179 800n 179 800.000001n 76 1000n 76 1000.000001n 214 1200n 214 1200.000001n 105 1400n 105 1400.000001n 255)
 bcode code_value 0 V = v(mode_source) > {vdd / 2} ? v(seq10) : v(seq8)
 
 * code bits, one buffer a pin
