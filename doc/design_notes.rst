@@ -944,3 +944,41 @@ The clean-clone ``.ci/run`` of commit 30ee950 (empty HOME) passed its tests (548
 - Mode change, tt: source stepping failed for the second operating point (10-bit mode at code 0) at reltol 1e-4, so the run started from a transient operating point and outp read 129.5 LSB against 255 before the change. The same run alone failed again with gmin stepping allowed and with 100 source steps, and passed at reltol 3e-4 with trtol 23 (recovery 1.37 us, end error +0.023 LSB, build outside the project tree). The second run now takes those options. Its level in 8-bit mode at code 255 is a quarter of the first run's, so the looser operating point moves it by under 0.1 LSB by the estimate from the fast corner.
 
 The clean-clone ``.ci/run`` of commit 7e4b776 (empty HOME) then exited 0 in 34.0 minutes and 118.1 CPU-minutes: tests 548 passed with 3 listed misses, ragscale SIGNOFF OPEN with 29 of 30 spec items met and headroom on the pending list, all four fault entries caught, and ragscale_matrix SIGNOFF PASS. Every figure outside the linearity rows equals that of the run of commit f305abc, whose decks differed only by device bypass in the DC sweeps. A second clean-clone run of commit f305abc, with bypass and its rerun on a moved zero point, had ended SIGNOFF FAIL because bypass held the b0 point of the 8-bit sweep at 632 uA in tt sample 6 and at 533 uA in ss_1v70_0C sample 16, where no repeated zero point could see it. Without bypass the linearity runs took 45.6 minutes of run time against 34.2, and the whole CI stays 4 minutes over the 30 minutes that the specification aims at. The longest fault, the vbc diode at the compliance bench's three corners, takes about 3 minutes after the runs, and the tests about 3 minutes before them.
+
+CI time, second cut
+~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI of commit 210e36b took 36.3 minutes and 125.4 CPU-minutes. The sign-off starts its runs in the order of the rows, and the locked rows come first, so the 48 linearity runs start first and the mode-change runs last. Each deck of commit 210e36b was run again at tt by ngspice alone with ``rusage all``, one run at a time or beside others as stated (run folders outside the project tree, schematic blocks and extracted matrix):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Where the time went
+   * - linearity, sample 1, 87 s
+     - 15 s to read and expand the netlist, 53 s for the 72 points of the 10-bit sweep (3,890 Newton iterations), 19 s for the 24 points of the 8-bit sweep
+   * - system, 452 s
+     - 31 s to read the netlist, 36 and 29 s for the two operating points (989 and 645 iterations of source stepping), 185 and 179 s for the two transients (1,214 time points in the 10-bit half, 196 of them rejected)
+   * - fullscale, 38 s
+     - 13 s to read the netlist, 11 and 13 s for the two operating points, of which 7 and 6 s went to the sparse solver's reordering
+   * - compliance, 85 s
+     - 13 points, each solved from scratch through a gmin ladder, because the deck ran in HSPICE compatibility
+
+The changes, each checked at tt against the unchanged bench:
+
+- The DC benches factor with KLU. fullscale took 28 s against 38 s with the same four figures to the last printed digit.
+- The compliance deck leaves HSPICE compatibility after the netlist is read, as the linearity bench does, so each point starts from the last. It took 27 s against 85 s and read 0.0625663 LSB against 0.0625658 LSB. At ss_1v70_0C and ff_1v90_70C it read 0.053127 and 0.068867 LSB, equal to the CI run's 0.053 and 0.069. zerocode and headroom read 0.00048884 LSB and -304.8 mV at tt, as before.
+- The system bench's code sequences ramped over 10 ps between codes, so each bit toggled through every code in between and one large step took some 55 time points in 1 ns. The codes now jump within 1 fs. A 0.7 us run of the 10-bit half took 1,847 Newton iterations and 420 time points against 2,264 and 487, and the settled outputs agreed within 0.0003 LSB and vbp within 0.04 uV. The whole bench at tt read the same errors to four digits, a vbp drift of 11.32 against 11.36 uV and 0.1988 against 0.1987 mW in 8-bit mode, with 937 and 938 accepted time points against 1,019 and 1,025. The settling deck was tried the same way and took 1,183 time points against 1,136 in its 10-bit half, so it keeps its ramps.
+- The project's tests run on four workers, each test file on one of them and both logic files on the same one, since both run make on the logic's build files. They took 104 s against 228 s beside other runs.
+- The own mode-change rows and the model's nominal run come before the headroom row, so the three longest runs of the tail start before the short DC runs.
+- A run of the matrix alone holds 1.75 GB, so its configuration runs eight at a time.
+
+The linearity runs stay the largest part. Windows of the 10-bit sweep run from scratch showed where the continuation fails. Every sweep's first point takes a gmin ladder, and four of the eight binary steps near code 0 fail in the 10-bit sweep (the b0 step both ways among them), one unary step among u1 to u9, and about three binary steps in the 8-bit sweep. Each failure costs the failed Newton attempt and a ladder from the junction guesses, about 3.7 s together, some 40 % of a run's analysis. The same eight binary steps on top of all 63 unary cells failed twice, and on top of 31 unary cells once. Tried on the window of the first ten points and not taken, because none removed the failures:
+
+- the driver inputs ramped over two or four sub-steps a point (6,360 and 8,640 iterations for the whole run against 5,280, eight ladders against ten), because the driver's cross-coupled stage still flips at once;
+- itl2 from 12 to 1000, vntol 1e-6, abstol 1e-11 and 1e-10, which left the ladders as they were;
+- the sparse solver, with the same ladders at three times the cost;
+- every point taken twice, so that the predictor starts each step from the last point, which left three of the four ladders, so the predictor is not the cause;
+- gminfactor 3 and 1000, whose ladders took longer, and source stepping as the fallback, which took longer than the whole window for its first point alone.
+
+Measuring the binary weights on top of a mid-scale code would remove most failures, but it would change what the bench measures (each binary weight alone), so it was not taken. Device bypass was not tried again. A longer largest step in the mode-change deck (40 ns against 10 ns) moved its recovery from 1.735 to 1.719 us and its vbc_core step from 2.130 to 2.149 mV at tt, so no transient deck's time step was changed.
