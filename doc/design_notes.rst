@@ -967,7 +967,7 @@ The clean-clone CI of commit 210e36b took 36.3 minutes and 125.4 CPU-minutes. Th
 The changes, each checked at tt against the unchanged bench:
 
 - The DC benches factor with KLU. fullscale took 28 s against 38 s with the same four figures to the last printed digit.
-- The compliance deck leaves HSPICE compatibility after the netlist is read, as the linearity bench does, so each point starts from the last. It took 27 s against 85 s and read 0.0625663 LSB against 0.0625658 LSB. At ss_1v70_0C and ff_1v90_70C it read 0.053127 and 0.068867 LSB, equal to the CI run's 0.053 and 0.069. zerocode and headroom read 0.00048884 LSB and -304.8 mV at tt, as before.
+- The compliance deck leaves HSPICE compatibility after the netlist is read, as the linearity bench does, so each point starts from the last. It took 27 s against 85 s and read 0.0625663 LSB against 0.0625658 LSB. At ss_1v70_0C and ff_1v90_70C it read 0.053127 and 0.068867 LSB against 0.053122 and 0.069381 LSB in the CI run of commit 7e4b776, whose sweep solved each point from scratch. zerocode and headroom read 0.00048884 LSB and -304.8 mV at tt, as before.
 - The system bench's code sequences ramped over 10 ps between codes, so each bit toggled through every code in between and one large step took some 55 time points in 1 ns. The codes now jump within 1 fs. A 0.7 us run of the 10-bit half took 1,847 Newton iterations and 420 time points against 2,264 and 487, and the settled outputs agreed within 0.0003 LSB and vbp within 0.04 uV. The whole bench at tt read the same errors to four digits, a vbp drift of 11.32 against 11.36 uV and 0.1988 against 0.1987 mW in 8-bit mode, with 937 and 938 accepted time points against 1,019 and 1,025. The settling deck was tried the same way and took 1,183 time points against 1,136 in its 10-bit half, so it keeps its ramps.
 - The project's tests run on four workers, each test file on one of them and both logic files on the same one, since both run make on the logic's build files. They took 104 s against 228 s beside other runs.
 - The own mode-change rows and the model's nominal run come before the headroom row, so the three longest runs of the tail start before the short DC runs.
@@ -981,4 +981,11 @@ The linearity runs stay the largest part. Windows of the 10-bit sweep run from s
 - every point taken twice, so that the predictor starts each step from the last point, which left three of the four ladders, so the predictor is not the cause;
 - gminfactor 3 and 1000, whose ladders took longer, and source stepping as the fallback, which took longer than the whole window for its first point alone.
 
-Measuring the binary weights on top of a mid-scale code would remove most failures, but it would change what the bench measures (each binary weight alone), so it was not taken. Device bypass was not tried again. A longer largest step in the mode-change deck (40 ns against 10 ns) moved its recovery from 1.735 to 1.719 us and its vbc_core step from 2.130 to 2.149 mV at tt, so no transient deck's time step was changed.
+Three whole sweeps were also run, beside each other, on the decks of tt sample 1 and ss_1v70_0C sample 1 of the CI run of commit 79f90b9 (run folders outside the project tree):
+
+- The binary weights measured on top of 31 unary cells in 10-bit mode and 7 in 8-bit mode, instead of alone next to code 0, left 9 and 7 ladders against 10 and 8, because the first unary steps next to code 0 then fail instead. It would also change what the bench measures, so it was not taken.
+- itl2 of 8 and 15 left 9 and 10 ladders at tt and 7 and 8 at ss_1v70_0C, and took longer (117 and 93 s against 75 s at ss_1v70_0C).
+- Device bypass, with the circuit read again by ``reset`` before the 8-bit sweep so that neither sweep starts from the other's device states, took 47 s against 72 s for the 10-bit sweep, whose levels agreed within 1 nA. The 8-bit levels drifted from -14 nA at u1 to +190 nA at u8 in both samples, one 8-bit point at tt was 643 uA wrong, and the repeated zero points saw none of it. The ``reset`` itself took 280 s. Bypass stays out.
+ A longer largest step in the mode-change deck (40 ns against 10 ns) moved its recovery from 1.735 to 1.719 us and its vbc_core step from 2.130 to 2.149 mV at tt, so no transient deck's time step was changed.
+
+The clean-clone ``.ci/run`` of commit 79f90b9 (empty HOME, with the specification's folder beside it) exited 0 in 38.6 minutes and 149.3 CPU-minutes. Its tests passed (548 passed, 3 listed misses) in 1.5 minutes on four workers, ragscale ended SIGNOFF OPEN with 29 of 30 spec items met and headroom on the pending list, its four fault entries were caught in 108 s, and ragscale_matrix ended SIGNOFF PASS in 1.8 minutes. The spec group took 2,042 s. Every figure equals that of the CI run of commit 7e4b776 except these: output_compliance 0.053127 and 0.068867 LSB at ss_1v70_0C and ff_1v90_70C against 0.053122 and 0.069381 LSB, function at ff_1v90_70C 0.1656 against 0.1666 LSB, vbp_drift 11.32, 12.58 and 13.15 uV against 11.36, 12.84 and 13.34 uV, and 8-bit power 0.1988 against 0.1987 mW. That machine ran the unchanged benches 1.3 to 1.7 times slower a run than the machine of the run of commit 7e4b776 (settling 5.8 to 6.6 against 3.9 to 4.4 minutes, model 1.8 to 2.4 against 1.1 to 1.4 minutes, linearity 1.0 to 1.9 against 0.7 to 1.4 minutes), so the totals of the two runs cannot be compared directly. The run times of its runs add up to 131 minutes, 64 of them linearity, 52 the three whole-circuit transient benches, 10.5 the model and 4.6 the four DC benches together, against 10.5 for the DC benches alone in the run of commit 7e4b776. The 30 minutes and 120 CPU-minutes are missed by 8.6 minutes and 29 CPU-minutes.

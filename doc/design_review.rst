@@ -245,5 +245,5 @@ The circuit was reviewed again once every row but headroom was met: the change s
    * - E2
      - `.ci/run` on a clean clone of commit 9acfd79 took 40.2 minutes and 141.5 CPU-minutes, against the specification's aim of 30 minutes, and a later machine may have 2 cores.
      - serious
-     - The DC sweeps change one driver a step and skip the plain Newton start (a linearity run from 112 to about 70 s of CPU), the DC benches skip the failing plain Newton start, and the transient decks save only what their post scripts read (22 to 27 % less CPU). Device bypass cut a linearity run to 39 s but held false points in three samples and was taken out. Memory a run barely fell, so the sign-off still runs four runs at once. The CI run of commit 7e4b776 took 34.0 minutes and 118.1 CPU-minutes, 4 minutes over the 30 minutes aimed at.
+     - The DC sweeps change one driver a step and skip the plain Newton start (a linearity run from 112 to about 70 s of CPU), the DC benches skip the failing plain Newton start, and the transient decks save only what their post scripts read (22 to 27 % less CPU). Device bypass cut a linearity run to 39 s but held false points in three samples and was taken out. Memory a run barely fell, so the sign-off still runs four runs at once. The CI run of commit 7e4b776 took 34.0 minutes and 118.1 CPU-minutes, 4 minutes over the 30 minutes aimed at. A second cut factors the DC benches' operating points with KLU, sweeps compliance from point to point (85 to 27 s a run at tt), steps the system bench's codes within 1 fs (about 8 % fewer time points), runs the tests on four workers and starts the long own runs before the short ones. The CI run of commit 79f90b9 took 38.6 minutes and 149.3 CPU-minutes on a machine that ran the unchanged benches 1.3 to 1.7 times slower a run, 8.6 minutes and 29 CPU-minutes over the aim. The linearity runs are half of it, and their gmin fallbacks at the binary steps next to code 0 were not removed (design notes, CI time, second cut).
      - the CPU table in the README, from one CI run on a clean clone

@@ -47,7 +47,7 @@ ragscale is a current-steering offset-cancellation DAC for the resistive-sensor 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 7e4b776 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). The drawn matrix is extracted with capacitance only, and the other blocks are simulated on their schematics. That run passed its tests (548 passed, 3 listed misses) and caught every planted fault. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 79f90b9 with an empty HOME (build/signoff/ragscale/report.json and build/signoff/ragscale_matrix/report.json of that clone). The drawn matrix is extracted with capacitance only, and the other blocks are simulated on their schematics. That run passed its tests (548 passed, 3 listed misses) and caught every planted fault. ragscale ended SIGNOFF OPEN, with every row met but headroom, which is on the list in signoff/pending, and ragscale_matrix ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -64,11 +64,11 @@ Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone
 | settling | at most 150 ns | 37.2 | 37.9 | 36.2 | met |
 | cascode_excursion (own) | at most 50 mV | 0.35 | 0.38 | 0.30 | met |
 | function_typical | at most 0.5 LSB | 0.063 | | | met |
-| function | at most 0.5 LSB | 0.063 | 0.281 | 0.167 | met |
-| vbp_drift (own) | at most 25 uV | 11.4 | 12.8 | 13.3 | met |
+| function | at most 0.5 LSB | 0.063 | 0.281 | 0.166 | met |
+| vbp_drift (own) | at most 25 uV | 11.3 | 12.6 | 13.2 | met |
 | power_10bit | at most 1.0 mW | 0.5455 | | | met |
-| power_8bit | at most 0.3 mW | 0.1987 | | | met |
-| power_8bit_stretch | at most 0.2 mW | 0.1987 | | | met (stretch) |
+| power_8bit | at most 0.3 mW | 0.1988 | | | met |
+| power_8bit_stretch | at most 0.2 mW | 0.1988 | | | met (stretch) |
 | modechange_recovery (own) | at most 5 us | 1.74 | 1.73 | 1.80 | met |
 | modechange_vbc_core (own) | at most 10 mV | 3.21 | 2.26 | 4.22 | met |
 | headroom (own) | at least 50 mV | -305 | -177 | -456 | missed, pending after the attempts in the design notes |
@@ -91,7 +91,7 @@ Outside CI, the model over 1000 mismatch draws (`make model-yield` on commit 28e
 
 ## Using it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy and Matplotlib, and `signoff`, the project's tested sign-off command. On a fresh machine, build everything and run the whole circuit at the typical corner with its plots:
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy, Matplotlib, pytest and pytest-xdist, and `signoff`, the project's tested sign-off command. On a fresh machine, build everything and run the whole circuit at the typical corner with its plots:
 
 ```
 make typical
@@ -122,19 +122,19 @@ While you work, run one bench at one corner, for example `signoff sim signoff/ra
 
 Each bench prints its figures as `name = number`, and signoff holds them to the rows of signoff/ragscale.limits.toml and the own rows of signoff/ragscale.toml. The DC benches drive the core from DC sources through 1 kOhm, and the transient benches run the whole circuit with the synthesised logic on kit cells. The transient benches use KLU and reach their operating point by source stepping with reset held low.
 
-The time of each bench comes from the CI run of commit 7e4b776, one ngspice thread a run with four runs at once, as the wall time of each run folder (from its first to its last file):
+The time of each bench comes from the CI run of commit 79f90b9, one ngspice thread a run with four runs at once, as the wall time of each run folder (from its first to its last file):
 
 | Bench | Runs in CI | Time a run | Time in all |
 |---|---|---|---|
-| linearity | 16 samples x 3 corners | 0.7 to 1.4 min | 45.6 min |
-| fullscale, compliance, zerocode, headroom | 3 corners each | 0.5 to 2.1 min | 10.5 min |
-| system | 3 corners | 4.8 to 6.0 min, both modes | 16.3 min |
-| settling | 3 corners | 3.9 to 4.4 min | 12.6 min |
-| modechange | 3 corners | 3.1 to 3.6 min | 10.1 min |
-| model | nominal and 4 samples at tt | 1.1 to 1.4 min | 6.6 min |
-| logic | once | 0.04 min | 0.04 min |
-| flow, with the routed netlist in Icarus | once, two cores | 1.2 min | about 1.5 min |
-| planted faults (compliance, fullscale, model, logic) | 4 faults, run side by side | | 182 s of wall time |
-| matrix (own configuration) | 3 corners and 16 samples at tt, with DRC, LVS and extraction | | 1.5 min of wall time |
+| linearity | 16 samples x 3 corners | 1.0 to 1.9 min | 64.2 min |
+| fullscale, compliance, zerocode, headroom | 3 corners each | 0.3 to 0.5 min | 4.6 min |
+| system | 3 corners | 6.5 to 6.9 min, both modes | 20.3 min |
+| settling | 3 corners | 5.8 to 6.6 min | 18.9 min |
+| modechange | 3 corners | 4.0 to 4.8 min | 13.1 min |
+| model | nominal and 4 samples at tt | 1.8 to 2.4 min | 10.5 min |
+| logic | once | 0.07 min | 0.07 min |
+| flow, with the routed netlist in Icarus | once, two cores | 1.8 min | 1.8 min |
+| planted faults (compliance, fullscale, model, logic) | 4 faults, run side by side | | 108 s of wall time |
+| matrix (own configuration) | 3 corners and 16 samples at tt, eight at a time, with DRC, LVS and extraction | | 1.8 min of wall time |
 
-A linearity run holds about 3.4 GB and a whole-circuit transient run about 4.65 GB, so the sign-off runs at most four runs at once, and the tests run before it. The whole `.ci/run` of commit 7e4b776 took 34.0 minutes on 8 cores and 118.1 CPU-minutes (user and system time of the run, tests 2.9 minutes of wall time). That is over the 30 minutes that the specification aims at, and a 2-core machine would take about 65 minutes. The DC sweeps first ran with device bypass, which cut a linearity run to about a third of its CPU, but bypass held false points in two tt samples, so it was taken out again (design notes, cost of each sign-off run). The clean-clone CI of commit 9acfd79 had taken 40.2 minutes and 141.5 CPU-minutes.
+A linearity run holds about 3.3 GB and a whole-circuit transient run about 4.6 GB, so the sign-off runs at most four runs at once, and the tests run before it, on four workers (1.5 minutes in that run). The sign-off starts its runs in the order of the rows, so the 48 linearity runs come first. The whole `.ci/run` of commit 79f90b9 took 38.6 minutes on 8 cores and 149.3 CPU-minutes (user and system time of the run). That is 8.6 minutes and 29 CPU-minutes over the 30 minutes and 120 CPU-minutes that the specification aims at, and a 2-core machine would take about 80 minutes. That machine ran the unchanged benches 1.3 to 1.7 times slower a run than the machine of the CI run of commit 7e4b776, which took 34.0 minutes and 118.1 CPU-minutes (settling 5.8 to 6.6 min a run against 3.9 to 4.4, model 1.8 to 2.4 against 1.1 to 1.4), so the two totals cannot be compared directly. The DC benches now take a quarter to a half of their former time, because they factor with KLU and the compliance sweep starts each point from the last. Half of the run time is the linearity runs, whose DC sweeps fall back to a gmin ladder from scratch at 6 to 11 points a run at tt and ss_1v70_0C and 2 to 5 at ff_1v90_70C, mostly at the binary steps next to code 0. Device bypass, finer driver steps, other iteration limits and tolerances and another order of the steps did not remove the fallbacks without changing what the bench measures (design notes, CI time, second cut). The clean-clone CI of commit 9acfd79 had taken 40.2 minutes and 141.5 CPU-minutes.
