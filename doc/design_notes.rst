@@ -979,7 +979,8 @@ The linearity runs stay the largest part. Windows of the 10-bit sweep run from s
 - itl2 from 12 to 1000, vntol 1e-6, abstol 1e-11 and 1e-10, which left the ladders as they were;
 - the sparse solver, with the same ladders at three times the cost;
 - every point taken twice, so that the predictor starts each step from the last point, which left three of the four ladders, so the predictor is not the cause;
-- gminfactor 3 and 1000, whose ladders took longer, and source stepping as the fallback, which took longer than the whole window for its first point alone.
+- gminfactor 3 and 1000, whose ladders took longer, and source stepping as the fallback, which took longer than the whole window for its first point alone;
+- the fixed ladder of ``gminsteps`` 3, 5 and 7, which took as long as the dynamic ladder where it converged and otherwise fell back to source stepping (47 s for one point).
 
 Three whole sweeps were also run, beside each other, on the decks of tt sample 1 and ss_1v70_0C sample 1 of the CI run of commit 79f90b9 (run folders outside the project tree):
 
