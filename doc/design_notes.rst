@@ -964,7 +964,7 @@ The clean-clone CI of commit 210e36b took 36.3 minutes and 125.4 CPU-minutes. Th
    * - compliance, 85 s
      - 13 points, each solved from scratch through a gmin ladder, because the deck ran in HSPICE compatibility
 
-The changes, each checked at tt against the unchanged bench:
+The changes, each checked at tt against the unchanged bench (runs outside the project tree on the decks of commits 3a38b90 and 39360e1, schematic blocks and extracted matrix; the tests on commit 374546c):
 
 - The DC benches factor with KLU. fullscale took 28 s against 38 s with the same four figures to the last printed digit.
 - The compliance deck leaves HSPICE compatibility after the netlist is read, as the linearity bench does, so each point starts from the last. It took 27 s against 85 s and read 0.0625663 LSB against 0.0625658 LSB. At ss_1v70_0C and ff_1v90_70C it read 0.053127 and 0.068867 LSB against 0.053122 and 0.069381 LSB in the CI run of commit 7e4b776, whose sweep solved each point from scratch. zerocode and headroom read 0.00048884 LSB and -304.8 mV at tt, as before.
