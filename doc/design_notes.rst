@@ -990,3 +990,5 @@ Three whole sweeps were also run, beside each other, on the decks of tt sample 1
  A longer largest step in the mode-change deck (40 ns against 10 ns) moved its recovery from 1.735 to 1.719 us and its vbc_core step from 2.130 to 2.149 mV at tt, so no transient deck's time step was changed.
 
 The clean-clone ``.ci/run`` of commit 79f90b9 (empty HOME, with the specification's folder beside it) exited 0 in 38.6 minutes and 149.3 CPU-minutes. Its tests passed (548 passed, 3 listed misses) in 1.5 minutes on four workers, ragscale ended SIGNOFF OPEN with 29 of 30 spec items met and headroom on the pending list, its four fault entries were caught in 108 s, and ragscale_matrix ended SIGNOFF PASS in 1.8 minutes. The spec group took 2,042 s. Every figure equals that of the CI run of commit 7e4b776 except these: output_compliance 0.053127 and 0.068867 LSB at ss_1v70_0C and ff_1v90_70C against 0.053122 and 0.069381 LSB, function at ff_1v90_70C 0.1656 against 0.1666 LSB, vbp_drift 11.32, 12.58 and 13.15 uV against 11.36, 12.84 and 13.34 uV, and 8-bit power 0.1988 against 0.1987 mW. That machine ran the unchanged benches 1.3 to 1.7 times slower a run than the machine of the run of commit 7e4b776 (settling 5.8 to 6.6 against 3.9 to 4.4 minutes, model 1.8 to 2.4 against 1.1 to 1.4 minutes, linearity 1.0 to 1.9 against 0.7 to 1.4 minutes), so the totals of the two runs cannot be compared directly. The run times of its runs add up to 131 minutes, 64 of them linearity, 52 the three whole-circuit transient benches, 10.5 the model and 4.6 the four DC benches together, against 10.5 for the DC benches alone in the run of commit 7e4b776. The 30 minutes and 120 CPU-minutes are missed by 8.6 minutes and 29 CPU-minutes.
+
+A second clean-clone ``.ci/run``, of commit 12395dd, whose circuit, benches and configuration equal those of commit 79f90b9, exited 0 in 40.4 minutes and 155.1 CPU-minutes on the same machine, with the same verdicts and a values.csv equal to the first run's line for line (spec group 2,100 s, tests 2.3 minutes). The two runs differ by 1.8 minutes of wall time with no change that touches a run.
